@@ -1,0 +1,85 @@
+"""Wake-up time and settled gain from the output envelope after EN rises"""
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from meas.wrdata import MeasError, Table, run, uniform_step
+
+
+def window_samples(f0, step):
+    # Seven periods is 2 ns at 3.5 GHz; longer windows are tried only when the step needs them.
+    for periods in range(7, 36):
+        samples = periods / (f0 * step)
+        if abs(samples - round(samples)) < 1e-3:
+            return round(samples)
+    raise MeasError(f"no window of 7 to 35 periods of {f0:g} Hz is a whole number of {step:g} s steps")
+
+
+def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
+    table = Table(path, "time")
+    time, output, enable = table.scale, table.real(node), table.real(en)
+    step = uniform_step(time)
+
+    # sliding single-bin DFT
+    samples = window_samples(f0, step)
+    if len(time) < samples:
+        raise MeasError(f"{len(time)} points are fewer than one envelope window of {samples}")
+    mixed = output * np.exp(-2j * np.pi * f0 * step * np.arange(len(time)))
+    amplitude = 2 / samples * np.abs(np.convolve(mixed, np.ones(samples), "valid"))
+    centre = time[:len(amplitude)] + (samples - 1) * step / 2
+    with np.errstate(divide="ignore"):
+        gain = 20 * np.log10(amplitude) - 10 * np.log10(2 * load * 1e-3) - pin
+
+    # final gain
+    first, last = final
+    settled = (centre >= first) & (centre <= last)
+    edge = 1e-3 * step
+    if first < time[0] - edge or last > time[-1] + edge or not settled.any():
+        raise MeasError(f"the final window {first:g} s to {last:g} s is not inside the data, "
+                        f"{time[0]:g} s to {time[-1]:g} s")
+    final_gain = gain[settled].mean()
+    if not np.isfinite(final_gain):
+        raise MeasError("no output at f0 in the final window")
+    if np.abs(gain[settled] - final_gain).max() > tol:
+        raise MeasError(f"the gain is not settled to {tol:g} dB in the final window")
+
+    # enable edge
+    en_final = enable[(time >= first) & (time <= last)].mean()
+    above = enable >= en_final / 2
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    if not en_final > 0 or not edges.size:
+        raise MeasError(f"'{en}' never crosses half its final value of {en_final:g}")
+    k = edges[0]
+    t_en = time[k] + (en_final / 2 - enable[k]) / (enable[k + 1] - enable[k]) * step
+    if t_en >= first:
+        raise MeasError(f"EN rises at {t_en:g} s, not before the final window")
+
+    # last excursion beyond tol
+    search = centre >= t_en
+    outside = search & (np.abs(gain - final_gain) > tol)
+    settle = centre[outside][-1] if outside.any() else centre[search][0]
+    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_gain}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meas.wake", description=__doc__)
+    parser.add_argument("--file", required=True)
+    parser.add_argument("--node", required=True)
+    parser.add_argument("--en", required=True)
+    parser.add_argument("--f0", type=float, required=True)
+    parser.add_argument("--pin", type=float, required=True, help="available input power, dBm")
+    parser.add_argument("--final", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    parser.add_argument("--tol", type=float, default=1.0, help="dB")
+    parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--prefix", default="")
+    a = parser.parse_args(argv)
+    if not re.fullmatch(r"\w*", a.prefix):
+        parser.error(f"'{a.prefix}' is not a name prefix")
+    return run(parser.prog, lambda: measure(a.file, a.node, a.en, a.f0, a.pin, a.final,
+                                            a.tol, a.load, a.prefix))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
