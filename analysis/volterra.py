@@ -12,7 +12,7 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CORNERS = {"tt": ("tt", "typ", "typ", 1.5, 27, 1.2), "ss_cold": ("ss", "wcs", "wcs", 1.35, -40, 1.08),
            "ss_hot": ("ss", "wcs", "wcs", 1.35, 85, 1.08), "ff_cold": ("ff", "bcs", "bcs", 1.65, -40, 1.32),
            "ff_hot": ("ff", "bcs", "bcs", 1.65, 85, 1.32)}
-OSDI = ["psp103.osdi", "r3_cmc.osdi"]
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # sizes from the schematics and lna.sp
 LG, LE = 3e-9, 0.2e-9

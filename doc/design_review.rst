@@ -33,15 +33,17 @@ First review
        about 90 degrees, so the resistor loads the base like an inductor and S11 comes out near
        -5 dB.
      - serious
-     - The feedback ends and both blocking capacitors come from a sweep over all corners and the
-       six band frequencies (see the design description, low gain).
+     - The ends and both blocking capacitors came from sweeps over all corners and the six band
+       frequencies. coll to base was kept, since every other pair left low-gain mu under 1. No
+       fix reaches -7 dB in low gain: the row is open at -4.6 dB after four recorded attempts.
      - sparam in both modes at every corner (run). Zin on a Smith chart: not yet run.
    * - DR-3
      - Gain step at the band edges. The high-gain tank rolls off faster than the low-gain one, so
        the step falls to 7 to 14 dB over corners with a fixed feedback resistor.
      - serious
-     - The step is budgeted at 10.5 to 13.5 dB at every corner and frequency, after the high-gain
-       spread is held (DR-1).
+     - The step is budgeted at 10.5 to 13.5 dB at every corner and frequency. It is met at
+       typical, but the high-gain spread (15.8 to 20.5 dB) is not held yet, so ss_hot falls under
+       10 dB at 3.8 GHz. The row is open until a PTAT share holds the spread.
      - sparam, gain_step_db at six frequencies and five corners (run).
    * - DR-4
      - Noise figure with Le of 0.45 nH. Collector shot noise grows as (f/fT,eff) squared, giving
@@ -65,9 +67,11 @@ First review
      - Wake-up at ss_cold. 1 dB of gain needs Q1's base within 3.4 mV, and C_f2 charging through
        R_b and the channel rhigh leaves a 60 ns pole: 255 to 322 ns from EN.
      - serious
-     - The feedback branch sits between two nodes at 0 V DC, so none of its capacitors charges at
-       wake-up, and R_b is 1 kohm, about 2 ns with the base capacitance. No precharge reaches into
-       a leaf (see DR-13).
+     - R_b is 1 kohm, about 2 ns with the base capacitance. C_f2 moves the feedback channel by
+       about 0.4 V at enable and the channel rhigh return it in about 150 ns, but in high gain the
+       switch is off, and in low gain the base is within 0.45 mV of its final value 200 ns after EN
+       at every corner (wake_lg).
+       No precharge reaches into a leaf (see DR-13).
      - wake and wake_lg at every corner, with the base error at 200 ns printed (run).
    * - DR-7
      - CI time. About 100 runs; a 1 us transient at 3.5 GHz is 70k to 220k points.
@@ -83,7 +87,9 @@ First review
      - Low gain at ss_cold with -20 dBm tones. With M_sw's gate held at VCC, the channel's
        envelope eats the overdrive and IIP3 falls to about -3 dBm.
      - serious
-     - M_sw's gate is fed through a large rhigh with no decoupling, so it follows the channel.
+     - M_sw's gate is fed through a 100 kohm rhigh with no decoupling, so it follows the channel.
+       Ron is 21 to 58 ohm, more than the plan's 10 % of R_f, and counts in the feedback
+       resistance.
      - iip3_lg at every corner, with M_sw's least gate drive printed (run). Slow models at 1.65 V:
        not yet run.
    * - DR-10
@@ -127,6 +133,6 @@ Second review
        at ss_cold.
      - moderate
      - No precharge reaches a leaf. Every resistor on a leaf's wake path is sized for a short RC
-       instead (R_b 1 kohm, R_g 5 kohm, the feedback branch at 0 V DC), and the precharge acts
-       inside lna_bias only.
+       instead (R_b 1 kohm, R_g 5 kohm), and lna_bias needs no precharge pulse at all, because its
+       short-channel PMOS mirror starts in a few nanoseconds.
      - wake and wake_lg at ss_cold, base error at 200 ns (run).

@@ -50,3 +50,64 @@ The first noise bench asked for the per-device contributions without a points-pe
 so ngspice stored only the totals, and the share listing stopped with "the devices add up to 0.0 %
 of the output noise" (noise, ss_hot). The second noise analysis now passes a points-per-summary
 of 1.
+
+Low-gain S11
+------------
+
+Low-gain S11 is -4.6 to -5.6 dB over corners against the -7 dB row (sparam, every corner), and the
+row stays open. A feedback branch between coll and base loads the base about gm Zbase times harder
+than it loads the tank, so the gain can only drop by detuning the series-resonant input. Four
+attempts were made, all with full S-parameter runs at the five corners:
+
+1. Ends. rfout to rf_in, coll to rf_in and rfout to base all left low-gain mu under 1 near 1.2 to
+   1.8 GHz for any useful step. coll to rfout gave at most 5.8 dB of step. coll to base is stable
+   and was kept (sweep, ideal bias).
+2. Branch sizes on coll to base. A coordinate search over M_sw width (40 to 200 um), R_f, C_f1 and
+   C_f2, with the switch at either end, gave at best -4.6 dB. A linear study with an ideal complex
+   branch impedance chosen per frequency gave at best -6.0 dB at tt and 3.8 GHz for a 10 dB step
+   (sweep).
+3. Input match. Moving Lg (2.5 to 4 nH) and C_in (0.9 to 2.4 pF) trades high-gain S11 against
+   low-gain S11. The best pair held both at -6.6 and -5.5 dB, which breaks neither row less than
+   the other (sweep).
+4. Output tap. Transforming 50 ohm to as little as 83 ohm at coll lowers the base-to-coll gain, but
+   the tank loading falls with it, so the best worst-of-both-modes S11 stayed near -6 dB over 92
+   taps that keep high-gain S21 above 13.5 dB (sweep, linear model checked against the full
+   simulation to 0.01 dB).
+
+Meeting the row would take a second, ground-referenced switched branch that loads the tank, which
+the specification's low-gain network does not include. Such a branch alone lowers the base swing
+by only 1 to 2.6 dB, so low-gain IIP3 at ss_cold would fall to about 0 dBm.
+
+Low-gain stability at ff_cold
+-----------------------------
+
+With C_f1 of 0.94 pF, low-gain mu was 0.991 at 1.17 GHz at ff_cold (stability, ff_cold). The branch
+closes a loop through the tank below resonance, where the collector is inductive. C_f1 of 0.73 pF
+brought mu above 1 at every corner. R_f longer by 20 % did the same but cost 0.4 dB more of step at
+ss_hot.
+
+Gain step at the corners
+------------------------
+
+The step is 11.9 to 12.6 dB at typical but 9.77 dB at ss_hot and 3.8 GHz (sparam, ss_hot), under
+the 10 dB row. It follows the 4.7 dB spread of high-gain S21 over corners (15.8 dB at ss_hot, 20.5
+dB at ff_cold), because IREF holds Ic fixed while gm falls with temperature, and because M_sw's Ron
+runs from 21 to 58 ohm. Stronger feedback lifts ss_hot but pulls low-gain mu under 1 at ff_cold
+(R_f of 93 ohm gave 9.96 dB and mu 0.934, sweep). The fix belongs to the corner work: a PTAT share in
+Q1's bias to hold the high-gain spread.
+
+Precharge pulse
+---------------
+
+A self-timed pulse that boosted the mirror currents four times at EN lifted the gain 2.5 to 3.6 dB
+above its final value while it lasted, so the wake-up time simply ended with the pulse and ss_cold
+gained about 4 ns (bias sweep, ss_cold). A PMOS mirror length of 0.5 um instead cut the gate
+capacitance four times and gave 22 to 34 ns with no pulse, so the pulse was dropped.
+
+Auxiliary replica ratio
+-----------------------
+
+Fed 94 uA, the one-finger replica set 1.70 mA in M_aux at typical instead of 1.5 mA, because M_aux's
+drain sits at cn (0.66 V) and the replica's at its gate (0.49 V). The feed is 85 uA. Over corners
+M_aux runs 14.5 to 22.6 times its replica as cn moves, which the mismatch row on IIP3 covers only
+at typical.
