@@ -19,12 +19,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/xschem) $*.sch
 	@test -s $@
 
-# main job: every bench at the typical corner, then the results table
+# main job: every bench at the typical corner, then the results tables; a missed row or a failed
+# run is listed at the end and fails the target, after every bench has run
 typical: netlists
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
+	done; \
+	for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done; \
+	if [ -n "$$missed" ]; then echo "missed or failed at tt:$$missed"; exit 1; fi
 
 # what CI runs
 test: netlists pytest signoff

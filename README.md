@@ -70,7 +70,7 @@ items in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the schematics and runs every bench at the typical corner, then prints the results tables |
+| `make typical` | netlists the schematics and runs every bench at the typical corner, then prints the results tables; it fails while a row is missed at typical (low-gain S11 today) |
 | `make test` | what CI runs: netlists, the measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux |
