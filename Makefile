@@ -29,9 +29,12 @@ typical: netlists
 	for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done; \
 	if [ -n "$$missed" ]; then echo "missed or failed at tt:$$missed"; exit 1; fi
 
-# what CI runs
-test: netlists pytest signoff
-	@echo "== signoff/pending"; cat signoff/pending
+# what CI runs; the open items are printed whatever the verdict
+test: netlists pytest
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
