@@ -16,9 +16,9 @@ EN. The three coils are lumped models with a Q of 10 outside the core.
  lna_bias: IREF, EN, LG --> vb_main, vb_casc, vb_aux, sw_gate, en_bleed
 ```
 
-The design is described in [doc/design.rst](doc/design.rst), the plan's review findings and what
-covers them in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in
-[doc/failures.rst](doc/failures.rst).
+The design is described in [LNA design](doc/design.rst), the plan's review findings and what covers
+them in [Design review](doc/design_review.rst), and the failures met on the way in
+[Design failures](doc/failures.rst).
 
 ## Pins
 
