@@ -29,18 +29,18 @@ typical: netlists
 	for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done; \
 	if [ -n "$$missed" ]; then echo "missed or failed at tt:$$missed"; exit 1; fi
 
-# what CI runs; the open items are printed whatever the verdict
-test: netlists pytest
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; \
-	exit $$status
+# what CI runs
+test: netlists pytest signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# every configuration, then the open items whatever the verdict
 signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # high-gain two-tone test at typical with vb_aux grounded at the core, on a copy
 aux-off: netlists
