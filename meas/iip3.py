@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from meas.spectrum import spur_rejection
 from meas.wrdata import MeasError, Table, run, uniform_step
 
 
@@ -45,8 +46,10 @@ def measure(path, node, pin, f1, f2, start, window, load):
 
     lower = pin + (p1 - im3_lower) / 2
     upper = pin + (p2 - im3_upper) / 2
+    rejection, spur = spur_rejection(spectrum, df, (f1, f2))
     return {"iip3_dbm": min(lower, upper), "iip3_lower_dbm": lower,
-            "iip3_upper_dbm": upper, "gain_db": (p1 + p2) / 2 - pin}
+            "iip3_upper_dbm": upper, "gain_db": (p1 + p2) / 2 - pin,
+            "spur_rejection_db": rejection, "spur_ghz": spur * 1e-9}
 
 
 def main(argv=None):

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from meas.spectrum import spur_rejection
 from meas.wrdata import MeasError, Table, run, uniform_step
 
 
@@ -60,7 +61,14 @@ def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
     search = centre >= t_en
     outside = search & (np.abs(gain - final_gain) > tol)
     settle = centre[outside][-1] if outside.any() else centre[search][0]
-    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_gain}
+
+    # lines other than the tone and its harmonics in the final window
+    inside = (time >= first - edge) & (time < last - edge)
+    count = inside.sum()
+    spectrum = np.fft.rfft(output[inside]) * 2 / count
+    rejection, spur = spur_rejection(spectrum, 1 / (count * step), (f0,))
+    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_gain,
+            f"{prefix}spur_rejection_db": rejection, f"{prefix}spur_ghz": spur * 1e-9}
 
 
 def main(argv=None):

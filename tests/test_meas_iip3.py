@@ -19,10 +19,11 @@ def amplitude(dbm):
     return np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def write_tran(path, im3_lower, im3_upper):
+def write_tran(path, im3_lower, im3_upper, lines=()):
     time = np.arange(25001) * STEP
-    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, 5)
-    tones = (F1, -15), (F2, -15), (2 * F1 - F2, im3_lower), (2 * F2 - F1, im3_upper), (2 * F1, -40)
+    tones = ((F1, -15), (F2, -15), (2 * F1 - F2, im3_lower), (2 * F2 - F1, im3_upper), (2 * F1, -40),
+             *lines)
+    phases = np.random.default_rng(1).uniform(0, 2 * np.pi, len(tones))
     out = 0.4 + sum(amplitude(p) * np.cos(2 * np.pi * f * time + phase)
                     for (f, p), phase in zip(tones, phases))
 
@@ -43,6 +44,17 @@ def test_worse_side(tmp_path, lower, upper):
     assert figures["gain_db"] == pytest.approx(15, abs=0.05)
 
 
+@pytest.mark.parametrize("first, second", [(-60, -72), (-72, -60)])
+def test_spur(tmp_path, first, second):
+    # the fifth-order product 3 f1 - 2 f2 and the difference tone are not counted
+    lines = [(1.2e9, first), (14.57e9, second), (3 * F1 - 2 * F2, -35), (F2 - F1, -30)]
+    path = write_tran(tmp_path / "tran.txt", -75, -71, lines)
+    figures = iip3.measure(str(path), "v(out)", -30, F1, F2, 100e-9, 100e-9, 50)
+    assert figures["spur_rejection_db"] == pytest.approx(45, abs=0.1)
+    assert figures["spur_ghz"] == pytest.approx(1.2 if first > second else 14.57, abs=1e-6)
+    assert figures["iip3_dbm"] == pytest.approx(-2, abs=0.05)
+
+
 def test_command_line(tmp_path):
     write_tran(tmp_path / "tran.txt", -75, -71)
     run = subprocess.run([sys.executable, "-m", "meas.iip3", "--file", "tran.txt", *ARGS],
@@ -50,7 +62,8 @@ def test_command_line(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in run.stdout.splitlines())
-    assert sorted(figures) == ["gain_db", "iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm"]
+    assert sorted(figures) == ["gain_db", "iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm",
+                              "spur_ghz", "spur_rejection_db"]
     assert float(figures["iip3_dbm"]) == pytest.approx(-2, abs=0.05)
 
 

@@ -15,12 +15,14 @@ ARGS = ["--node", "v(out)", "--en", "v(en)", "--f0", "3.5e9", "--pin", "-30",
         "--final", "300e-9", "400e-9", "--tol", "1", "--load", "50"]
 
 
-def write_wake(path, envelope, enable=True):
+def write_wake(path, envelope, enable=True, lines=()):
     time = np.arange(40001) * STEP
     en = 1.2 * np.clip((time - 10e-9) / 10e-9, 0, 1) if enable else np.full_like(time, 1.2)
     after = np.maximum(time - T_EN, 0) * 1e9
     amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (-15 / 10)) * envelope(after) * (after > 0)
     out = 0.8 + amplitude * np.sin(2 * np.pi * F0 * time + 0.3)
+    for frequency, dbc in lines:
+        out += amplitude * 10 ** (dbc / 20) * np.cos(2 * np.pi * frequency * time)
     np.savetxt(path, np.column_stack([time, out, en]), fmt="% .8e",
                header="time v(out) v(en)", comments="")
     return path
@@ -49,6 +51,16 @@ def test_last_excursion_counts(tmp_path):
     assert figures["lg_gain_db"] == pytest.approx(15, abs=0.05)
 
 
+@pytest.mark.parametrize("first, second", [(-50, -62), (-62, -50)])
+def test_spur(tmp_path, first, second):
+    # the harmonic at 7 GHz is a product of the tone and is not counted
+    lines = [(1.23e9, first), (17.01e9, second), (7e9, -20)]
+    path = write_wake(tmp_path / "wake.txt", exponential, lines=lines)
+    figures = wake.measure(str(path), "v(out)", "v(en)", F0, -30, (300e-9, 400e-9), 1, 50)
+    assert figures["spur_rejection_db"] == pytest.approx(50, abs=0.1)
+    assert figures["spur_ghz"] == pytest.approx(1.23 if first > second else 17.01, abs=1e-6)
+
+
 def test_command_line(tmp_path):
     write_wake(tmp_path / "wake.txt", exponential)
     run = subprocess.run([sys.executable, "-m", "meas.wake", "--file", "wake.txt", *ARGS,
@@ -56,7 +68,7 @@ def test_command_line(tmp_path):
                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
     figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in run.stdout.splitlines())
-    assert sorted(figures) == ["lg_gain_db", "lg_wake_ns"]
+    assert sorted(figures) == ["lg_gain_db", "lg_spur_ghz", "lg_spur_rejection_db", "lg_wake_ns"]
     assert float(figures["lg_wake_ns"]) == pytest.approx(44.3, abs=0.5)
 
 
