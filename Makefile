@@ -6,11 +6,16 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME := build/xhome
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
-.PHONY: all netlists typical test pytest signoff aux-off volterra clean
-all: netlists
+.PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
+	mismatch-corners
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # xschem wants a writable HOME with .xschem; undo in memory lets several run at once
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -18,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && HOME=$(abspath $(XHOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/xschem) $*.sch
 	@test -s $@
+
+# each leaf's Magic script runs in build/layout and writes its .mag there; kit PCells come
+# through layout/pcell.py in KLayout
+build/layout/%.mag: layout/%.tcl layout/pcell.py
+	@mkdir -p build/layout
+	cd build/layout && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PROJECT_ROOT=$(CURDIR) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # main job: every bench at the typical corner, then the results tables; a missed row or a failed
 # run is listed at the end and fails the target, after every bench has run
@@ -36,17 +49,17 @@ pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # every configuration, then the open items whatever the verdict
-signoff: netlists
+signoff: netlists layouts
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 # high-gain two-tone test at typical with vb_aux grounded at the core, on a copy
-aux-off: netlists
-	rm -rf build/aux_off && mkdir -p build/aux_off
-	cp -r benches meas signoff spice xschem build/aux_off/
-	mkdir -p build/aux_off/build && cp -r build/xschem build/aux_off/build/
+aux-off: netlists layouts
+	rm -rf build/aux_off && mkdir -p build/aux_off/build
+	cp -r benches layout meas signoff spice xschem build/aux_off/
+	cp -r build/xschem build/layout build/aux_off/build/
 	sed -i 's/^\(Xcore .*\) vb_aux \(.*lna_core\)$$/\1 GND \2/' build/aux_off/spice/lna.sp
 	grep -q '^Xcore .* GND sw_gate' build/aux_off/spice/lna.sp
 	cd build/aux_off && signoff sim signoff/lna.toml iip3_hg --corner tt --samples 0
@@ -57,3 +70,15 @@ clean:
 # Volterra model of the cascode IM3, with and without the auxiliary
 volterra: netlists
 	python3 analysis/volterra.py --corner tt
+
+# two-tone level sweep in both gain modes, auxiliary biased and grounded, at tt and ss_hot
+tone-sweep: netlists layouts
+	python3 analysis/tone_sweep.py
+
+# every bench at the supply, logic-level and passive crossings
+crossings: netlists layouts
+	python3 analysis/crossings.py
+
+# high-gain IIP3 over mismatch at ss_cold, ff_cold and ff_hot
+mismatch-corners: netlists layouts
+	python3 analysis/mismatch_corners.py

@@ -18,19 +18,19 @@ Rl RFOUT 0 50
 
 .control
 define vmax(a, b) (a + b + abs(a - b))/2
-tran 2p 200n 0 2p
+tran 4p 150n 0 4p
 
 * stress over the analysis window
 let vce = vmax(v(xdut.xcore.cn) - v(xdut.emit), v(xdut.coll) - v(xdut.xcore.cn))
 let lv = vmax(vmax(v(xdut.xcore.cn), v(xdut.xcore.xaux.gate)), v(xdut.vb_aux))
-meas tran vce_peak_v max vce from=100n to=200n
-meas tran lv_peak_v max lv from=100n to=200n
+meas tran vce_peak_v max vce from=50n to=150n
+meas tran lv_peak_v max lv from=50n to=150n
 
 * least gate drive of the feedback switch over its channel, low gain only
 let low_gain = v(lg_src)[0]
 if low_gain > 0.5
   let gate_drive = v(xdut.xcore.xgainsw.gate) - vmax(v(xdut.xcore.xgainsw.drain), v(xdut.xcore.xgainsw.source))
-  meas tran sw_drive_min_v min gate_drive from=100n to=200n
+  meas tran sw_drive_min_v min gate_drive from=50n to=150n
 end
 
 * uniform samples for the FFT

@@ -21,9 +21,9 @@ C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=C_ac model=cap_cmim w=30e-6 l=30e
 C {lab_pin.sym} -200 -330 0 0 {name=l5 lab=cn}
 C {lab_pin.sym} -200 -270 0 0 {name=l6 lab=gate}
 T {1.4 pF, 33 ohm at 3.5 GHz against} -180 -310 0 0 0.2 0.2 {}
-T {5 kohm: the gate follows cn at RF} -180 -290 0 0 0.2 0.2 {}
+T {1 kohm: the gate follows cn at RF} -180 -290 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R_g w=0.5e-6 l=9.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R_g w=0.5e-6 l=1.9e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -180 0 0 {name=l7 lab=vb_aux}
 C {lab_pin.sym} -200 -120 0 0 {name=l8 lab=gate}
-T {5 kohm, 8 ns with C_ac and Cgs} -180 -160 0 0 0.2 0.2 {}
+T {1 kohm, 30 times 1/wC_ac, and 2 ns with C_ac at wake-up} -180 -160 0 0 0.2 0.2 {}

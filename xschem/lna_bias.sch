@@ -44,11 +44,12 @@ C {lab_pin.sym} -740 -830 0 0 {name=l15 lab=GND}
 C {lab_pin.sym} -740 -860 0 0 {name=l16 lab=GND}
 T {2 um, light load} -590 -890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1340 -720 0 0 {name=M_lg_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -1320 -750 0 0 {name=l17 lab=VCC}
+C {lab_pin.sym} -1320 -750 0 0 {name=l17 lab=lg_supply}
 C {lab_pin.sym} -1360 -720 0 0 {name=l18 lab=LG}
 C {lab_pin.sym} -1320 -690 0 0 {name=l19 lab=high_gain}
 C {lab_pin.sym} -1320 -720 0 0 {name=l20 lab=VCC}
 T {Same trip point as EN} -1170 -750 0 0 0.2 0.2 {}
+T {Fed from lg_supply, so LG held high through an off slot draws nothing} -1170 -730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 -720 0 0 {name=M_lg_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 -750 0 0 {name=l21 lab=high_gain}
 C {lab_pin.sym} -780 -720 0 0 {name=l22 lab=LG}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 510 -830 0 0 {name=l55 lab=pmos_gate}
 C {lab_pin.sym} 510 -860 0 0 {name=l56 lab=VCC}
 T {Holds the PMOS gates} 660 -890 0 0 0.2 0.2 {}
 T {at VCC when disabled} 660 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -90 -720 0 0 {name=M_pdiode l=0.5u w=5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -90 -720 0 0 {name=M_pdiode[9:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -70 -750 0 0 {name=l57 lab=VCC}
 C {lab_pin.sym} -110 -720 0 0 {name=l58 lab=pmos_gate}
 C {lab_pin.sym} -70 -690 0 0 {name=l59 lab=pmos_gate}
@@ -120,14 +121,14 @@ C {lab_pin.sym} -70 -720 0 0 {name=l60 lab=VCC}
 T {10 units of 5/0.5 um: Vsg 0.88 V} 80 -750 0 0 0.2 0.2 {}
 T {at 1.35 V -40 C; short L keeps} 80 -730 0 0 0.2 0.2 {}
 T {the gate fast on wake-up} 80 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 490 -720 0 0 {name=M_pmain l=0.5u w=5u ng=1 m=66 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 490 -720 0 0 {name=M_pmain[65:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 510 -750 0 0 {name=l61 lab=VCC}
 C {lab_pin.sym} 470 -720 0 0 {name=l62 lab=pmos_gate}
 C {lab_pin.sym} 510 -690 0 0 {name=l63 lab=vb_main}
 C {lab_pin.sym} 510 -720 0 0 {name=l64 lab=VCC}
 T {66 units: 0.33 mA, so Q1} 660 -750 0 0 0.2 0.2 {}
 T {runs at 6.0 mA at tt} 660 -730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -90 -580 0 0 {name=M_paux l=0.5u w=5u ng=1 m=17 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -90 -580 0 0 {name=M_paux[16:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -70 -610 0 0 {name=l65 lab=VCC}
 C {lab_pin.sym} -110 -580 0 0 {name=l66 lab=pmos_gate}
 C {lab_pin.sym} -70 -550 0 0 {name=l67 lab=vb_aux}
@@ -197,10 +198,15 @@ C {lab_pin.sym} 2990 -990 0 0 {name=l95 lab=casc_switch}
 C {lab_pin.sym} 2990 -930 0 0 {name=l96 lab=vb_casc}
 T {470 ohm: 70 MHz corner} 3160 -990 0 0 0.2 0.2 {}
 T {with C_casc} 3160 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2410 -820 0 0 {name=C_casc model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2410 -820 0 0 {name=C_casc model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2410 -850 0 0 {name=l97 lab=vb_casc}
 C {lab_pin.sym} 2410 -790 0 0 {name=l98 lab=GND}
-T {5 pF decoupling} 2580 -850 0 0 0.2 0.2 {}
+T {1.75 pF to GND and 3.25 pF to VCC, in the} 2580 -850 0 0 0.2 0.2 {}
+T {divider's ratio: vb_casc follows a VCC ramp} 2580 -830 0 0 0.2 0.2 {}
+T {at once instead of in 2.8 us} 2580 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2410 -560 0 0 {name=C_casc_top model=cap_cmim w=46.5e-6 l=46.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2410 -590 0 0 {name=l191 lab=VCC}
+C {lab_pin.sym} 2410 -530 0 0 {name=l192 lab=vb_casc}
 C {sg13g2_pr/rhigh.sym} 2990 -820 0 0 {name=R_div_top w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=6 m=1}
 C {lab_pin.sym} 2990 -850 0 0 {name=l99 lab=VCC}
 C {lab_pin.sym} 2990 -790 0 0 {name=l100 lab=vb_casc}
@@ -359,3 +365,76 @@ C {lab_pin.sym} 4220 420 0 0 {name=l180 lab=clamp_bar}
 C {lab_pin.sym} 4260 450 0 0 {name=l181 lab=GND}
 C {lab_pin.sym} 4260 420 0 0 {name=l182 lab=GND}
 T {2 um} 4410 390 0 0 0.2 0.2 {}
+
+T {LG gating} -2300 -1100 0 0 0.3 0.3 {}
+T {vlogic is another supply, so LG may sit at 1.08 V under a 1.65 V VCC while disabled.} -2300 -1060 0 0 0.2 0.2 {}
+T {The LG inverter then conducts, so its supply is switched off with EN.} -2300 -1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2240 -960 0 0 {name=M_lg_en l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -2220 -990 0 0 {name=l183 lab=VCC}
+C {lab_pin.sym} -2260 -960 0 0 {name=l184 lab=enable_bar}
+C {lab_pin.sym} -2220 -930 0 0 {name=l185 lab=lg_supply}
+C {lab_pin.sym} -2220 -960 0 0 {name=l186 lab=VCC}
+T {4 um: twice M_lg_p, keeps the trip point} -2070 -990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2240 -820 0 0 {name=M_lg_off l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -2220 -850 0 0 {name=l187 lab=high_gain}
+C {lab_pin.sym} -2260 -820 0 0 {name=l188 lab=enable_bar}
+C {lab_pin.sym} -2220 -790 0 0 {name=l189 lab=GND}
+C {lab_pin.sym} -2220 -820 0 0 {name=l190 lab=GND}
+T {Holds high_gain low when disabled} -2070 -850 0 0 0.2 0.2 {}
+T {Wake precharge} 4940 -1100 0 0 0.3 0.3 {}
+T {For a short pulse after EN rises, a second copy of the reference sinks twice IREF from the} 4940 -1060 0 0 0.2 0.2 {}
+T {PMOS gates, so every mirror output runs at three times its current while its decoupling charges.} 4940 -1040 0 0 0.2 0.2 {}
+T {The replicas clamp vb_main and vb_aux, so they settle 28 mV and 0.1 V high at most and fall back within ns.} 4940 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -900 0 0 {name=M_boost l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -930 0 0 {name=l200 lab=boost_drain}
+C {lab_pin.sym} 4980 -900 0 0 {name=l201 lab=IREF}
+C {lab_pin.sym} 5020 -870 0 0 {name=l202 lab=GND}
+C {lab_pin.sym} 5020 -900 0 0 {name=l203 lab=GND}
+T {Twice M_mirror: 100 uA while precharging} 5150 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -900 0 0 {name=M_boost_en l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 -930 0 0 {name=l204 lab=pmos_gate}
+C {lab_pin.sym} 5580 -900 0 0 {name=l205 lab=precharge}
+C {lab_pin.sym} 5620 -870 0 0 {name=l206 lab=boost_drain}
+C {lab_pin.sym} 5620 -900 0 0 {name=l207 lab=GND}
+T {Same switch as M_mirror_en} 5750 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -760 0 0 {name=M_timer_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -790 0 0 {name=l208 lab=VCC}
+C {lab_pin.sym} 4980 -760 0 0 {name=l209 lab=enable_bar}
+C {lab_pin.sym} 5020 -730 0 0 {name=l210 lab=timer_source}
+C {lab_pin.sym} 5020 -760 0 0 {name=l211 lab=VCC}
+C {sg13g2_pr/rppd.sym} 5600 -760 0 0 {name=R_timer w=0.5e-6 l=16e-6 model=rppd body=GND b=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 5600 -790 0 0 {name=l212 lab=timer_source}
+C {lab_pin.sym} 5600 -730 0 0 {name=l213 lab=timer}
+T {50 kohm in 6 legs: the pulse ends 10 to 20 ns} 5750 -790 0 0 0.2 0.2 {}
+T {after EN, once the mirror gates have settled} 5750 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 -620 0 0 {name=C_timer model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5600 -650 0 0 {name=l214 lab=timer}
+C {lab_pin.sym} 5600 -590 0 0 {name=l215 lab=GND}
+T {0.5 pF timing} 5750 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -620 0 0 {name=M_timer_n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -650 0 0 {name=l216 lab=timer}
+C {lab_pin.sym} 4980 -620 0 0 {name=l217 lab=enable_bar}
+C {lab_pin.sym} 5020 -590 0 0 {name=l218 lab=GND}
+C {lab_pin.sym} 5020 -620 0 0 {name=l219 lab=GND}
+T {Empties the timer while disabled} 5150 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -480 0 0 {name=M_pre_p1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -510 0 0 {name=l220 lab=VCC}
+C {lab_pin.sym} 4980 -480 0 0 {name=l221 lab=enable_bar}
+C {lab_pin.sym} 5020 -450 0 0 {name=l222 lab=precharge_stack}
+C {lab_pin.sym} 5020 -480 0 0 {name=l223 lab=VCC}
+T {NOR of enable_bar and the timer} 5150 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -480 0 0 {name=M_pre_p2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 -510 0 0 {name=l224 lab=precharge_stack}
+C {lab_pin.sym} 5580 -480 0 0 {name=l225 lab=timer}
+C {lab_pin.sym} 5620 -450 0 0 {name=l226 lab=precharge}
+C {lab_pin.sym} 5620 -480 0 0 {name=l227 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -340 0 0 {name=M_pre_n1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -370 0 0 {name=l228 lab=precharge}
+C {lab_pin.sym} 4980 -340 0 0 {name=l229 lab=enable_bar}
+C {lab_pin.sym} 5020 -310 0 0 {name=l230 lab=GND}
+C {lab_pin.sym} 5020 -340 0 0 {name=l231 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -340 0 0 {name=M_pre_n2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 -370 0 0 {name=l232 lab=precharge}
+C {lab_pin.sym} 5580 -340 0 0 {name=l233 lab=timer}
+C {lab_pin.sym} 5620 -310 0 0 {name=l234 lab=GND}
+C {lab_pin.sym} 5620 -340 0 0 {name=l235 lab=GND}

@@ -16,16 +16,16 @@ C {iopin.sym} -560 -230 0 0 {name=p8 lab=en_bleed}
 C {iopin.sym} -560 -200 0 0 {name=p9 lab=GND}
 
 T {Input coupling} -400 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -360 -340 0 0 {name=C_in model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -360 -340 0 0 {name=C_in model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -360 -370 0 0 {name=l1 lab=rf_in}
 C {lab_pin.sym} -360 -310 0 0 {name=l2 lab=base}
-T {1.4 pF, series-resonates Lg} -340 -350 0 0 0.2 0.2 {}
+T {0.9 pF, series-resonates Lg with C_be} -340 -350 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} -360 -200 0 0 {name=C_be model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -360 -230 0 0 {name=l3 lab=base}
 C {lab_pin.sym} -360 -170 0 0 {name=l4 lab=emit}
-T {0.73 pF sets fT,eff near 25 GHz,} -340 -210 0 0 0.2 0.2 {}
-T {so Re(Zin) is 50 ohm with Le 0.2 nH} -340 -190 0 0 0.2 0.2 {}
+T {0.75 pF: fT,eff and Le 0.36 nH set Re(Zin),} -340 -210 0 0 0.2 0.2 {}
+T {chosen with the low-gain branches} -340 -190 0 0 0.2 0.2 {}
 
 T {Base feed} -400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -360 -40 0 0 {name=R_b w=1e-6 l=3.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
