@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_main lna_aux lna_gainsw lna_tap lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall
+BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall powerup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME := build/xhome
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -34,7 +34,7 @@ build/layout/%.mag: layout/%.tcl layout/pcell.py
 
 # main job: every bench at the typical corner, then the results tables; a missed row or a failed
 # run is listed at the end and fails the target, after every bench has run
-typical: netlists
+typical: netlists layouts
 	@missed=""; \
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \

@@ -3,7 +3,7 @@ Vsw gate_src 0 {vlogic}
 Rsw gate_src sw_gate 1k
 V1 a 0 dc 0 ac 1 portnum 1 z0 50
 V2 b 0 dc 0 ac 0 portnum 2 z0 50
-Xdut a b sw_gate 0 lna_gainsw
+Xdut a b sw_gate 0 0 lna_gainsw
 
 .control
 sp lin 3 3.3e9 3.7e9

@@ -3,9 +3,11 @@ LNA design
 
 The amplifier is a single-ended npn13G2 cascode with inductive emitter degeneration, tuned at the
 collector and tapped down to 50 ohm by two MIM capacitors. An sg13_lv NMOS at the cascode node
-(M_aux) takes part of the third-order intermodulation out, a switched feedback branch from the
-collector to the base gives the low-gain mode, and a gated current-mirror bias generator sets every
-bias from the 50 uA reference. The three coils are lumped models with a Q of 10 outside the core.
+(M_aux) takes part of the third-order intermodulation out. Two switched branches give the low-gain
+mode, one feeding the collector back to the base and one loading the tank. A gated current-mirror
+bias generator sets every bias from the 50 uA reference and precharges its decoupling at wake-up.
+The three coils are lumped models with a Q of 10 outside the core, and the four core leaves are
+drawn and simulated extracted.
 
 .. code-block:: text
 
@@ -14,7 +16,8 @@ bias from the 50 uA reference. The three coils are lumped models with a Q of 10 
                                     C_be    emit   M_aux vb_casc Lc to VCC     C2 to GND
                                       |       |
                                     emit    Le to GND
-    coll --| C_f1 |-- R_f -- M_sw --| C_f2 |-- base          (low gain, M_sw on)
+    coll --| C_f1 |-- R_f -- M_sw --| C_f2 |-- base          low gain: feedback branch
+    coll --| C_t |-- R_t -- M_t -- GND                       low gain: load branch
     lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed
 
 Cells
@@ -29,32 +32,34 @@ Cells
      - Ports
    * - lna
      - SPICE
-     - lna_core, lna_bias, three coils (Lg 3 nH, Le 0.2 nH, Lc 2.3 nH)
+     - lna_core, lna_bias, three coils (Lg 3.15 nH, Le 0.36 nH, Lc 2.05 nH)
      - RFIN RFOUT VCC GND EN LG IREF
    * - lna_core
      - SPICE
-     - the four leaves to be drawn and their estimated wire loads
-     - rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate en_bleed GND
+     - the four drawn leaves and estimated loads for the wiring between them
+     - rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate precharge en_bleed GND
    * - lna_main
-     - xschem
+     - xschem, drawn
      - Q1 (2 x Nx=10), Q2 (2 x Nx=10), C_in, C_be, R_b, cn bleed
      - rf_in base emit cn coll vb_main vb_casc en_bleed GND
    * - lna_aux
-     - xschem
+     - xschem, drawn
      - M_aux (160/0.13 um, 16 fingers), C_ac, R_g
      - cn vb_aux GND
    * - lna_gainsw
-     - xschem
-     - C_f1, R_f, M_sw, C_f2, channel and gate rhigh
-     - a b sw_gate GND
+     - xschem, drawn
+     - feedback branch C_f1, R_f, M_sw, C_f2; load branch C_t, R_t, M_t; channel and gate rhigh;
+       precharge switches M_pd, M_ps
+     - a b sw_gate precharge GND
    * - lna_tap
-     - xschem
-     - C1 and C2, four 15 um cap_cmim units each
+     - xschem, drawn
+     - C1 and C2, four 14.4 um cap_cmim units each
      - coll rfout GND
    * - lna_bias
      - xschem
-     - reference mirror, HBT and NMOS replicas, vb_casc switch, divider and turn-off clamp, logic
-     - VCC GND IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed
+     - reference mirror, HBT and NMOS replicas, vb_casc switch and divider, turn-off clamp, wake
+       precharge, EN and LG logic
+     - VCC GND IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed precharge
    * - coil
      - SPICE
      - ideal L with R = 2 pi 3.5 GHz L / 10
@@ -67,26 +72,47 @@ Q1 runs at 6 mA from a one-emitter replica fed 0.33 mA by the PMOS mirror. The r
 resistor is 20 times R_b, so both see the same base-current drop and the 20:1 area ratio holds.
 M_aux is biased by a one-finger replica fed 85 uA. It draws about 1.55 mA at typical, more than 16
 times the replica, because its drain sits at cn (0.66 V) while the replica's sits at its gate
-(0.49 V). The cascode base is VCC through an hv PMOS and a 470 ohm, 5 pF filter, so Vce1 is
-VCC - Vbe2, 0.45 V at ss_cold and 0.87 V at ff_hot. The whole amplifier draws 8.0 mA, 12.0 mW at
-typical (op and wake, tt).
+(0.49 V). The cascode base is VCC through an hv PMOS and a 470 ohm filter, so Vce1 is VCC - Vbe2,
+0.45 V at ss_cold and 0.74 to 0.86 V at the fast corners (op, every corner). The whole amplifier
+draws 7.8 mA, 11.7 mW at typical (op and wake, tt).
+
+The mirror's units are repeated instances (ten 5/0.5 um units in the diode, 66 for the main
+replica, 17 for the auxiliary one), so each unit takes its own mismatch draw. The kit already
+scales the threshold and mobility mismatch of an m-fold device by one over the square root of m,
+but its 3 nm width and length terms are drawn once per instance, which is 0.6 % of a 0.5 um length.
+At ss_cold the main copy has 0.45 V across it against 0.88 V on the diode, and it still copies
+within 2.6 % (0.6 % at typical, 1.1 % at ff_hot). The auxiliary copy, whose drain sits near the
+diode's, is within 1.1 %, so the auxiliary-to-main ratio moves by 0.6 % over those corners (op with
+a current probe in each copy, schematic). We did not lengthen the mirror, because a longer
+channel slows the mirror gate at wake-up, and this ratio error is small next to the spread of
+M_aux's own current with cn.
 
 Input match and noise
 ---------------------
 
-The real part of the input impedance is about 2 pi fT,eff Le. C_be of 0.73 pF sets fT,eff near
-25 GHz, so Le of 0.2 nH gives 50 ohm together with rb, re and the coil losses. C_in (1.4 pF) is
-larger than the base capacitance, so the series resonance needs only 3 nH for Lg, whose loss is the
-largest noise term after Q1. At 3.8 GHz and ss_hot the noise bench lists the source itself at
-49 %, Q1's two halves at 15 % each, Lg at 7 %, R_b at 5 % and M_aux at 4 % of the output noise.
+The real part of the input impedance is about 2 pi fT,eff Le. C_be (0.75 pF) and Le (0.36 nH) set
+it together with rb, re and the coil losses, and C_in (0.9 pF) with Lg (3.15 nH) tunes the series
+resonance. These four, the tap, Lc and both low-gain branches were chosen together for S11 in both
+modes, the step and high-gain S21 at all five corners (see Low gain). Le is larger than the plan's
+0.35 nH, which costs collector shot noise, but the noise figure stays under 3.9 dB at every corner
+(3.83 dB at ss_hot and 3.8 GHz, 2.94 dB at typical, noise, extracted). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
+IIP3 over the first cut comes from.
 
 Gain and output tap
 -------------------
 
-C1 equal to C2 transforms 50 ohm to about 200 ohm at coll. With the 2.3 nH coil's own loss this
-gives a loaded Q near 3, so a 4 % shift of the MIM capacitance costs little at the band edges. The
-off feedback switch still couples coll to base through about 7 fF and costs 0.3 to 1.5 dB of
-high-gain S21, most at ss_cold and 3.8 GHz.
+C1 equal to C2 transforms 50 ohm to about 220 ohm at coll (222 to 230 ohm over three corners on
+the drawn tap, tap bench, extracted). With the 2.05 nH coil's own loss this gives a loaded Q near 3,
+so a 4 % shift of the MIM capacitance costs little at the band edges. Lc was lowered from 2.3 nH
+once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low.
+High-gain S21 runs from 13.5 dB (ss_hot, 3.8 GHz) to 17.0 dB (ff_cold, 3.8 GHz) over the band and
+corners (sparam, extracted).
+
+The spread is process, not temperature. A bias whose current rose fully in proportion to absolute
+temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot up by 0.5 dB and at
+ff_cold down by 0.5 dB (sparam, schematic study). The rest comes from the MIM corners moving the tank
+and the input resonance, and from the HBT corners. We therefore did not add a PTAT loop and its
+start-up hazard. The gain step is held by the branch split below instead.
 
 Cancellation
 ------------
@@ -148,44 +174,132 @@ made the final choices:
 * The cascode-auxiliary form was simulated and lowered IIP3 by 0.1 to 0.4 dB at every bias tried,
   in line with the model, so it was not taken.
 
-The effect at typical, from the iip3_hg bench on the schematic: IIP3 is -0.06 dBm with M_aux biased
-(iip3_hg, tt) and -1.49 dBm with vb_aux grounded at the core (make aux-off, iip3_hg, tt).
+On the drawn core high-gain IIP3 is +3.3 dBm at typical and +0.7 dBm at ss_cold and ss_hot, and
+over 32 mismatch samples it stays between +2.8 and +4.6 dBm at tt and +0.55 and +1.04 dBm at ss_hot
+(iip3_hg, extracted). AUXOFF_LINE
 
 Low gain
 --------
 
-The feedback branch runs from coll to base, with M_sw at the base end. Its blocking capacitors set
-the branch's phase so that it loads the base mostly as a conductance. It gives a step of 11.9 to
-12.6 dB over the band at typical (sparam, tt) and low-gain IIP3 of +8.4 dBm or more at every
-corner (iip3_lg), because the base swing falls with the gain. The channel sits at 0 V through two 100 kohm rhigh, and the gate is fed
-through a third with no decoupling, so at RF the gate follows the channel (least gate drive over
-the channel 1.47 V at typical and 1.31 V at ss_hot, iip3_lg). The step is met at typical but falls
-to 9.77 dB at ss_hot and 3.8 GHz, because it follows the 4.7 dB spread of high-gain S21 over
-corners. Holding that spread with a PTAT share in Q1's bias is the next step.
+LG turns on two branches through one gate node, fed from sw_gate through 20 kohm of rhigh. The
+feedback branch runs from coll to base (C_f1 0.58 pF, R_f about 100 ohm, M_sw 112 um, C_f2 1.0 pF)
+and the load branch from coll to ground (C_t 0.8 pF, R_t about 100 ohm, M_t 108 um). A
+coll-to-base branch alone can only cut the gain by detuning the series-resonant input, because it
+loads the base about gm Zbase times harder than the tank. With that branch alone the best co-design
+of Lg, Le, C_in, C_be, the tap and Lc left low-gain S11 at -5.2 dB for a step of 8.1 to 11.3 dB
+(design failures). The load branch takes its share of the step at the collector, where the cascode
+isolates the input. At typical it gives 4.4 to 6.4 dB alone with S11 at -10.5 dB, the feedback
+branch alone gives 10.0 to 11.3 dB with S11 at -6.0 dB, and both together give 11.7 to 12.6 dB
+with S11 at -8.7 dB (sparam study, tt, with the extracted wiring added as lumped capacitors). The
+feedback branch is kept for linearity, because it lowers the base swing and so raises low-gain
+IIP3.
 
-Low-gain S11 is not met: -5.0 dB at typical and -4.6 dB at ff_cold against -7 dB (sparam). A branch between
-coll and base loads the base about gm Zbase times harder than it loads the tank, so the gain can
-only drop by detuning the series-resonant input. Four attempts, recorded in the design failures,
-found no branch, end pair, input match or output tap that holds both modes' S11 under -7 dB.
+On the drawn core the step is 10.8 to 13.2 dB over the band and the five corners, and low-gain S11
+is -8.3 dB or better (sparam, extracted). The step is smallest at ss_hot and 3.8 GHz, where the
+high-gain tank rolls off faster than the more heavily loaded low-gain one, and largest at ff_cold
+and 3.8 GHz.
+
+Both channels sit at 0 V. M_t's source is on ground, and the feedback channel and M_t's drain are
+held by 10 kohm rhigh, large against the branch impedance at 3.5 GHz but small enough that the step
+coupled through C_f2 when the base rises at enable returns in about 10 ns. The gate is fed with no
+decoupling, so it follows the channel at RF (least gate drive over the channel 1.46 V at typical and 1.30 V at ss_hot, iip3_lg).
 
 Bias, wake-up and turn-off
 --------------------------
 
-EN and LG are buffered by hv inverters on VCC that trip at 0.65 to 0.72 V. Enabled, an NMOS copy of
-the reference diode drives a PMOS diode of ten 5/0.5 um units, whose copies feed the two replicas.
-The short PMOS length keeps the mirror gate fast, so the amplifier is within 1 dB of its final gain
-28 ns after EN at typical and 34 ns at ss_cold (91 ns in low gain) without any precharge pulse
-(wake, wake_lg). No precharge reaches into a leaf.
-Every resistor on a leaf's wake path is sized for a short RC instead: R_b with the base capacitance
-is about 2 ns, R_g with C_ac about 8 ns, and the feedback branch's capacitors move only with the
-base.
+EN and LG are buffered by hv inverters on VCC that trip at 0.65 to 0.72 V. vlogic comes from another
+supply, so LG can sit at 1.08 V under a 1.65 V VCC through an off slot. The LG inverter then
+conducts, so its supply is switched off with EN and its output held low. The off bench runs with LG
+held at 1.08 V as well as low, and the disabled current is the same in both (0.60 uA at tt and 85 C, 1.13 uA at ff_cold and 85 C, off).
+
+Enabled, an NMOS copy of the reference diode drives the PMOS diode, whose copies feed the two
+replicas. For a short self-timed pulse after EN rises, a second NMOS copy sinks another 50 uA from
+the PMOS gates, so every mirror output runs at twice its current while its decoupling charges. The
+pulse ends 15 to 25 ns after EN (a 17 kohm rppd and 0.5 pF timer, read by a NOR with enable_bar).
+The replicas clamp vb_main and vb_aux while it lasts, so they rise only a few tens of mV above their
+final levels and fall back within nanoseconds of its end. vb_casc reaches VCC through 470 ohm in
+2.4 ns and needs no precharge.
+
+The same pulse leaves lna_bias on the precharge port and turns on two minimum hv NMOS in
+lna_gainsw, M_pd and M_ps, which hold both ends of the feedback channel at 0 V. When the base rises
+to its bias at enable, C_f2 (1 pF) lifts the channel with it, and the channel's 10 kohm hold would
+then draw about 60 uA through R_b for 10 to 15 ns. At -40 C a 2 mV sag at the base is 10 % of Q1's
+current, so this one node set the last 1 dB of the wake-up at ss_cold, 44 ns against 23 ns with
+the switches. The gain is within 1 dB of its final value 21 to 29 ns after EN in high gain and 17 to 29 ns in
+low gain over the five corners (wake, wake_lg, extracted).
 
 Disabled, vb_main and vb_aux go to GND and an rhigh divider (1.15 and 2.1 Mohm) holds vb_casc at
-0.65 VCC, so cn sits near 0.55 V and neither HBT sees more than 1.2 V. When EN falls, a self-timed
-clamp (rppd timer, 80 to 140 ns over corners) keeps the cn bleed on and pulls vb_casc to 0.71 VCC
-through a switched rppd divider, then releases both. Without it, vb_casc would decay through the
-weak divider for microseconds while Q2 pulled cn toward 1.2 V. With EN high and no reference, the
-100 kohm bleed holds cn at 1.08 V at ff_hot.
+0.65 VCC, so cn sits near 0.55 V and neither HBT sees more than 1.2 V. The vb_casc decoupling is
+split in the divider's ratio, 1.75 pF to GND and 3.25 pF to VCC. When VCC ramps up with EN low,
+vb_casc then follows at once instead of with the divider's 2.8 us time constant, which had left Q2
+over the card's 1.6 V for up to 3.7 us at ff_cold (peak Vce 1.29 V at ff_cold with the split, powerup).
+
+When EN falls, a self-timed clamp (rppd timer, 80 to 140 ns over corners) keeps the cn bleed on and
+pulls vb_casc to 0.71 VCC through a switched rppd divider, then releases both. Without it, vb_casc
+would decay through the weak divider for microseconds while Q2 pulled cn toward 1.2 V. With EN high
+and no reference, the 100 kohm bleed holds cn at 1.08 V at ff_hot (op with IREF at 0)..
+
+The reference sink is not gated. IREF is sunk by the diode-connected M_ref at all times, so the IP
+draws 50 uA from the chip's reference while disabled, with the pin at 0.65 to 0.83 V (off, every
+corner). Gating it would leave the pin to the reference's compliance while disabled and make M_ref's
+3 pF gate slew back at wake-up. The owner of the reference can switch it off with EN if the 50 uA
+matters.
+
+Layout
+------
+
+The four core leaves are drawn by one Magic script each in layout/, which places kit devices
+(npn13G2, rppd and rhigh as KLayout PCells through layout/pcell.py, MIM and MOS from Magic's own
+generators) and wires them by hand. make layouts writes them to build/layout, and every locked row
+is judged on their extraction. lna_bias stays a schematic. Each leaf also has a configuration of its
+own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65 V, -40 C) extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size
+     - Matching and wiring
+     - Own row
+   * - lna_main
+     - 51 x 69 um
+     - Q1's halves in one mirrored row with Q2's above, each pair abutted about one axis with equal
+       emitter and base wiring. Both Q1 emitter bars go straight up through Metal3 to TopMetal1
+       onto one 42 x 4.4 um pad, the emit port. The base bus is fed from both ends by mirrored
+       Metal5 legs from C_in and C_be.
+     - cascode current with vb_main from a replica, 6.0 to 6.3 mA (limits 5.0 to 7.5 mA)
+   * - lna_aux
+     - 36 x 50 um
+     - sixteen one-finger devices with every drain on the same side, so each finger carries its
+       current the same way as the one-finger replica in lna_bias. C_ac sits over the row.
+     - M_aux over a one-finger replica at the same bias, 16.0 (15.5 to 16.5)
+   * - lna_gainsw
+     - 50 x 97 um
+     - M_sw mirror-symmetric about the channel, with R_hd and R_hs, and M_pd and M_ps, mirror images
+       with equal wiring (drain-to-gate 3.31 fF, source-to-gate 3.30 fF). Via1 only on the last
+       6 um of each strip, which cut drain-to-source from 23 to 8.6 fF. The precharge line runs
+       over the ground rail, so it couples equally to drain and source. Two substrate taps.
+     - through admittance of the feedback branch at 3.5 GHz, 4.1 to 4.4 mS (3.8 to 4.9 mS)
+   * - lna_tap
+     - 75 x 50 um
+     - eight identical units in a checkerboard, C1 and C2 with one common centroid. C1's top plates
+       are reached on TopMetal2, so no coll metal crosses a ground strap.
+     - resistance seen at coll with 50 ohm on rfout, 220 to 230 ohm (195 to 255 ohm)
+
+.. image:: layout.png
+
+The picture is written by doc/plot_layout.py from the scripts' output.
+
+Extraction gives capacitance only, so the drawn wiring's inductance and resistance are not
+simulated. By hand they are small against the coils. The emitter stack of lna_main adds 2 to 3 pH
+in series with Le (0.36 nH) if the coil lands at the pad's centre. The base legs add about 10 pH to
+Lg, and the C_be loop 3 to 4 pH. The feedback path through lna_gainsw is about 110 um of mostly wide
+plate, near 0.1 nH against a branch impedance near 230 ohm, and the load path about 65 pH. In
+lna_tap the coll bar adds 25 to 45 pH to C1's path and the ground path 30 to 70 pH to C2's, which
+raise their effective values by 2 and 3 % at 3.5 GHz. M_sw's strips run on Metal1 alone for about
+29 um, about 3 ohm more on-resistance that extraction does not see (about 1 % of the branch).
+lna_core keeps 5 to 20 fF for the wiring between the leaves and out to the coil and pad terminals,
+which no leaf draws.
 
 Verification
 ------------
@@ -213,20 +327,34 @@ with 1 ns edges, VCC from vdd and IREF from its own 50 uA source.
      - .sp, 0.1 to 20 GHz, both modes
      - mu_hg_min, mu_lg_min
    * - iip3_hg, iip3_lg
-     - two tones at 3.49 and 3.51 GHz, 100 ns window after 100 ns
-     - iip3_dbm, vce_peak_v, lv_peak_v, and M_sw's least gate drive in low gain
+     - two tones at 3.49 and 3.51 GHz, 100 ns window after 50 ns, 4 ps steps
+     - iip3_dbm, vce_peak_v, lv_peak_v, spur_rejection_db, and M_sw's least gate drive in low gain
    * - wake, wake_lg
      - 400 ns from EN rising, -30 dBm at 3.5 GHz, final gain from 300 to 400 ns
-     - wake_ns, gain_db, p_mw, lv_peak_v, base error at 200 ns
+     - wake_ns, gain_db, p_mw, lv_peak_v, spur_rejection_db, base error at 200 ns
    * - off
-     - settled transient with EN low
-     - idd_off_ua, vce_max_v, lv_max_v
+     - settled transient with EN low, LG low and then held at 1.08 V
+     - idd_off_ua, vce_max_v, lv_max_v, iref_off_ua and the IREF pin voltage
+   * - powerup
+     - VCC ramped from 0 in 1 us with EN low, 6 us
+     - vce_peak_v (project row vce_peak_powerup), lv_peak_v (lv_peak_powerup)
    * - en_fall
      - 4 us from EN falling, high gain
      - lv_peak_v (project row lv_peak_enfall), vce_peak_v, settled Vce and cn
 
-The FFT, envelope, stability-factor and noise-share scripts in meas/ are product code with their
-own tests. The IP has no clocked logic, so the sign-off check's logic items (a self-checking bench,
-an Icarus reset test, the OpenROAD flow and a planted logic fault) do not apply. The SystemVerilog model, its command bench and the layouts come later. The model's
-bench must run the two-tone transient in both modes at each corner and hand the IIP3 figures to the
-model, and the model's IIP3 must be checked against them as well as its gain.
+The two-tone window starts at 50 ns and the step is 4 ps. Against a 100 ns start and 2 ps steps
+this moved IIP3 by 0.03 dB at tt and 0.01 dB at ss_cold and halved the run time (iip3_hg,
+extracted). The wake benches keep 5 ps steps, because 10 ps lowered the settled gain by 0.2 dB.
+
+The FFT, envelope, spectral-line, stability-factor and noise-share scripts in meas/ are product
+code with their own tests. Each drawn leaf has a bench of its own (lna_main, lna_aux, lna_gainsw,
+lna_tap) for its own configuration. Two planted faults are patches applied to a copy of the
+project by the sign-off run. In the circuit, M_lg_en's gate is wired to enable instead of
+enable_bar, so the gain switch no longer follows LG, and sparam's s21_hg must fail. In the layout,
+lna_tap's C2 top-plate tabs are drawn on Metal5, the bottom-plate layer, and LVS must fail.
+
+The IP has no clocked logic, so the sign-off check's logic items (a self-checking bench, an Icarus
+reset test, the OpenROAD flow and a planted logic fault) do not apply. The SystemVerilog model and
+its command bench come later. The model's bench must run the two-tone transient in both modes at
+each corner and hand the IIP3 figures to the model, and the model's IIP3 must be checked against
+them as well as its gain.

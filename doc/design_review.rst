@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reviewers who had no part in it and who worked
-concrete cases through it by hand. Each finding below names its failing case, its severity, what was
+concrete cases through it by hand, and the first transistor-level cut once more by simulation. Each finding below names its failing case, its severity, what was
 done about it and the test or run that covers it. "Run" means the covering bench has been simulated
 at the corners named and the figure is in the results of the sign-off configuration; "not yet run"
 means the bench or make target does not exist yet.
@@ -27,23 +27,23 @@ First review
      - The typical gain is set near 20 dB at 3.5 GHz and the tank is loaded to a Q near 3 with C1
        equal to C2, so the band edges lose little when the tank moves.
      - sparam at all five corners, with S21 at 3.3 and 3.8 GHz printed (run). Passives against
-       transistors crossing: not yet run.
+       transistors: make crossings (run once, outside CI).
    * - DR-2
      - Low-gain S11 with the feedback resistor from coll to base. The collector lags the base by
        about 90 degrees, so the resistor loads the base like an inductor and S11 comes out near
        -5 dB.
      - serious
      - The ends and both blocking capacitors came from sweeps over all corners and the six band
-       frequencies. coll to base was kept, since every other pair left low-gain mu under 1. No
-       fix reaches -7 dB in low gain: the row is open at -4.6 dB after four recorded attempts.
+       frequencies. coll to base was kept, since every other pair left low-gain mu under 1. A
+       second branch loading the tank takes part of the step (DR-14), and low-gain S11 is -8.3 dB
+       or better.
      - sparam in both modes at every corner (run). Zin on a Smith chart: not yet run.
    * - DR-3
      - Gain step at the band edges. The high-gain tank rolls off faster than the low-gain one, so
        the step falls to 7 to 14 dB over corners with a fixed feedback resistor.
      - serious
-     - The step is budgeted at 10.5 to 13.5 dB at every corner and frequency. It is met at
-       typical, but the high-gain spread (15.8 to 20.5 dB) is not held yet, so ss_hot falls under
-       10 dB at 3.8 GHz. The row is open until a PTAT share holds the spread.
+     - The step is budgeted at 10.5 to 13.5 dB at every corner and frequency. The load branch makes
+       part of it a ratio of resistances, and it is 10.8 to 13.2 dB on the drawn core (DR-15).
      - sparam, gain_step_db at six frequencies and five corners (run).
    * - DR-4
      - Noise figure with Le of 0.45 nH. Collector shot noise grows as (f/fT,eff) squared, giving
@@ -62,16 +62,13 @@ First review
        kept, biased at the noise limit, and the base feed is made low-impedance at 20 MHz (R_b of
        1 kohm).
      - iip3_hg at every corner (run); make aux-off and make volterra at tt (run). IIP3 against
-       input power from -36 to -24 dBm with the aux on and off: not yet run.
+       input power from -40 to -20 dBm with the aux on and off: make tone-sweep (run once).
    * - DR-6
      - Wake-up at ss_cold. 1 dB of gain needs Q1's base within 3.4 mV, and C_f2 charging through
        R_b and the channel rhigh leaves a 60 ns pole: 255 to 322 ns from EN.
      - serious
-     - R_b is 1 kohm, about 2 ns with the base capacitance. C_f2 moves the feedback channel by
-       about 0.4 V at enable and the channel rhigh return it in about 150 ns, but in high gain the
-       switch is off, and in low gain the base is within 0.45 mV of its final value 200 ns after EN
-       at every corner (wake_lg).
-       No precharge reaches into a leaf (see DR-13).
+     - R_b is 1 kohm, about 2 ns with the base capacitance. C_f2 lifts the feedback channel at
+       enable, and the precharge pulse holds the channel at 0 V while C_f2 charges (DR-16).
      - wake and wake_lg at every corner, with the base error at 200 ns printed (run).
    * - DR-7
      - CI time. About 100 runs; a 1 us transient at 3.5 GHz is 70k to 220k points.
@@ -87,11 +84,10 @@ First review
      - Low gain at ss_cold with -20 dBm tones. With M_sw's gate held at VCC, the channel's
        envelope eats the overdrive and IIP3 falls to about -3 dBm.
      - serious
-     - M_sw's gate is fed through a 100 kohm rhigh with no decoupling, so it follows the channel.
-       Ron is 21 to 58 ohm, more than the plan's 10 % of R_f, and counts in the feedback
-       resistance.
+     - M_sw's gate is fed through a 20 kohm rhigh with no decoupling, so it follows the channel.
+       Ron counts in the feedback resistance, and the load branch carries part of the step.
      - iip3_lg at every corner, with M_sw's least gate drive printed (run). Slow models at 1.65 V:
-       not yet run.
+       make crossings (run once, outside CI).
    * - DR-10
      - EN high with IREF open at ff_hot. Q1 and M_aux are off and cn climbs to VCC minus a
        leakage-level Vbe, 1.15 to 1.24 V.
@@ -132,7 +128,103 @@ Second review
        was to short, and a single active-high line would not turn on an hv NMOS at the base level
        at ss_cold.
      - moderate
-     - No precharge reaches a leaf. Every resistor on a leaf's wake path is sized for a short RC
-       instead (R_b 1 kohm, R_g 5 kohm), and lna_bias needs no precharge pulse at all, because its
-       short-channel PMOS mirror starts in a few nanoseconds.
-     - wake and wake_lg at ss_cold, base error at 200 ns (run).
+     - The pulse reaches lna_gainsw only, where it turns on two hv NMOS that pull the feedback
+       channel's ends to GND, so their gates see the full VCC. The other leaves' resistors are
+       sized for a short RC instead (R_b 1 kohm with the base, R_g 1 kohm with C_ac). See DR-16.
+     - wake and wake_lg at every corner, base error at 200 ns (run).
+
+Review of the first cut
+-----------------------
+
+The transistor-level first cut was reviewed by simulation against the specification. The fixes
+below changed lna_bias, lna_gainsw and the input network, and were made before the core leaves
+were drawn, except the gain switch's precharge switches, which were added to its drawing after.
+The figures are from the extracted core with lna_bias as a schematic unless a run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - Low-gain S11 was left at -4.6 dB with the input network searched only along Lg and C_in.
+       A linear study with Le and C_be moved reached -7.7 to -8.0 dB at typical, at 10.0 to 10.7 dB
+       of step.
+     - serious
+     - Le, Lg, C_in, C_be, the tap, Lc and the low-gain branches were searched together at all
+       five corners. One coll-to-base branch still left S11 at -5.2 dB for a step of 8.1 to 11.3 dB,
+       so a second branch enabled by the same gate loads the tank (C_t, R_t, M_t). Low-gain S11 is
+       -8.3 dB or better (design description, Low gain; design failures, attempts 5 to 7).
+     - sparam at every corner, rows s11_lg, s11_hg and gain_step (run, extracted).
+   * - DR-15
+     - Gain step 9.77 dB at ss_hot and 3.8 GHz. High-gain S21 spreads 4.7 dB over corners, as IREF
+       holds Ic while gm falls with temperature and M_sw's Ron moves from 21 to 58 ohm.
+     - serious
+     - A study with a fully PTAT bias moved S21 only 0.5 dB at ss_hot and ff_cold, so the spread
+       is process and no PTAT loop was added. The load branch makes part of the step a ratio of
+       the tank's resistance to R_t, and the step is 10.8 to 13.2 dB at every corner and band
+       frequency. High-gain S21 spreads 13.5 to 17.0 dB (3.5 dB), so the 2.5 dB aim is missed.
+     - sparam, gain_step_db at six frequencies and five corners (run, extracted).
+   * - DR-16
+     - No precharge, although the specification asks for one. The gain switch's nodes return in
+       150 ns and set the 91 ns low-gain wake-up at ss_cold.
+     - moderate
+     - A self-timed pulse after EN doubles the mirror currents while vb_main and vb_aux charge
+       (the replicas clamp them) and pulls the feedback channel's ends to GND while C_f2 charges
+       from vb_main. The channel holds are 10 kohm, not 100 kohm. vb_casc settles through 470 ohm
+       in 2.4 ns and needs none. High gain is within 1 dB in 21 to 29 ns and low gain in 17 to 29 ns, against 34 and
+       91 ns at ss_cold before.
+     - wake and wake_lg at every corner (run, extracted).
+   * - DR-17
+     - VCC ramping from 0 to 1.65 V in 1 us with EN low at ff_cold. The 1.15 and 2.1 Mohm divider
+       charges C_casc with a 2.8 us time constant, so vb_casc is at 0.17 V at the end of the ramp
+       and Q2's Vce peaks at 1.645 V, over the card's 1.6 V for up to 3.7 us.
+     - serious
+     - C_casc is split in the divider's ratio, 1.75 pF to GND and 3.25 pF to VCC, so vb_casc
+       follows the ramp. Peak Vce is 1.29 V at ff_cold.
+     - powerup at every corner, project rows vce_peak_powerup (at most 1.6 V) and lv_peak_powerup
+       (at most 1.2 V) (run).
+   * - DR-18
+     - LG held at 1.08 V while VCC is 1.65 V and EN is low. The LG inverter's PMOS conducts into
+       its NMOS, and the disabled current at ff_hot is 2.36 uA against the 2 uA stretch row.
+     - moderate
+     - The LG inverter's supply is switched off with EN and its output held low while disabled.
+       The disabled current is 1.13 uA at ff_hot, the same with LG low or high.
+     - off at every corner, with LG low and then held at 1.08 V (run).
+   * - DR-19
+     - M_ref sinks IREF at all times, so the IP draws 50 uA from the chip's reference while
+       disabled, beside about 1 uA from VCC.
+     - minor
+     - Kept and stated in the pin table and the results. Gating the sink would leave the pin at
+       the reference's compliance while disabled and slow the mirror at wake-up.
+     - off prints iref_off_ua (50 uA) and the pin voltage beside idd_off_ua at every corner (run).
+   * - DR-20
+     - Large signals at tt. High-gain IIP3 is flat from -40 to -30 dBm a tone but falls to
+       -5.3 dBm at -25 dBm and -8.5 dBm at -20 dBm, where peak Vce reaches 1.47 and 1.96 V.
+     - moderate
+     - The tone level is swept in both modes with M_aux on and off at tt and ss_hot, and the 1 dB
+       compression point and the largest input with peak Vce under 1.6 V are recorded
+       (design description, Large signals).
+     - make tone-sweep (run once, outside CI).
+   * - DR-21
+     - The two-tone and wake benches look only at their tone bins, and mu is only 1.0003 at 0.1 GHz.
+       An oscillation out of the band would pass every row.
+     - moderate
+     - meas/spectrum.py finds the largest line between 50 MHz and 20 GHz that no product of the
+       tones up to ninth order explains, in each two-tone and wake window. The tones are at least
+       115 dB above it at every corner.
+     - project rows spur_hg, spur_lg, spur_wake_hg and spur_wake_lg, at least 40 dB (run).
+   * - DR-22
+     - The PMOS mirror copies (m = 10, 66 and 17) each take one mismatch draw, and at ss_cold
+       M_pmain has 0.45 V across it against 0.88 V on its diode, so the copy ratio moves with the
+       corner.
+     - moderate
+     - The units are repeated instances, each with its own draw. The copy error was measured at
+       2.6 % at ss_cold and the auxiliary-to-main ratio moves 0.6 % over corners, so the mirror was
+       left at L = 0.5 um to keep its gate fast (design description, Operating point).
+     - iip3_hg_mismatch, 16 samples at tt and ss_hot (run); make mismatch-corners at the other
+       three corners (run once, outside CI).

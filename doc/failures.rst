@@ -74,9 +74,8 @@ attempts were made, all with full S-parameter runs at the five corners:
    taps that keep high-gain S21 above 13.5 dB (sweep, linear model checked against the full
    simulation to 0.01 dB).
 
-Meeting the row would take a second, ground-referenced switched branch that loads the tank, which
-the specification's low-gain network does not include. Such a branch alone lowers the base swing
-by only 1 to 2.6 dB, so low-gain IIP3 at ss_cold would fall to about 0 dBm.
+At that point we judged that meeting the row would take a second, ground-referenced switched branch
+that loads the tank. Three more attempts followed (below), and the third met the row.
 
 Low-gain stability at ff_cold
 -----------------------------
@@ -93,8 +92,9 @@ The step is 11.9 to 12.6 dB at typical but 9.77 dB at ss_hot and 3.8 GHz (sparam
 the 10 dB row. It follows the 4.7 dB spread of high-gain S21 over corners (15.8 dB at ss_hot, 20.5
 dB at ff_cold), because IREF holds Ic fixed while gm falls with temperature, and because M_sw's Ron
 runs from 21 to 58 ohm. Stronger feedback lifts ss_hot but pulls low-gain mu under 1 at ff_cold
-(R_f of 93 ohm gave 9.96 dB and mu 0.934, sweep). The fix belongs to the corner work: a PTAT share in
-Q1's bias to hold the high-gain spread.
+(R_f of 93 ohm gave 9.96 dB and mu 0.934, sweep). A PTAT share in Q1's bias was the planned fix, but
+a study showed the spread to be process, not temperature (below). The step was met by the load
+branch of the seventh low-gain attempt.
 
 Precharge pulse
 ---------------
@@ -102,12 +102,64 @@ Precharge pulse
 A self-timed pulse that boosted the mirror currents four times at EN lifted the gain 2.5 to 3.6 dB
 above its final value while it lasted, so the wake-up time simply ended with the pulse and ss_cold
 gained about 4 ns (bias sweep, ss_cold). A PMOS mirror length of 0.5 um instead cut the gate
-capacitance four times and gave 22 to 34 ns with no pulse, so the pulse was dropped.
+capacitance four times and gave 22 to 34 ns with no pulse, so the pulse was dropped. A gentler
+pulse came back later (precharge held too long, below).
 
 Auxiliary replica ratio
 -----------------------
 
 Fed 94 uA, the one-finger replica set 1.70 mA in M_aux at typical instead of 1.5 mA, because M_aux's
 drain sits at cn (0.66 V) and the replica's at its gate (0.49 V). The feed is 85 uA. Over corners
-M_aux runs 14.5 to 22.6 times its replica as cn moves, which the mismatch row on IIP3 covers only
-at typical.
+M_aux runs 14.5 to 22.6 times its replica as cn moves. The mismatch row on IIP3 covers tt and
+ss_hot, and make mismatch-corners the other three corners.
+
+PTAT bias for the high-gain spread
+----------------------------------
+
+To see what a bias current rising with temperature would buy, IREF was scaled by T/300 K at each
+corner in copies of the sparam deck (a fully PTAT current, the upper bound of any PTAT share). With
+the two-branch low-gain network, S21 at ss_hot rose from 13.25 to 13.76 dB and at ff_cold fell from
+17.69 to 17.16 dB, and the step moved by 0.1 dB (sparam study, schematic). The spread comes from the
+MIM and HBT corners, not from gm, so no PTAT loop was built.
+
+Low-gain S11, fifth attempt: one branch with the whole input network
+--------------------------------------------------------------------
+
+With only the coll-to-base branch, Lg (2.4 to 4 nH), Le (0.2 to 0.4 nH), C_in, C_be, the tap, Lc
+and the branch's four sizes were searched together, scoring the worst margin over S11 in both
+modes, the step window and S21 over 12.5 dB at all five corners and six frequencies, with the
+drawn leaves' wiring added as lumped capacitors. The best of about 60 points left low-gain S11 at
+-5.2 dB (ss_cold) with the step at 8.1 to 11.3 dB (sparam study). Lg of 2 nH with Le of 0.3 to
+0.5 nH, which gave -7.7 to -8.0 dB at typical in a linear study, lets the step fall under 10 dB at
+ss_hot and ff_hot. The input match alone can't hold both rows at every corner.
+
+Low-gain S11, sixth and seventh attempts: a load branch on the tank
+--------------------------------------------------------------------
+
+A second branch, C_t, R_t and an hv NMOS M_t from coll to GND under the same gate, takes part of
+the step without touching the input. A random search from the first cut's sizes found margins of
+0.2 dB and then, with Lc and the tap unit free, 0.82 dB on every sparam row at the five corners
+(sparam study, schematic), at a cost of 3 dB of high-gain S21 at typical. Drawn and extracted, the
+core lost 1.1 dB of S21 at 3.8 GHz and the step fell to 9.3 dB at ss_hot, because the leaves added
+about 70 fF to coll and rfout and 50 fF to the base (sparam, extracted). Searching again with those
+capacitances added as lumped elements, and then redrawing the leaves at the new sizes, gave the
+design as built, with margins of 0.77 dB or more (sparam, extracted).
+
+Latch-up spacing in the gain switch
+-----------------------------------
+
+After C_t grew from 19 to 23 um, the far fingers of M_sw sat more than 20 um from the leaf's one
+substrate tap and the kit deck reported LU.b (signoff run on lna_gainsw). A second tap along M_sw's
+ground rail fixed it.
+
+Precharge held too long
+-----------------------
+
+The first wake precharge tripled the mirror currents until a 50 kohm, 0.5 pF timer tripped a NOR.
+At ss_cold the pulse lasted 35 ns, the gain sat 1.8 dB over its final value while it did, and the
+wake-up grew from 41.8 to 49.5 ns (wake, ss_cold, schematic). Doubling instead of tripling and a
+17 kohm timer ended it near 25 ns, but the last 1 dB still took 44 ns. Turning off self-heating
+changed that by under 1 ns, so the tail was not thermal. It was C_f2 charging through the 10 kohm
+source hold of the feedback switch, about 60 uA through R_b at first. With that hold at 3 kohm the
+wake-up was 34.5 ns (wake, ss_cold, study). The fix was two minimum hv NMOS in lna_gainsw that hold
+both channel ends at 0 V during the precharge pulse, which gave 22.8 ns (wake, ss_cold, schematic).

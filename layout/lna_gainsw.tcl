@@ -1,4 +1,5 @@
-# lna_gainsw: feedback switch M_sw and load switch M_t, their MIMs, series and hold resistors
+# lna_gainsw: feedback switch M_sw and load switch M_t, their MIMs, series and hold resistors,
+# and the precharge switches M_pd and M_ps
 
 # device sizes (um), from xschem/lna_gainsw.sch
 set sw_w 28
@@ -15,6 +16,8 @@ set rh_w 0.5
 set rh_l 3.4
 set rgs_w 0.5
 set rgs_l 6.8
+set pre_w 1
+set pre_l 0.45
 
 # finger pitch of Magic's hv NMOS at this length
 set pitch 0.83
@@ -81,6 +84,8 @@ magic_device sg13g2::sg13_hv_nmos ${cell}_msw w $sw_w l $mos_l nf $sw_nf topc 1 
     viasrc 0 viadrn 0 viagate 0 guard 0
 magic_device sg13g2::sg13_hv_nmos ${cell}_mt w $t_w l $mos_l nf $t_nf topc 1 botc 1 \
     viasrc 0 viadrn 0 viagate 0 guard 0
+magic_device sg13g2::sg13_hv_nmos ${cell}_precharge w $pre_w l $pre_l nf 1 topc 0 botc 1 \
+    viasrc 0 viagate 0 guard 0
 load $cell
 
 proc place {name x y {orient 0}} {
@@ -203,6 +208,39 @@ rect psubdiff [expr {$rail_sw + 0.2}] -[expr {$y_far0 - 0.2}] [expr {$rail_sw + 
 rect psubdiffcont [expr {$rail_sw + 0.4}] -[expr {$y_far0 - 0.4}] [expr {$rail_sw + 1.2}] \
     [expr {$y_far0 - 0.4}]
 
+# precharge switches
+# M_ps is M_pd flipped about y = 0. The drain column sits under the bus end and the source
+# column against the ground rail; the gate contact faces the axis. Offsets are those of Magic's
+# 1 um device: contact columns 0.265 to 0.565 either side of its origin (Metal2 0.315 to 0.515),
+# gate contact 0.545 to 0.705 below it.
+set x_precharge [expr {$rail_sw - 0.6 - 0.565}]
+set y_precharge [expr {$y_bus0 + 0.7}]
+set y_jumper [expr {$y_bus0 - 0.45}]
+set x_gate_line [expr {$rail_sw + 0.8}]
+proc precharge_switch {x side} {
+    global cell x_sw y_precharge y_jumper x_gate_line rail_sw
+    place ${cell}_precharge $x [expr {$side * $y_precharge}] [expr {$side > 0 ? 0 : "v"}]
+    bus [expr {$x_sw + 3.7}] [expr {$x - 0.315}] $side
+    rect metal1 [expr {$x + 0.265}] [expr {$side * ($y_precharge - 0.335)}] $rail_sw \
+        [expr {$side * ($y_precharge + 0.525)}]
+    rect metal1 [expr {$x - 0.205}] [expr {$side * ($y_precharge - 0.545)}] [expr {$x + 0.205}] \
+        [expr {$side * ($y_jumper - 0.2)}]
+    rect via1 [expr {$x - 0.15}] [expr {$side * ($y_jumper - 0.15)}] [expr {$x + 0.15}] \
+        [expr {$side * ($y_jumper + 0.15)}]
+    rect metal2 [expr {$x - 0.205}] [expr {$side * ($y_jumper - 0.2)}] [expr {$x_gate_line + 0.2}] \
+        [expr {$side * ($y_jumper + 0.2)}]
+}
+precharge_switch $x_precharge 1
+precharge_switch $x_precharge -1
+
+# precharge gates joined over the ground tap, then out to the right edge
+# A gate line beside M_sw would couple to its outer strips, which are all drain, and load
+# drain about 0.35 fF more than source; over the tap the ground metal screens it.
+set x_edge [expr {$x_sw + $cf2_half}]
+rect metal2 [expr {$x_gate_line - 0.2}] -[expr {$y_jumper + 0.2}] [expr {$x_gate_line + 0.2}] \
+    [expr {$y_jumper + 0.2}]
+rect metal2 $x_gate_line -0.25 $x_edge 0.25
+
 # source bus up to TopMetal1 and down onto the top plate of C_f2
 set y_stack [expr {-$y_bus1 - 3.0}]
 set sx1 [expr {$x_sw - $bus_half}]
@@ -241,7 +279,8 @@ set y_b [expr {$y_cf2 - $cf2_half}]
 port_box b metal5 2 [expr {$x_sw - 1.0}] $y_b [expr {$x_sw + 1.0}] [expr {$y_b + 0.5}]
 port_box sw_gate metal1 3 [expr {$x_rgs + 0.02}] [expr {$y_rgs - 1.2}] [expr {$x_rgs + 0.48}] \
     [expr {$y_rgs - 0.15}]
-port_box GND metal1 4 [expr {$x_t - 0.5}] -[expr {$y_far1 - 0.1}] [expr {$x_t + 0.5}] \
+port_box precharge metal2 4 [expr {$x_edge - 1.0}] -0.25 $x_edge 0.25
+port_box GND metal1 5 [expr {$x_t - 0.5}] -[expr {$y_far1 - 0.1}] [expr {$x_t + 0.5}] \
     -[expr {$y_far1 - 0.6}]
 net_label drain metal2 [expr {$x_sw + 2.5}] [expr {($y_bus0 + $y_bus1) / 2.0}]
 net_label source metal2 [expr {$x_sw + 2.5}] -[expr {($y_bus0 + $y_bus1) / 2.0}]

@@ -3,8 +3,8 @@
 .include lna_core.sp
 
 .subckt lna RFIN RFOUT VCC GND EN LG IREF
-Xcore rf_in emit coll RFOUT vb_main vb_casc vb_aux sw_gate en_bleed GND lna_core
-Xbias VCC GND IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed lna_bias
+Xcore rf_in emit coll RFOUT vb_main vb_casc vb_aux sw_gate precharge en_bleed GND lna_core
+Xbias VCC GND IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed precharge lna_bias
 
 * coils off the drawn core
 Xlg RFIN rf_in coil L=3.15n

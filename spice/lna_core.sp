@@ -1,8 +1,8 @@
 * LNA core: the four drawn leaves and the wiring between them
-.subckt lna_core rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate en_bleed GND
+.subckt lna_core rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate precharge en_bleed GND
 Xmain rf_in base emit cn coll vb_main vb_casc en_bleed GND lna_main
 Xaux cn vb_aux GND lna_aux
-Xgainsw coll base sw_gate GND lna_gainsw
+Xgainsw coll base sw_gate precharge GND lna_gainsw
 Xtap coll rfout GND lna_tap
 
 * wiring between the leaves and out to the coil and pad terminals, which no leaf draws;

@@ -15,6 +15,7 @@ C {iopin.sym} -1560 -1140 0 0 {name=p7 lab=vb_casc}
 C {iopin.sym} -1560 -1110 0 0 {name=p8 lab=vb_aux}
 C {iopin.sym} -1560 -1080 0 0 {name=p9 lab=sw_gate}
 C {iopin.sym} -1560 -1050 0 0 {name=p10 lab=en_bleed}
+C {iopin.sym} -1560 -1020 0 0 {name=p11 lab=precharge}
 
 T {Input buffers} -1400 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1340 -1000 0 0 {name=M_en_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

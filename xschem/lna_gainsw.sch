@@ -8,7 +8,8 @@ T {Low-gain switch} -400 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -480 0 0 {name=p1 lab=a}
 C {iopin.sym} -560 -450 0 0 {name=p2 lab=b}
 C {iopin.sym} -560 -420 0 0 {name=p3 lab=sw_gate}
-C {iopin.sym} -560 -390 0 0 {name=p4 lab=GND}
+C {iopin.sym} -560 -390 0 0 {name=p5 lab=precharge}
+C {iopin.sym} -560 -360 0 0 {name=p4 lab=GND}
 T {Wire a to coll and b to base. Low gain takes about half its step from the load branch, which} -400 -510 0 0 0.2 0.2 {}
 T {costs no input match, and the rest from the feedback branch, which keeps S11 in both modes.} -400 -490 0 0 0.2 0.2 {}
 T {Off, the two switches still hang about 0.1 pF of junction on coll, tuned out by Lc.} -400 -470 0 0 0.2 0.2 {}
@@ -50,8 +51,8 @@ C {lab_pin.sym} 1720 -320 0 0 {name=l24 lab=GND}
 T {Source on GND, so its channel sits at 0 V} 1680 -250 0 0 0.2 0.2 {}
 
 T {Channel and gate holds} -400 -220 0 0 0.3 0.3 {}
-T {Small enough that the step coupled in at enable returns in about 10 ns,} -400 -200 0 0 0.2 0.2 {}
-T {large against the branch impedance at 3.5 GHz} -400 -180 0 0 0.2 0.2 {}
+T {Large against the branch impedance at 3.5 GHz. At enable the base step lifts the channel through C_f2,} -400 -200 0 0 0.2 0.2 {}
+T {so the precharge pulse holds both channel ends at 0 V while C_f2 charges from vb_main.} -400 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -360 -120 0 0 {name=R_hd w=0.5e-6 l=3.4e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -360 -150 0 0 {name=l11 lab=drain}
 C {lab_pin.sym} -360 -90 0 0 {name=l12 lab=GND}
@@ -66,3 +67,14 @@ C {sg13g2_pr/rhigh.sym} 300 -120 0 0 {name=R_gs w=0.5e-6 l=6.8e-6 model=rhigh bo
 C {lab_pin.sym} 300 -150 0 0 {name=l15 lab=sw_gate}
 C {lab_pin.sym} 300 -90 0 0 {name=l16 lab=gate}
 T {20 kohm, gate follows the channels at RF} 280 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -120 0 0 {name=M_pd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -150 0 0 {name=l27 lab=drain}
+C {lab_pin.sym} 620 -120 0 0 {name=l28 lab=precharge}
+C {lab_pin.sym} 660 -90 0 0 {name=l29 lab=GND}
+C {lab_pin.sym} 660 -120 0 0 {name=l30 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -120 0 0 {name=M_ps l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -150 0 0 {name=l31 lab=source}
+C {lab_pin.sym} 940 -120 0 0 {name=l32 lab=precharge}
+C {lab_pin.sym} 980 -90 0 0 {name=l33 lab=GND}
+C {lab_pin.sym} 980 -120 0 0 {name=l34 lab=GND}
+T {Minimum switches, a pair as for the holds} 620 -50 0 0 0.2 0.2 {}

@@ -2,9 +2,9 @@
 
 A low-noise amplifier IP for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode
 with inductive emitter degeneration carries the signal, an sg13_lv NMOS at the cascode node cancels
-part of its third-order intermodulation, a switched feedback branch gives a low-gain mode 12 dB
-down, and a gated current-mirror bias generator wakes the amplifier within tens of nanoseconds of
-EN. The three coils are lumped models with a Q of 10 outside the core.
+part of its third-order intermodulation, two switched branches give a low-gain mode 12 dB down, and
+a gated current-mirror bias generator wakes the amplifier within 30 ns of EN. The three coils are
+lumped models with a Q of 10 outside the core.
 
 ```
  RFIN -- Lg -- rf_in --|C_in|-- base -- Q1 -- cn -- Q2 -- coll --|C1|-- rfout -- RFOUT
@@ -12,13 +12,17 @@ EN. The three coils are lumped models with a Q of 10 outside the core.
                                C_be    emit  M_aux vb_casc Lc to VCC    C2 to GND
                                  |       |
                                emit   Le to GND
- coll --|C_f1|-- R_f -- M_sw --|C_f2|-- base        low gain (LG high)
- lna_bias: IREF, EN, LG --> vb_main, vb_casc, vb_aux, sw_gate, en_bleed
+ coll --|C_f1|-- R_f -- M_sw --|C_f2|-- base        low gain: feedback branch
+ coll --|C_t|-- R_t -- M_t -- GND                  low gain: load branch
+ lna_bias: IREF, EN, LG --> vb_main, vb_casc, vb_aux, sw_gate, en_bleed, precharge
 ```
 
-The design is described in [LNA design](doc/design.rst), the plan's review findings and what covers
-them in [Design review](doc/design_review.rst), and the failures met on the way in
-[Design failures](doc/failures.rst).
+The design is described in [LNA design](doc/design.rst), the review findings and what covers them
+in [Design review](doc/design_review.rst), and the failures met on the way in
+[Design failures](doc/failures.rst). The four core leaves are drawn (below) and every row is judged
+on their extraction, with the bias generator as a schematic.
+
+![The four drawn core leaves](doc/layout.png)
 
 ## Pins
 
@@ -27,42 +31,48 @@ them in [Design review](doc/design_review.rst), and the failures met on the way 
 | RFIN, RFOUT | 50 ohm, no DC | RF input and output |
 | VCC | 1.35 to 1.65 V | supply |
 | EN | 0 or 1.08 to 1.32 V | high enables the amplifier |
-| LG | 0 or 1.08 to 1.32 V | high selects low gain; static while enabled |
-| IREF | 50 uA into the pin | reference current, sunk at all times (the pin sits at 0.65 to 0.83 V) |
+| LG | 0 or 1.08 to 1.32 V | high selects low gain; static while enabled; may stay high while disabled |
+| IREF | 50 uA into the pin | reference current, sunk at all times, also while disabled (the pin sits at 0.65 to 0.83 V) |
 
 ## Results
 
-Schematic (transistors with estimated wire loads), -40 to 85 C, from `signoff run signoff/lna.toml`.
-Each figure is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a
-corner is named. Nothing is drawn or extracted yet.
+From `signoff run signoff/lna.toml`, -40 to 85 C. "Extracted" means the four core leaves from
+their drawn layouts with lna_bias as a schematic. Each figure is the worst over the five corners
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
 
-| Row | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| High-gain S21, band minimum | at least 12 dB | 15.8 dB (19.3 dB at tt) | ss_hot, 3.8 GHz | sparam |
-| High-gain NF, band maximum | at most 5.0 dB | 3.49 dB (2.6 dB at tt) | ss_hot, 3.8 GHz | noise |
-| High-gain S11, band maximum | at most -7 dB | -8.8 dB | ff_hot | sparam |
-| Low-gain S11, band maximum | at most -7 dB | **-4.6 dB, not met** (-5.0 dB at tt) | ff_cold | sparam |
-| Gain step, six frequencies | 10 to 14 dB | **9.77 dB, not met** (11.9 to 12.6 dB at tt) | ss_hot, 3.8 GHz | sparam |
-| High-gain IIP3 | at least -8 dBm | -2.4 dBm (0.0 dBm at tt) | ss_hot | iip3_hg |
-| High-gain IIP3, 16 mismatch samples | at least -8 dBm | -0.9 dBm | tt | iip3_hg |
-| Low-gain IIP3 | at least 0 dBm | +8.4 dBm | ss_hot | iip3_lg |
-| HBT DC Vce, enabled | 0.4 to 1.2 V | 0.446 to 0.868 V | ss_cold | op |
-| sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off |
-| HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off |
-| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.32 / 1.16 V | ff_cold | iip3_hg, iip3_lg |
-| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 1.00 / 0.88 / 0.88 V | ff_hot | wake, iip3_*, en_fall |
-| Gain from a transient after EN | at least 12 dB | 17.5 dB (19.5 dB at tt) | ss_hot | wake |
-| Wake-up, high / low gain | at most 200 ns | 34 / 91 ns | ss_cold | wake, wake_lg |
-| Power, high gain | at most 16 mW at tt | 12.1 mW | tt | wake |
-| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA | ff_cold at 85 C | off |
-| High-gain IIP3 at tt (stretch) | at least -4 dBm | 0.0 dBm; -1.5 dBm with vb_aux grounded | tt | iip3_hg, make aux-off |
-| Stability factor mu, 0.1 to 20 GHz, both modes | at least 1 | 1.0003 | ff_cold, 0.1 GHz | stability |
-| Model gain against transistors | at most 0.5 dB | not built yet | | |
+| Row | Limit | Worst | Where | Run | Netlist |
+|---|---|---|---|---|---|
+| High-gain S21, band minimum | at least 12 dB | 13.4 dB (15.2 dB at tt, 3.3 GHz) | ss_hot, 3.8 GHz | sparam | extracted |
+| High-gain NF, band maximum | at most 5.0 dB | 3.83 dB (2.94 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
+| High-gain S11, band maximum | at most -7 dB | -7.99 dB | ff_hot | sparam | extracted |
+| Low-gain S11, band maximum | at most -7 dB | -8.32 dB | ss_cold | sparam | extracted |
+| Gain step, six frequencies | 10 to 14 dB | 10.76 to 13.22 dB (11.6 to 12.6 dB at tt) | ss_hot and ff_cold, 3.8 GHz | sparam | extracted |
+| High-gain IIP3 | at least -8 dBm | +0.71 dBm (+3.3 dBm at tt) | ss_hot | iip3_hg | extracted |
+| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.55 dBm | ss_hot | iip3_hg | extracted |
+| Low-gain IIP3 | at least 0 dBm | +7.2 dBm | ss_hot | iip3_lg | extracted |
+| HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.871 V | ss_cold | op | extracted |
+| sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off | extracted |
+| HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off | extracted |
+| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.14 / 1.04 V | ff_cold | iip3_hg, iip3_lg | extracted |
+| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.94 / 0.89 / 0.88 V | ff_hot | wake, iip3_*, en_fall | extracted |
+| Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.29 / 0.63 V | ff_cold / ff_hot | powerup | extracted |
+| Gain from a transient after EN | at least 12 dB | 14.6 dB (15.8 dB at tt) | ss_hot | wake | extracted |
+| Wake-up, high / low gain | at most 200 ns | 29.1 / 29.2 ns | tt / ss_hot | wake, wake_lg | extracted |
+| Power, high gain | at most 16 mW at tt | 11.7 mW | tt | wake | extracted |
+| Tone over the largest other line, two tones and wake-up | at least 40 dB | 115.7 dB | ss_cold, low gain | iip3_*, wake* | extracted |
+| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
+| High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.3 dBm | tt | iip3_hg | extracted |
+| Stability factor mu, 0.1 to 20 GHz, both modes | at least 1 | 1.0002 | ff_cold, 0.1 GHz | stability | extracted |
+| Model gain against transistors | at most 0.5 dB | not built yet | | | |
+
+Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
+DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
 
 ## Tools
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45, Magic, KLayout (its
+SG13_dev PCells and its Python module), Python 3 with numpy and pytest (matplotlib for the layout
+picture), and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the list of open
 items in `signoff/pending`, which CI prints.
 
@@ -70,19 +80,25 @@ items in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make typical` | netlists the schematics and runs every bench at the typical corner, then prints the results tables; it fails while a row is missed at typical (low-gain S11 today) |
-| `make test` | what CI runs: netlists, the measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
+| `make layouts` | draws the four core leaves from their Magic scripts into `build/layout` |
+| `make typical` | netlists and layouts, then every bench at the typical corner and the results tables; it fails when a row is missed at typical |
+| `make test` | what CI runs: netlists, layouts, the measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux |
+| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot |
+| `make crossings` | every bench at the supply, logic-level and passive crossings |
+| `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot |
+| `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells, schematic and symbol |
+| `layout/` | one Magic script for each drawn leaf, and the KLayout PCell writer they call |
 | `spice/` | lna, lna_core and coil, written by hand |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
-| `meas/` | FFT, envelope, stability-factor and noise-share measurements run after the benches |
-| `tests/` | tests of the measurement code |
-| `analysis/` | the Volterra model |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configurations |
+| `meas/` | FFT, envelope, spectral-line, stability-factor and noise-share measurements run after the benches |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the planted faults |
+| `analysis/` | the Volterra model and the scripts behind the long make targets |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
