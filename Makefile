@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # each leaf's Magic script runs in build/layout and writes its .mag there; kit PCells come
 # through layout/pcell.py in KLayout
-build/layout/%.mag: layout/%.tcl layout/pcell.py
+build/layout/%.mag: layout/%.tcl layout/leaf.tcl layout/pcell.py
 	@mkdir -p build/layout
 	cd build/layout && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PROJECT_ROOT=$(CURDIR) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1

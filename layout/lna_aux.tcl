@@ -17,10 +17,7 @@ set nf 16
 set pitch 2.0
 set rg_l 1.9
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source $::env(PROJECT_ROOT)/layout/leaf.tcl
 
 # R_g from the kit's PCell, which keeps its EXTBlock
 exec klayout -zz -r $root/layout/pcell.py -rd pcell=rppd -rd name=lna_aux_rg \

@@ -31,35 +31,13 @@ foreach name [glob -nocomplain $cell.mag ${cell}_*.mag ${cell}_*.gds] {
     file delete -force $name
 }
 
-# paint helpers, in um on the 5 nm grid
-proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-proc port_box {name layer number x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $number
-}
+source $::env(PROJECT_ROOT)/layout/leaf.tcl
+
 proc net_label {name layer x y} {
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer
 }
 
-# kit PCells through KLayout; a failed PCell exits 0 there and Magic reads a missing
-# GDS without complaint, so we check for the file ourselves
-proc kit_pcell {pcell name params} {
-    file delete -force $name.gds
-    exec klayout -zz -r $::env(PROJECT_ROOT)/layout/pcell.py -rd pcell=$pcell -rd name=$name \
-        -rd params=$params -rd out=$name.gds
-    if {![file exists $name.gds]} {
-        puts stderr "lna_gainsw: PCell $pcell ($params) was not written"
-        quit -noprompt
-    }
-    gds read $name.gds
-}
 gds readonly true
 kit_pcell rppd ${cell}_rseries w=${rs_w}u,l=${rs_l}u,b=0
 kit_pcell rhigh ${cell}_rhold w=${rh_w}u,l=${rh_l}u,b=0
@@ -67,14 +45,6 @@ kit_pcell rhigh ${cell}_rgs w=${rgs_w}u,l=${rgs_l}u,b=0
 
 load $cell
 
-# Magic generators, renamed so other leaves in build/layout never collide
-proc magic_device {gencell name args} {
-    box 0 0 0 0
-    magic::gencell $gencell ${name}_inst {*}$args
-    cellname rename [instance list celldef ${name}_inst] $name
-    select cell ${name}_inst
-    delete
-}
 magic_device sg13g2::cap_cmim ${cell}_cf1 w $cf1_w l $cf1_w
 magic_device sg13g2::cap_cmim ${cell}_cf2 w $cf2_w l $cf2_w
 magic_device sg13g2::cap_cmim ${cell}_ct w $ct_w l $ct_w
@@ -88,9 +58,6 @@ magic_device sg13g2::sg13_hv_nmos ${cell}_precharge w $pre_w l $pre_l nf 1 topc 
     viasrc 0 viagate 0 guard 0
 load $cell
 
-proc place {name x y {orient 0}} {
-    getcell $name $orient child 0 0 parent [grid $x]um [grid $y]um
-}
 
 # rows follow M_sw, the longer finger; both switches share them, mirrored about y = 0
 set half [expr {$sw_w / 2.0}]

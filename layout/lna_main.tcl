@@ -16,33 +16,12 @@ set mbl_l 0.45
 set cell lna_main
 file delete -force $cell.mag
 
-# paint helpers, in um on the 5 nm grid; mpaint also paints the mirror image about x = 0
-proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source $::env(PROJECT_ROOT)/layout/leaf.tcl
+
+# mpaint also paints the mirror image about x = 0
 proc mpaint {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-proc port_box {name layer number x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $number
-}
-
-# kit PCells through KLayout; a failed PCell exits 0 there and Magic reads a missing
-# GDS without complaint, so we check for the file ourselves
-proc kit_pcell {pcell name params} {
-    file delete -force $name.gds
-    exec klayout -zz -r $::env(PROJECT_ROOT)/layout/pcell.py -rd pcell=$pcell -rd name=$name \
-        -rd params=$params -rd out=$name.gds
-    if {![file exists $name.gds]} {
-        puts stderr "lna_main: PCell $pcell ($params) was not written"
-        quit -noprompt
-    }
-    gds read $name.gds
 }
 gds readonly true
 kit_pcell npn13G2 ${cell}_npn Nx=$npn_nx
@@ -51,23 +30,12 @@ kit_pcell rhigh ${cell}_rbl w=${rbl_w}u,l=${rbl_l}u,b=0
 
 load $cell
 
-# Magic generators, renamed so other leaves in build/layout never collide
-proc magic_device {gencell name args} {
-    box 0 0 0 0
-    magic::gencell $gencell ${name}_inst {*}$args
-    cellname rename [instance list celldef ${name}_inst] $name
-    select cell ${name}_inst
-    delete
-}
 magic_device sg13g2::cap_cmim ${cell}_cin w $cin_w l $cin_l
 magic_device sg13g2::cap_cmim ${cell}_cbe w $cbe_w l $cbe_l
 # botc 1 and viagate 0 keep the hv gate contact clean in the kit deck
 magic_device sg13g2::sg13_hv_nmos ${cell}_mbl w $mbl_w l $mbl_l nf 1 topc 0 botc 1 viagate 0 guard 0
 load $cell
 
-proc place {name x y {orient 0}} {
-    getcell $name $orient child 0 0 parent [grid $x]um [grid $y]um
-}
 
 # HBT geometry from the PCell: emitter pitch 1.85 um, strips run along x, and the
 # outline starts 3.35 um left of the first emitter and is 7.11 um tall, so pairs abut

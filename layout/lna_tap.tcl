@@ -18,14 +18,7 @@ set m5_space 0.6
 set tm1_space 1.64
 set tv1_inset 0.32
 
-proc rect {layer x0 y0 x1 y1} {
-    set left [expr {min($x0, $x1)}]
-    set right [expr {max($x0, $x1)}]
-    set bottom [expr {min($y0, $y1)}]
-    set top [expr {max($y0, $y1)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
+source $::env(PROJECT_ROOT)/layout/leaf.tcl
 
 proc port_label {name layer x y number} {
     box values [expr {$x - 0.5}]um [expr {$y - 0.5}]um [expr {$x + 0.5}]um [expr {$y + 0.5}]um
