@@ -176,7 +176,9 @@ made the final choices:
 
 On the drawn core high-gain IIP3 is +3.3 dBm at typical and +0.7 dBm at ss_cold and ss_hot, and
 over 32 mismatch samples it stays between +2.8 and +4.6 dBm at tt and +0.55 and +1.04 dBm at ss_hot
-(iip3_hg, extracted). AUXOFF_LINE
+(iip3_hg, extracted). With vb_aux grounded at the core, IIP3 at typical is +2.1 dBm, so M_aux earns
+1.2 dB there and 0.7 dB at ss_hot (make aux-off and make tone-sweep, extracted). In low gain it
+costs about 0.5 dB instead, because the feedback has already taken most of the base swing.
 
 Low gain
 --------
@@ -244,6 +246,190 @@ draws 50 uA from the chip's reference while disabled, with the pin at 0.65 to 0.
 corner). Gating it would leave the pin to the reference's compliance while disabled and make M_ref's
 3 pF gate slew back at wake-up. The owner of the reference can switch it off with EN if the 50 uA
 matters.
+
+Large signals
+-------------
+
+make tone-sweep runs the two-tone benches from -40 to -15 dBm a tone in high gain and from -30 to
+-5 dBm in low gain, with M_aux biased and with vb_aux grounded, at tt and ss_hot (extracted core).
+It ran before the gain switch's precharge switches were added. Four of its points run again on the
+final core agree within 0.12 dB.
+In high gain IIP3 holds within 0.4 dB from -40 to -25 dBm (+2.9 to +3.3 dBm at tt, +0.5 to +0.8 dBm
+at ss_hot). Above that the cascode runs out of Vce. At -20 dBm a tone the peak Vce reaches 1.58 V
+at tt, the gain is 0.28 dB down and IIP3 reads -4.4 dBm, so intercepts quoted from tones above
+about -25 dBm are not meaningful. In low gain the third-order products do not rise at a clean 3:1 slope. IIP3 climbs from +8.7 dBm
+at -30 dBm to +11.9 dBm at -10 dBm (tt) before it falls, so the row's -20 dBm figure is the
+conservative side. The tones stay more than 49 dB over every other line up to the largest levels,
+where the lines that remain are products above ninth order, not an oscillation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - M_aux
+     - Corner
+     - Small-signal gain, dB
+     - 1 dB compression, dBm a tone
+     - Highest level with peak Vce under 1.6 V, dBm a tone
+   * - high gain
+     - biased
+     - tt
+     - 15.8
+     - -16.4
+     - -19.8
+   * - high gain
+     - biased
+     - ss_hot
+     - 14.6
+     - -16.3
+     - -17.8
+   * - high gain
+     - grounded
+     - tt
+     - 16.8
+     - -16.7
+     - -20.6
+   * - high gain
+     - grounded
+     - ss_hot
+     - 15.6
+     - -16.8
+     - -18.6
+   * - low gain
+     - biased
+     - tt
+     - 3.4
+     - above -5 (0.62 dB down at -5)
+     - -6.8
+   * - low gain
+     - biased
+     - ss_hot
+     - 3.0
+     - -6.5
+     - above -5 (1.56 V at -5)
+   * - low gain
+     - grounded
+     - tt
+     - 3.9
+     - above -5 (0.68 dB down at -5)
+     - -6.7
+   * - low gain
+     - grounded
+     - ss_hot
+     - 3.7
+     - -6.7
+     - above -5 (1.53 V at -5)
+
+The compression point is read from the fundamental of the two-tone run, so it is per tone. For a
+pure cubic the single-tone point would lie 4.8 dB higher, but here the bend comes from the cascode
+running out of Vce, so that figure is only a guide. In high gain peak Vce sets the largest safe input
+before compression does, about -20 dBm a tone at tt. The specification's two-tone levels (-30 dBm
+in high gain, -20 dBm in low gain) sit 10 and 13 dB below these limits.
+
+Crossings
+---------
+
+make crossings runs every bench of the sign-off configuration once, outside CI, at the corners the
+specification's ranges allow beyond the five of the sign-off: slow models at 1.65 V and fast models
+at 1.35 V at both temperatures, slow transistors with best-case passives and fast transistors with
+worst-case passives at both temperatures, and vlogic at 1.08 V under a 1.65 V VCC at tt and ff_hot
+(extracted core). Every row holds at every crossing. The tightest figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at a crossing
+     - Where
+   * - High-gain S21, band minimum
+     - 13.53 dB
+     - ss_hot at 1.65 V
+   * - High-gain S11
+     - -7.91 dB
+     - ss_hot with best-case passives
+   * - Low-gain S11
+     - -8.32 dB
+     - ss_cold at 1.65 V
+   * - Gain step
+     - 10.42 to 13.04 dB
+     - ss_hot with best-case passives, ff_cold at 1.35 V
+   * - High-gain IIP3
+     - +0.88 dBm
+     - ss_hot at 1.65 V
+   * - Low-gain IIP3
+     - +7.12 dBm
+     - ss_hot at 1.65 V
+   * - Lowest HBT DC Vce
+     - 0.467 V
+     - ff_cold at 1.35 V
+   * - sg13_lv with IREF open
+     - 1.084 V
+     - ss_hot at 1.65 V
+   * - HBT Vce disabled
+     - 1.139 V
+     - ff_cold with worst-case passives
+   * - Peak sg13_lv level at wake-up
+     - 1.022 V
+     - ss_hot at 1.65 V
+   * - Peak Vce, supply ramp
+     - 1.30 V
+     - ss_cold at 1.65 V
+   * - Wake-up, high and low gain
+     - 33.3 and 22.9 ns
+     - ss_cold at 1.65 V, ss_hot with best-case passives
+   * - Disabled current at 85 C
+     - 1.13 uA
+     - ff_hot with vlogic at 1.08 V
+
+Mismatch at the other corners
+-----------------------------
+
+The locked mismatch row runs 16 fixed-seed samples of high-gain IIP3 at tt and ss_hot in CI. make
+mismatch-corners runs the same 16 samples once at the other three corners (iip3_hg, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal, dBm
+     - Least, dBm
+     - Mean, dBm
+     - Greatest, dBm
+     - Sigma, dB
+   * - tt (CI)
+     - +3.31
+     - +2.81
+     - +3.52
+     - +4.60
+     -
+   * - ss_hot (CI)
+     - +0.71
+     - +0.55
+     - +0.75
+     - +1.04
+     -
+   * - ss_cold
+     - +0.72
+     - +0.26
+     - +0.77
+     - +1.30
+     - 0.25
+   * - ff_cold
+     - +4.59
+     - +4.00
+     - +4.86
+     - +6.00
+     - 0.59
+   * - ff_hot
+     - +8.52
+     - +4.89
+     - +8.14
+     - +11.06
+     - 1.70
+
+The spread is widest at ff_hot, where the intermodulation is smallest and a small change in the
+auxiliary-to-main ratio moves it most, but even the worst sample there is 12.9 dB over the
+specification's -8 dBm. The least sample anywhere is +0.26 dBm at ss_cold.
 
 Layout
 ------
