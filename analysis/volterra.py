@@ -15,10 +15,10 @@ CORNERS = {"tt": ("tt", "typ", "typ", 1.5, 27, 1.2), "ss_cold": ("ss", "wcs", "w
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # sizes from the schematics and lna.sp
-LG, LE = 3e-9, 0.2e-9
+LG, LE = 3.15e-9, 0.36e-9
 R_B, R_REPLICA = 1e3, 20e3
-C_IN, C_BE, C_AC = 30e-6, 22e-6, 30e-6
-R_G, C_VBMAIN = 5e3, 2e-12
+C_IN, C_BE, C_AC = 24e-6, 22e-6, 30e-6
+R_G, C_VBMAIN = 1e3, 2e-12
 TAU_F, RE_Q1, RE_Q2 = 0.208e-12, 7.13 * 4 / 10 / 2, 7.13 * 4 / 10 / 2
 C_JE, C_CN, C_GS = 70e-15, 0.3e-12, 0.2e-12
 WIRE_BASE, WIRE_EMIT = 30e-15, 20e-15

@@ -153,12 +153,13 @@ term and through its own second and third coefficients, and all of these add a n
 analysis/volterra.py evaluates the whole chain (make volterra) with the operating point and M_aux's
 coefficients taken from ngspice at the chosen corner.
 
-At typical the analysis gives eps = -0.16 + 0.29j (make volterra, tt): Q1's intermodulation is
-mostly in quadrature with the fundamental. A real-valued post-distorter can remove only the
+At typical the analysis gives eps = -0.33 + 0.31j (make volterra, tt, with Le of 0.36 nH; it was
+-0.16 + 0.29j with the first cut's 0.2 nH): Q1's intermodulation has a large quadrature part. A real-valued post-distorter can remove only the
 in-phase part, so the condition has no root, neither with M_aux at cn nor in the cascode-auxiliary
 form (M_aux's drain taken to coll through an hv cascode), at any size up to three times ours. The
-model puts Q1 alone at -3.4 dBm, 1.9 dB below the transient, and it does not reproduce M_aux's
-share: it predicts a 0.4 dB loss where the transient shows a gain. It leaves out the junction
+model puts Q1 alone at -1.1 dBm, 3.2 dB below the transient with vb_aux grounded (+2.1 dBm, make
+aux-off), and it does not reproduce M_aux's share: it predicts a 0.4 dB loss where the transient
+shows a 1.2 dB gain. It leaves out the junction
 capacitances' own nonlinearity, high injection and M_aux's capacitances, so the transient sweeps
 made the final choices:
 
@@ -239,7 +240,7 @@ over the card's 1.6 V for up to 3.7 us at ff_cold (peak Vce 1.29 V at ff_cold wi
 When EN falls, a self-timed clamp (rppd timer, 80 to 140 ns over corners) keeps the cn bleed on and
 pulls vb_casc to 0.71 VCC through a switched rppd divider, then releases both. Without it, vb_casc
 would decay through the weak divider for microseconds while Q2 pulled cn toward 1.2 V. With EN high
-and no reference, the 100 kohm bleed holds cn at 1.08 V at ff_hot (op with IREF at 0)..
+and no reference, the 100 kohm bleed holds cn at 1.08 V at ff_hot (op with IREF at 0).
 
 The reference sink is not gated. IREF is sunk by the diode-connected M_ref at all times, so the IP
 draws 50 uA from the chip's reference while disabled, with the pin at 0.65 to 0.83 V (off, every

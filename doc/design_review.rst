@@ -49,8 +49,9 @@ First review
      - Noise figure with Le of 0.45 nH. Collector shot noise grows as (f/fT,eff) squared, giving
        6.2 to 6.6 dB at ss_hot and 3.8 GHz. M_aux adds 0.1 to 0.5 dB at cn.
      - serious
-     - Le is 0.2 nH and C_be 0.73 pF, Q1 has 20 emitters (rb plus re near 7.5 ohm), M_aux's gm is
-       held near 20 mS.
+     - Q1 has 20 emitters (rb plus re near 7.5 ohm) and M_aux's gm is held near 20 mS. Le is
+       0.36 nH with C_be 0.75 pF, chosen with the low-gain branches (DR-14); NF is 3.83 dB at
+       ss_hot and 3.8 GHz.
      - noise at every corner, with each device's share of the output noise at 3.8 GHz in the log
        (run).
    * - DR-5
