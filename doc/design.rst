@@ -179,7 +179,7 @@ On the drawn core high-gain IIP3 is +3.3 dBm at typical and +0.7 dBm at ss_cold 
 over 32 mismatch samples it stays between +2.8 and +4.6 dBm at tt and +0.55 and +1.04 dBm at ss_hot
 (iip3_hg, extracted). With vb_aux grounded at the core, IIP3 at typical is +2.1 dBm, so M_aux earns
 1.2 dB there and 0.7 dB at ss_hot (make aux-off and make tone-sweep, extracted). In low gain it
-costs about 0.5 dB instead, because the feedback has already taken most of the base swing.
+costs about 0.5 dB instead (make tone-sweep, tt and ss_hot).
 
 Low gain
 --------
@@ -218,16 +218,18 @@ held at 1.08 V as well as low, and the disabled current is the same in both (0.6
 Enabled, an NMOS copy of the reference diode drives the PMOS diode, whose copies feed the two
 replicas. For a short self-timed pulse after EN rises, a second NMOS copy sinks another 50 uA from
 the PMOS gates, so every mirror output runs at twice its current while its decoupling charges. The
-pulse ends 15 to 25 ns after EN (a 17 kohm rppd and 0.5 pF timer, read by a NOR with enable_bar).
-The replicas clamp vb_main and vb_aux while it lasts, so they rise only a few tens of mV above their
-final levels and fall back within nanoseconds of its end. vb_casc reaches VCC through 470 ohm in
-2.4 ns and needs no precharge.
+pulse ends about 12 ns after EN at ff_hot and 25 ns at ss_cold (a 17 kohm rppd and 0.5 pF timer,
+read by a NOR with enable_bar). The main replica clamps vb_main while it lasts, so vb_main rises at
+most 28 mV over its final level (ss_cold) and is back within 2 mV 10 ns after the pulse. vb_aux
+charges more slowly through its 2 pF and reaches its final level, within 3 mV, about 35 ns after
+EN at ss_cold, without overshoot (wake, ss_cold and ff_hot, extracted, with the inner nodes
+saved). vb_casc reaches VCC through 470 ohm in 2.4 ns and needs no precharge.
 
 The same pulse leaves lna_bias on the precharge port and turns on two minimum hv NMOS in
 lna_gainsw, M_pd and M_ps, which hold both ends of the feedback channel at 0 V. When the base rises
 to its bias at enable, C_f2 (1 pF) lifts the channel with it, and the channel's 10 kohm hold would
 then draw about 60 uA through R_b for 10 to 15 ns. At -40 C a 2 mV sag at the base is 10 % of Q1's
-current, so this one node set the last 1 dB of the wake-up at ss_cold, 44 ns against 23 ns with
+current, so this one node set the last 1 dB of the wake-up at ss_cold, 45 ns against 23 ns with
 the switches. The gain is within 1 dB of its final value 21 to 29 ns after EN in high gain and 17 to 29 ns in
 low gain over the five corners (wake, wake_lg, extracted).
 

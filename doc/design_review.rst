@@ -175,8 +175,8 @@ The figures are from the extracted core with lna_bias as a schematic unless a ru
        150 ns and set the 91 ns low-gain wake-up at ss_cold.
      - moderate
      - A self-timed pulse after EN doubles the mirror currents while vb_main and vb_aux charge
-       (the replicas clamp them) and pulls the feedback channel's ends to GND while C_f2 charges
-       from vb_main. The channel holds are 10 kohm, not 100 kohm. vb_casc settles through 470 ohm
+       (the replica clamps vb_main within 28 mV of its final level) and pulls the feedback
+       channel's ends to GND while C_f2 charges from vb_main. The channel holds are 10 kohm, not 100 kohm. vb_casc settles through 470 ohm
        in 2.4 ns and needs none. High gain is within 1 dB in 21 to 29 ns and low gain in 17 to 29 ns, against 34 and
        91 ns at ss_cold before.
      - wake and wake_lg at every corner (run, extracted).
