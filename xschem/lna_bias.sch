@@ -383,15 +383,15 @@ C {lab_pin.sym} -2220 -790 0 0 {name=l189 lab=GND}
 C {lab_pin.sym} -2220 -820 0 0 {name=l190 lab=GND}
 T {Holds high_gain low when disabled} -2070 -850 0 0 0.2 0.2 {}
 T {Wake precharge} 4940 -1100 0 0 0.3 0.3 {}
-T {For a short pulse after EN rises, a second copy of the reference sinks twice IREF from the} 4940 -1060 0 0 0.2 0.2 {}
-T {PMOS gates, so every mirror output runs at three times its current while its decoupling charges.} 4940 -1040 0 0 0.2 0.2 {}
-T {The replicas clamp vb_main and vb_aux, so they settle 28 mV and 0.1 V high at most and fall back within ns.} 4940 -1020 0 0 0.2 0.2 {}
+T {For a short pulse after EN rises, a second copy of the reference sinks another IREF from the} 4940 -1060 0 0 0.2 0.2 {}
+T {PMOS gates, so every mirror output runs at twice its current while its decoupling charges.} 4940 -1040 0 0 0.2 0.2 {}
+T {The main replica clamps vb_main, which rises 28 mV over its final level at most. The pulse also leaves on the precharge port.} 4940 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -900 0 0 {name=M_boost l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 -930 0 0 {name=l200 lab=boost_drain}
 C {lab_pin.sym} 4980 -900 0 0 {name=l201 lab=IREF}
 C {lab_pin.sym} 5020 -870 0 0 {name=l202 lab=GND}
 C {lab_pin.sym} 5020 -900 0 0 {name=l203 lab=GND}
-T {Twice M_mirror: 100 uA while precharging} 5150 -930 0 0 0.2 0.2 {}
+T {Copy of M_mirror: 50 uA more while precharging} 5150 -930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -900 0 0 {name=M_boost_en l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 -930 0 0 {name=l204 lab=pmos_gate}
 C {lab_pin.sym} 5580 -900 0 0 {name=l205 lab=precharge}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 5020 -760 0 0 {name=l211 lab=VCC}
 C {sg13g2_pr/rppd.sym} 5600 -760 0 0 {name=R_timer w=0.5e-6 l=16e-6 model=rppd body=GND b=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -790 0 0 {name=l212 lab=timer_source}
 C {lab_pin.sym} 5600 -730 0 0 {name=l213 lab=timer}
-T {50 kohm in 6 legs: the pulse ends 10 to 20 ns} 5750 -790 0 0 0.2 0.2 {}
+T {17 kohm in 2 legs: the pulse ends 12 to 25 ns} 5750 -790 0 0 0.2 0.2 {}
 T {after EN, once the mirror gates have settled} 5750 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 -620 0 0 {name=C_timer model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -650 0 0 {name=l214 lab=timer}
