@@ -3,14 +3,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_main lna_aux lna_gainsw lna_tap lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall powerup
+BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall powerup model model_dynamics
+JOBS ?= 8
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME := build/xhome
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners
+	mismatch-corners model-test model-params
 all: netlists layouts
 
 netlists: $(NETLISTS)
@@ -32,18 +34,16 @@ build/layout/%.mag: layout/%.tcl layout/leaf.tcl layout/pcell.py
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# main job: every bench at the typical corner, then the results tables; a missed row or a failed
-# run is listed at the end and fails the target, after every bench has run
+# main job: every bench at the typical corner, one run a core, then one results table; a missed
+# row or a failed run fails the target after every bench has run
 typical: netlists layouts
-	@missed=""; \
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || missed="$$missed $$bench"; \
-	done; \
-	for bench in $(BENCHES); do cat build/signoff/lna.sim.$$bench/spec/table.md; echo; done; \
-	if [ -n "$$missed" ]; then echo "missed or failed at tt:$$missed"; exit 1; fi
+	@status=0; \
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical || status=1; \
+	echo; python3 analysis/results_table.py build/typical/spec/values.csv || status=1; \
+	exit $$status
 
 # what CI runs
-test: netlists pytest signoff
+test: netlists pytest model-test signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -82,3 +82,27 @@ crossings: netlists layouts
 # high-gain IIP3 over mismatch at ss_cold, ff_cold and ff_hot
 mismatch-corners: netlists layouts
 	python3 analysis/mismatch_corners.py
+
+# the model's testbench in Icarus and Verilator with the committed parameters of each corner
+model-test:
+	@mkdir -p build/model_test
+	iverilog -g2012 -o build/model_test/lna_tb.vvp model/lna.sv model/lna_tb.sv
+	cd build/model_test && verilator --binary --timing -j 1 -Wno-fatal --top-module lna_tb -o lna_tb \
+	  $(abspath model/lna.sv) $(abspath model/lna_tb.sv) > verilator.log 2>&1 || { tail -20 verilator.log; exit 1; }
+	@for corner in $(CORNERS); do \
+	  case $$corner in ss_*) vcc=1.35;; ff_*) vcc=1.65;; *) vcc=1.5;; esac; \
+	  for sim in "vvp -n build/model_test/lna_tb.vvp" build/model_test/obj_dir/lna_tb; do \
+	    $$sim +lna_params=model/params/$$corner.params +vcc=$$vcc > build/model_test/$$corner.log 2>&1 \
+	      && grep -q '^checks_failed = 0$$' build/model_test/$$corner.log \
+	      || { cat build/model_test/$$corner.log; echo "model testbench failed: $$sim at $$corner"; exit 1; }; \
+	    echo "model testbench passed: $${sim##* } at $$corner"; \
+	  done; \
+	done
+
+# the committed model parameters, one file a corner, written by model/characterise.py
+model-params: netlists layouts
+	signoff sim signoff/lna.toml model_dynamics --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 \
+	  --out build/model_params
+	@for corner in $(CORNERS); do \
+	  cp build/model_params/spec/model_dynamics/$$corner/full.params model/params/$$corner.params || exit 1; \
+	done

@@ -490,6 +490,138 @@ raise their effective values by 2 and 3 % at 3.5 GHz. M_sw's strips run on Metal
 lna_core keeps 5 to 20 fF for the wiring between the leaves and out to the coil and pad terminals,
 which no leaf draws.
 
+Model
+-----
+
+model/lna.sv is a real-number SystemVerilog model of the amplifier for the receiver's chip
+simulations. Its RF ports carry complex envelopes about the carrier rf_freq. rf_in is the wave
+incident on RFIN from a 50 ohm source and rf_out the wave delivered into a 50 ohm load at RFOUT,
+both in peak volts, so for small signals rf_out is S21 times rf_in. The amplifier is off while EN
+is low, and also while VCC is below 1.0 V or IREF below 25 uA. An unknown EN or LG makes the RF
+outputs and idd NaN and active unknown, so a chip simulation cannot miss it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - vcc, iref
+     - real input
+     - supply in V and reference current into IREF in A
+   * - en, lg
+     - logic input
+     - EN and LG
+   * - rf_freq
+     - real input
+     - carrier in Hz, 3.0 to 4.0 GHz characterised
+   * - rf_in_re, rf_in_im
+     - real input
+     - incident wave at RFIN, complex envelope in peak V
+   * - rf_out_re, rf_out_im
+     - real output
+     - wave into 50 ohm at RFOUT, complex envelope in peak V
+   * - idd
+     - real output
+     - supply current in A
+   * - active
+     - logic output
+     - high while the amplifier is enabled and supplied
+
+The gain is composed at the carrier from three blocks, each simulated on its own through the
+corner's netlists by model/characterise.py (a command bench of the sign-off configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Deck
+     - Parameters
+   * - input stage: lna_main, lna_aux, Lg, Le and lna_bias, driven from 50 ohm
+     - model_input
+     - y_bb, y_bc, y_cb, y_cc, the admittances at base and coll with RFIN terminated; j_b, j_c,
+       the currents that 1 V of source EMF drives into base and coll; idd_on
+   * - tank and tap: Lc and lna_tap into 50 ohm
+     - model_load
+     - y_load, the admittance at coll; tap, V(RFOUT) over V(coll)
+   * - gain switch: lna_gainsw with sw_gate at 0 or VCC
+     - model_switch
+     - sw_hg_bb, sw_hg_bc, sw_hg_cb, sw_hg_cc and the same for low gain
+
+Each deck reaches its nodes through its own port sources (coll through a choke and Lc's own
+resistance), with the wiring loads of lna_core (lna_wiring) and the coil values of lna (l_in,
+l_degen, l_tank) so that nothing is copied by hand. Kirchhoff's law at base and coll, with the gain
+switch across them, then gives the model's S21:
+
+.. code-block:: text
+
+    (y_bb + sw_bb) v_b + (y_bc + sw_bc) v_c = j_b
+    (y_cb + sw_cb) v_b + (y_cc + sw_cc + y_load) v_c = j_c
+    S21 = 2 tap v_c
+
+The parameters are tabulated from 3.0 to 4.0 GHz in 50 MHz steps and interpolated linearly. The
+block joins are exact in a linear network, so the only approximation is that interpolation, and the
+model agrees with the whole amplifier's S21 within 0.001 dB at 3.5 GHz in both modes at all five
+corners (model, extracted). A missing block, a wrong sign or swapped ports moves it by decibels.
+
+Distortion is a memoryless cubic on the incident wave, rf_out = S21 (1 - c |rf_in|^2) rf_in with
+c = 1 / (2 Z0 P_IIP3). Two tones of amplitude A then give third-order products of c A^3 (times S21),
+so the intercept falls at P_IIP3. Above |rf_in|^2 = 1 / 3c the output is held at its peak. P_IIP3 of
+each mode is the iip3_hg or iip3_lg figure of the same corner. The model knows nothing of the
+cascode running out of Vce, so in high gain it is optimistic above about -25 dBm a tone (Large
+signals).
+
+After EN the gain follows w(x) = (1 - exp(-x / t_rise)) (1 + a_fast exp(-x / t_fast) + a_slow
+exp(-x / t_slow)), with x the time since EN less t_delay and no gain before t_delay. The six
+parameters of each mode are fitted to the envelope of the wake or wake_lg run of the same corner,
+from its -20 dB point on, by least squares in amplitude. They describe the shape of the envelope
+rather than circuit time constants, since the transistors settle from below at the fast corners and
+overshoot by up to 2.3 dB in low gain at the slow ones. A first form with one settling term missed
+the overshooting corners (design failures). When EN falls the output stops at once. idd is the
+input block's supply current while enabled and zero while disabled, so the disabled current
+(1.13 uA at most, off) is not modelled. LG changing while enabled switches the gain at once and
+gives a warning, since the specification makes LG static.
+
+The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off, wake-up
+in each mode, mode change while enabled both ways, EN falling, VCC and IREF lost while enabled, and an
+unknown EN), fails on any NaN or unknown output, and prints the model's gain, IIP3 from its own
+two-tone run over one 100 ns envelope period, and wake-up times. characterise.py runs it in Icarus at
+every corner and compares its figures with the transistors. make model-test runs it in Icarus and
+Verilator with the committed parameter files (model/params, written by make model-params). Verilator
+is a two-state simulator and cannot drive an unknown EN, so that one step runs in Icarus only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the five corners
+   * - model_gain, high-gain S21 at 3.5 GHz against the transistors
+     - at most 0.5 dB
+     - 0.0002 dB (ss_hot)
+   * - model_gain_lg, the same in low gain
+     - at most 0.5 dB
+     - 0.0003 dB (ff_hot)
+   * - model_s21_hg, the model's own band minimum
+     - at least 12 dB
+     - 13.45 dB (ss_hot)
+   * - model_step_min and model_step_max, the model's gain step
+     - 10 to 14 dB
+     - 10.76 dB (ss_hot) to 13.22 dB (ff_cold)
+   * - model_iip3_hg and model_iip3_lg, IIP3 from the model's two-tone run against the transistors
+     - at most 0.5 dB
+     - 0.011 dB and 0.025 dB (ss_hot)
+   * - model_wake_hg and model_wake_lg, wake-up time against the transistors
+     - at most 10 %
+     - 1.5 % (ss_hot) and 3.3 % (ss_cold)
+   * - model_envelope_hg and model_envelope_lg, envelope from the transistors' -6 dB point on
+     - at most 1 dB
+     - 0.59 dB and 0.82 dB (ss_cold)
+
+The figures are from the model and model_dynamics benches at the five corners against the extracted
+core (signoff sim, then again in CI). The model's IIP3 lies 0.002 to 0.025 dB under its parameter
+because the cubic also compresses the tones a little at the specification's levels.
+
 Verification
 ------------
 
@@ -530,6 +662,14 @@ with 1 ns edges, VCC from vdd and IREF from its own 50 uA source.
    * - en_fall
      - 4 us from EN falling, high gain
      - lv_peak_v (project row lv_peak_enfall), vce_peak_v, settled Vce and cn
+   * - model
+     - command: the three block decks and the whole amplifier's S21 (model_lna), 3.0 to 4.0 GHz,
+       then the model's testbench in Icarus
+     - gain_error_db and gain_lg_error_db at 3.5 GHz, the model's band minimum and gain step
+   * - model_dynamics
+     - command: the block decks, iip3_hg, iip3_lg, wake and wake_lg with their own scripts, the
+       wake-up fit, then the model's testbench in Icarus
+     - IIP3 and wake-up errors in both modes, envelope errors
 
 The two-tone window starts at 50 ns and the step is 4 ps. Against a 100 ns start and 2 ps steps
 this moved IIP3 by 0.03 dB at tt and 0.01 dB at ss_cold and halved the run time (iip3_hg,
@@ -537,13 +677,14 @@ extracted). The wake benches keep 5 ps steps, because 10 ps lowered the settled 
 
 The FFT, envelope, spectral-line, stability-factor and noise-share scripts in meas/ are product
 code with their own tests. Each drawn leaf has a bench of its own (lna_main, lna_aux, lna_gainsw,
-lna_tap) for its own configuration. Two planted faults are patches applied to a copy of the
+lna_tap) for its own configuration. Three planted faults are patches applied to a copy of the
 project by the sign-off run. In the circuit, M_lg_en's gate is wired to enable instead of
-enable_bar, so the gain switch no longer follows LG, and sparam's s21_hg must fail. In the layout,
-lna_tap's C2 top-plate tabs are drawn on Metal5, the bottom-plate layer, and LVS must fail.
+enable_bar, so the gain switch no longer follows LG, and sparam's s21_hg must fail. Also in the
+circuit, the main replica's mirror bus is drawn 33 units wide instead of 66, so Q1 runs near 3 mA,
+and the model's own band minimum (project row model_s21_hg) must fall under 12 dB. It does at
+ss_hot (10.4 dB, model, with the fault). In the layout, lna_tap's C2 top-plate tabs are drawn on
+Metal5, the bottom-plate layer, and LVS must fail.
 
-The IP has no clocked logic, so the sign-off check's logic items (a self-checking bench, an Icarus
-reset test, the OpenROAD flow and a planted logic fault) do not apply. The SystemVerilog model and
-its command bench come later. The model's bench must run the two-tone transient in both modes at
-each corner and hand the IIP3 figures to the model, and the model's IIP3 must be checked against
-them as well as its gain.
+The IP has no clocked logic. EN and LG are decoded by transistor gates in lna_bias, so the sign-off
+check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic fault) do
+not apply. The model's own testbench is described under Model.

@@ -163,3 +163,15 @@ changed that by under 1 ns, so the tail was not thermal. It was C_f2 charging th
 source hold of the feedback switch, about 60 uA through R_b at first. With that hold at 3 kohm the
 wake-up was 34.5 ns (wake, ss_cold, study). The fix was two minimum hv NMOS in lna_gainsw that hold
 both channel ends at 0 V during the precharge pulse, which gave 22.8 ns (wake, ss_cold, schematic).
+
+Model wake-up with one settling term
+------------------------------------
+
+The model's first wake-up form was a delay, a rise and one exponential settling term, fitted to the
+transistors' envelope. It matched tt and the fast corners within 1 % of the wake-up time, but at
+ss_hot and ss_cold the envelope overshoots (by 0.9 dB in high gain and 2.3 dB in low gain) and then
+dips under its final value, which one term cannot follow. The model's wake-up was then 14 % long
+at ss_cold and ss_hot in high gain and 21 % short at ss_cold in low gain, with envelope errors up to
+1.9 dB (wake and wake_lg envelopes of the last sign-off run, extracted, fitted offline). A second
+settling term of either sign, with both amplitudes fitted by least squares for each pair of settling
+times, brought every corner within 3.4 % and 0.83 dB in the same offline fit.

@@ -18,12 +18,12 @@ def window_samples(f0, step):
     raise MeasError(f"no window of 7 to 35 periods of {f0:g} Hz is a whole number of {step:g} s steps")
 
 
-def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
+def envelope(path, node, f0, pin, load):
+    """Time, output, step, window centres and gain in dB from a sliding single-bin DFT at f0."""
     table = Table(path, "time")
-    time, output, enable = table.scale, table.real(node), table.real(en)
+    time, output = table.scale, table.real(node)
     step = uniform_step(time)
 
-    # sliding single-bin DFT
     samples = window_samples(f0, step)
     if len(time) < samples:
         raise MeasError(f"{len(time)} points are fewer than one envelope window of {samples}")
@@ -32,21 +32,11 @@ def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
     centre = time[:len(amplitude)] + (samples - 1) * step / 2
     with np.errstate(divide="ignore"):
         gain = 20 * np.log10(amplitude) - 10 * np.log10(2 * load * 1e-3) - pin
+    return table, time, output, step, centre, gain
 
-    # final gain
-    first, last = final
-    settled = (centre >= first) & (centre <= last)
-    edge = 1e-3 * step
-    if first < time[0] - edge or last > time[-1] + edge or not settled.any():
-        raise MeasError(f"the final window {first:g} s to {last:g} s is not inside the data, "
-                        f"{time[0]:g} s to {time[-1]:g} s")
-    final_gain = gain[settled].mean()
-    if not np.isfinite(final_gain):
-        raise MeasError("no output at f0 in the final window")
-    if np.abs(gain[settled] - final_gain).max() > tol:
-        raise MeasError(f"the gain is not settled to {tol:g} dB in the final window")
 
-    # enable edge
+def enable_edge(time, enable, step, first, last, en):
+    """Time at which the enable crosses half its value in the final window."""
     en_final = enable[(time >= first) & (time <= last)].mean()
     above = enable >= en_final / 2
     edges = np.nonzero(above[1:] != above[:-1])[0]
@@ -56,10 +46,35 @@ def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
     t_en = time[k] + (en_final / 2 - enable[k]) / (enable[k + 1] - enable[k]) * step
     if t_en >= first:
         raise MeasError(f"EN rises at {t_en:g} s, not before the final window")
+    return t_en
+
+
+def final_gain(time, step, centre, gain, final, tol):
+    """Mean gain over the final window, which must be settled to tol."""
+    first, last = final
+    settled = (centre >= first) & (centre <= last)
+    edge = 1e-3 * step
+    if first < time[0] - edge or last > time[-1] + edge or not settled.any():
+        raise MeasError(f"the final window {first:g} s to {last:g} s is not inside the data, "
+                        f"{time[0]:g} s to {time[-1]:g} s")
+    value = gain[settled].mean()
+    if not np.isfinite(value):
+        raise MeasError("no output at f0 in the final window")
+    if np.abs(gain[settled] - value).max() > tol:
+        raise MeasError(f"the gain is not settled to {tol:g} dB in the final window")
+    return value
+
+
+def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
+    table, time, output, step, centre, gain = envelope(path, node, f0, pin, load)
+    final_value = final_gain(time, step, centre, gain, final, tol)
+    t_en = enable_edge(time, table.real(en), step, *final, en)
+    first, last = final
+    edge = 1e-3 * step
 
     # last excursion beyond tol
     search = centre >= t_en
-    outside = search & (np.abs(gain - final_gain) > tol)
+    outside = search & (np.abs(gain - final_value) > tol)
     settle = centre[outside][-1] if outside.any() else centre[search][0]
 
     # lines other than the tone and its harmonics in the final window
@@ -67,7 +82,7 @@ def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
     count = inside.sum()
     spectrum = np.fft.rfft(output[inside]) * 2 / count
     rejection, spur = spur_rejection(spectrum, 1 / (count * step), (f0,))
-    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_gain,
+    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_value,
             f"{prefix}spur_rejection_db": rejection, f"{prefix}spur_ghz": spur * 1e-9}
 
 

@@ -4,13 +4,16 @@ Xmain rf_in base emit cn coll vb_main vb_casc en_bleed GND lna_main
 Xaux cn vb_aux GND lna_aux
 Xgainsw coll base sw_gate precharge GND lna_gainsw
 Xtap coll rfout GND lna_tap
+Xwiring rf_in base emit cn coll rfout GND lna_wiring
+.ends lna_core
 
 * wiring between the leaves and out to the coil and pad terminals, which no leaf draws;
 * the wiring inside each leaf comes from its extraction
+.subckt lna_wiring rf_in base emit cn coll rfout GND
 Cw_rf_in rf_in GND 20f
 Cw_base base GND 10f
 Cw_emit emit GND 20f
 Cw_cn cn GND 5f
 Cw_coll coll GND 20f
 Cw_rfout rfout GND 20f
-.ends lna_core
+.ends lna_wiring

@@ -1,0 +1,35 @@
+* Model block: input stage with its bias, ports at RFIN, base and coll
+.include spice/lna.sp
+
+Vcc VCC 0 {vdd}
+Iref 0 IREF 50u
+Ven en_src 0 {vlogic}
+Ren en_src EN 1k
+Rlg LG 0 1k
+Xbias VCC 0 IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed precharge lna_bias
+Xmain rf_in base emit cn coll vb_main vb_casc en_bleed 0 lna_main
+Xaux cn vb_aux 0 lna_aux
+Xwiring rf_in base emit cn 0 0 0 lna_wiring
+Xlg RFIN rf_in coil L={l_in}
+Xle emit 0 coil L={l_degen}
+
+* coll fed through Lc's own resistance and a choke, so the cascode sees its DC drop
+Xfeed VCC feed coil L={l_tank}
+Lchoke feed coll 1
+Cbase base base_port 1u
+Ccoll coll coll_port 1u
+V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+V2 base_port 0 dc 0 ac 0 portnum 2 z0 50
+V3 coll_port 0 dc 0 ac 0 portnum 3 z0 50
+
+.control
+sp lin 21 3e9 4e9
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+wrdata input.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+op
+let idd = -i(vcc)*1e3
+echo "idd_ma = $&idd"
+.endc
+.end

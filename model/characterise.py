@@ -1,0 +1,343 @@
+"""Block runs, parameters and Icarus runs of the LNA model at one corner (signoff command bench)"""
+import argparse
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from meas.wake import enable_edge, envelope, final_gain
+
+ROOT = Path(__file__).resolve().parent.parent
+Z0 = 50.0
+FREQS = np.linspace(3.0e9, 4.0e9, 21)
+CARRIER = 10
+BAND = slice(6, 17)
+WAKE_FINAL = (300e-9, 400e-9)
+SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                         r"Timestep too small|Unable to open|no such command|^Undefined parameter",
+                         re.IGNORECASE | re.MULTILINE)
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class Failed(Exception):
+    pass
+
+
+# decks
+
+def expand(path, seen=()):
+    """A deck with its .include lines inlined, paths taken from the including file or the root."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        name = Path(match.group(1))
+        found = next((p for p in (path.parent / name, ROOT / name) if p.is_file()), None)
+        if found is None:
+            raise Failed(f"{path}: cannot find {name}")
+        if found.resolve() in seen:
+            raise Failed(f"{path}: {name} includes itself")
+        lines += expand(found, seen + (found.resolve(),)).splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, deck, folder):
+    """Runs one bench deck through the corner's header and netlist; returns its folder and log."""
+    body = expand(ROOT / deck).splitlines()
+    title, body = body[0], body[1:]
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.sp").write_text("\n".join([title, header, netlist, *body]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run / "run.log").write_text(log)
+    if result.returncode != 0 or SPICE_ERROR.search(log):
+        raise Failed(f"{deck} failed, see {run / 'run.log'}")
+    return run, log
+
+
+def read_s(path, ports):
+    """S-matrices over frequency from a wrdata file of s_i_j columns, row by row."""
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape != (len(FREQS), 1 + 2 * ports * ports) or not np.allclose(data[:, 0], FREQS):
+        raise Failed(f"{path}: not {ports}-port S-parameters on the model's grid")
+    s = data[:, 1::2] + 1j * data[:, 2::2]
+    return s.reshape(len(FREQS), ports, ports)
+
+
+def admittance(s):
+    eye = np.eye(s.shape[-1])
+    return np.linalg.solve(eye + s, eye - s) / Z0
+
+
+# gain parameters
+
+def block_parameters(folder):
+    """Input stage with its source, tank and tap into 50 ohm, gain switch in both modes."""
+    params = {}
+
+    run, log = simulate("input", "benches/model_input.sp", folder)
+    y = admittance(read_s(run / "input.txt", 3))
+    source = y[:, 0, 0] + 1 / Z0
+    params["y_bb"] = y[:, 1, 1] - y[:, 1, 0] * y[:, 0, 1] / source
+    params["y_bc"] = y[:, 1, 2] - y[:, 1, 0] * y[:, 0, 2] / source
+    params["y_cb"] = y[:, 2, 1] - y[:, 2, 0] * y[:, 0, 1] / source
+    params["y_cc"] = y[:, 2, 2] - y[:, 2, 0] * y[:, 0, 2] / source
+    params["j_b"] = -y[:, 1, 0] / Z0 / source
+    params["j_c"] = -y[:, 2, 0] / Z0 / source
+    params["idd_on"] = figure(log, "idd_ma", "model_input") * 1e-3
+
+    run, _ = simulate("load", "benches/model_load.sp", folder)
+    y = admittance(read_s(run / "load.txt", 2))
+    load = y[:, 1, 1] + 1 / Z0
+    params["y_load"] = y[:, 0, 0] - y[:, 0, 1] * y[:, 1, 0] / load
+    params["tap"] = -y[:, 1, 0] / load
+
+    run, _ = simulate("switch", "benches/model_switch.sp", folder)
+    for mode in ("hg", "lg"):
+        y = admittance(read_s(run / f"switch_{mode}.txt", 2))
+        params[f"sw_{mode}_cc"], params[f"sw_{mode}_cb"] = y[:, 0, 0], y[:, 0, 1]
+        params[f"sw_{mode}_bc"], params[f"sw_{mode}_bb"] = y[:, 1, 0], y[:, 1, 1]
+    return params
+
+
+def figure(log, name, where):
+    values = dict(VALUE.findall(log))
+    if name not in values:
+        raise Failed(f"{where} printed no {name}")
+    value = float(values[name])
+    if not math.isfinite(value):
+        raise Failed(f"{where} printed {name} = {value}")
+    return value
+
+
+def transistor_s21(folder):
+    run, _ = simulate("lna", "benches/model_lna.sp", folder)
+    s21 = {}
+    for mode in ("hg", "lg"):
+        data = np.loadtxt(run / f"lna_{mode}.txt", skiprows=1, ndmin=2)
+        if data.shape != (len(FREQS), 5) or not np.allclose(data[:, 0], FREQS):
+            raise Failed(f"lna_{mode}.txt: not S21 and S11 on the model's grid")
+        s21[mode] = 20 * np.log10(np.abs(data[:, 1] + 1j * data[:, 2]))
+    return s21
+
+
+# distortion and wake-up parameters from the whole amplifier's transient benches
+
+def posts():
+    config = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
+    return {bench["name"]: bench for bench in config["bench"]}
+
+
+def transient(name, folder, benches):
+    """One of the sign-off transient benches, run with its own post."""
+    run, log = simulate(name, benches[name]["deck"], folder)
+    result = subprocess.run(shlex.split(benches[name]["post"]), cwd=run, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(run)})
+    (run / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise Failed(f"the post of {name} failed, see {run / 'post.log'}")
+    return run, log + result.stdout
+
+
+def wake_shape(path, pin):
+    """Time from EN (ns) and amplitude over its final value, from the transistors' output."""
+    table, time, _, step, centre, gain = envelope(path, "v(rfout)", 3.5e9, pin, Z0)
+    final = final_gain(time, step, centre, gain, WAKE_FINAL, 1.0)
+    t_en = enable_edge(time, table.real("v(en)"), step, *WAKE_FINAL, "v(en)")
+    keep = centre >= t_en
+    return (centre[keep] - t_en) * 1e9, 10 ** ((gain[keep] - final) / 20)
+
+
+def crossing(time, amplitude, level):
+    above = np.nonzero(amplitude >= level)[0]
+    if not above.size or above[0] == 0:
+        raise Failed(f"the envelope never rises through {level:g} of its final value")
+    k = above[0]
+    return time[k - 1] + (level - amplitude[k - 1]) / (amplitude[k] - amplitude[k - 1]) * (time[k] - time[k - 1])
+
+
+def model_envelope(time, delay, rise, fast, fast_time, slow, slow_time):
+    x = np.maximum(time - delay, 0.0)
+    return (1 - np.exp(-x / rise)) * (1 + fast * np.exp(-x / fast_time) + slow * np.exp(-x / slow_time))
+
+
+def fit_wake(time, amplitude):
+    """Delay, rise and two settling terms that fit the envelope from its -20 dB point on.
+
+    For each delay, rise and pair of settling times the two settling amplitudes follow by linear
+    least squares (normal equations for every pair at once); the least squared error wins."""
+    t20, t6 = crossing(time, amplitude, 0.1), crossing(time, amplitude, 0.5)
+    grid = np.arange(t20, 200.0, 0.25)
+    measured = np.interp(grid, time, amplitude)
+    fast_times = np.geomspace(0.5, 20.0, 20)
+    slow_times = np.geomspace(2.0, 100.0, 20)
+    allowed = slow_times[None, :] > 1.5 * fast_times[:, None]
+    best = (np.inf,)
+    for delay in np.arange(t20 - 4.0, t6, 0.1):
+        x = np.maximum(grid - delay, 0.0)
+        for rise in np.geomspace(0.2, 8.0, 30):
+            shape = 1 - np.exp(-x / rise)
+            residual = measured - shape
+            fast = shape * np.exp(-x[None, :] / fast_times[:, None])
+            slow = shape * np.exp(-x[None, :] / slow_times[:, None])
+            a11 = np.sum(fast * fast, axis=1)[:, None]
+            a22 = np.sum(slow * slow, axis=1)[None, :]
+            a12 = fast @ slow.T
+            b1 = (fast @ residual)[:, None]
+            b2 = (slow @ residual)[None, :]
+            det = a11 * a22 - a12 * a12
+            with np.errstate(divide="ignore", invalid="ignore"):
+                c1 = (b1 * a22 - b2 * a12) / det
+                c2 = (b2 * a11 - b1 * a12) / det
+                error = residual @ residual - (c1 * b1 + c2 * b2)
+            error = np.where(allowed & np.isfinite(error), error, np.inf)
+            i, j = np.unravel_index(np.argmin(error), error.shape)
+            if error[i, j] < best[0]:
+                best = (error[i, j], delay, rise, c1[i, j], fast_times[i], c2[i, j], slow_times[j])
+    _, delay, rise, fast, fast_time, slow, slow_time = best
+    return {"delay": delay, "rise": rise, "fast": fast, "fast_time": fast_time, "slow": slow,
+            "slow_time": slow_time}
+
+
+def envelope_error(time, amplitude, model_time, model_gain_db):
+    """Largest dB difference from the transistors' -6 dB point on, model taken at their times."""
+    start = crossing(time, amplitude, 0.5)
+    keep = (time >= start) & (time <= model_time[-1])
+    model = np.interp(time[keep], model_time, model_gain_db - model_gain_db[-1])
+    return float(np.abs(model - 20 * np.log10(amplitude[keep])).max())
+
+
+# parameter file and Icarus
+
+def write_params(path, params, kind):
+    lines = [f"# LNA model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+             f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+             "# generated by model/characterise.py; do not edit",
+             f"kind {kind}", f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+             f"f_start {FREQS[0]:.6e}", f"f_step {FREQS[1] - FREQS[0]:.6e}"]
+    for name, value in params.items():
+        if isinstance(value, np.ndarray):
+            lines += [f"{name} {k} {v.real:.9e} {v.imag:.9e}" for k, v in enumerate(value)]
+        else:
+            lines.append(f"{name} {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def icarus(folder, params_file, envelope=""):
+    build = folder / "lna_tb.vvp"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model/lna.sv"),
+                               str(ROOT / "model/lna_tb.sv")], capture_output=True, text=True)
+    if compile_.returncode != 0:
+        raise Failed("iverilog: " + compile_.stderr.strip())
+    args = ["vvp", "-n", str(build), f"+lna_params={params_file}", f"+vcc={os.environ['SIGNOFF_VDD']}"]
+    if envelope:
+        args.append(f"+envelope={envelope}")
+    result = subprocess.run(args, cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "icarus.log").write_text(log)
+    if result.returncode != 0 or "FAIL" in log or "checks_failed = 0" not in log:
+        raise Failed(f"the model's testbench failed in Icarus, see {folder / 'icarus.log'}")
+    return log
+
+
+# the two command benches
+
+def gain(folder):
+    params = block_parameters(folder)
+    write_params(folder / "gain.params", params, "gain")
+    log = icarus(folder, folder / "gain.params")
+    s21 = transistor_s21(folder)
+
+    model = {name: figure(log, name, "the model's testbench")
+             for name in ("gain_hg_db", "gain_lg_db", "s21_hg_min_db", "gain_step_min_db", "gain_step_max_db")}
+    lna_step = s21["hg"][BAND] - s21["lg"][BAND]
+    return {
+        "gain_error_db": abs(model["gain_hg_db"] - s21["hg"][CARRIER]),
+        "gain_lg_error_db": abs(model["gain_lg_db"] - s21["lg"][CARRIER]),
+        "model_gain_hg_db": model["gain_hg_db"],
+        "model_gain_lg_db": model["gain_lg_db"],
+        "lna_gain_hg_db": s21["hg"][CARRIER],
+        "lna_gain_lg_db": s21["lg"][CARRIER],
+        "model_s21_hg_min_db": model["s21_hg_min_db"],
+        "lna_s21_hg_min_db": s21["hg"][BAND].min(),
+        "model_step_min_db": model["gain_step_min_db"],
+        "model_step_max_db": model["gain_step_max_db"],
+        "lna_step_min_db": lna_step.min(),
+        "lna_step_max_db": lna_step.max(),
+    }
+
+
+def dynamics(folder):
+    params = block_parameters(folder)
+    benches = posts()
+
+    # the four transients are independent, one ngspice run and folder each
+    names = ("iip3_hg", "iip3_lg", "wake", "wake_lg")
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        runs = dict(zip(names, pool.map(lambda name: transient(name, folder, benches), names)))
+
+    lna = {}
+    for mode, name in (("hg", "iip3_hg"), ("lg", "iip3_lg")):
+        lna[f"iip3_{mode}"] = figure(runs[name][1], "iip3_dbm", name)
+        params[f"iip3_{mode}_dbm"] = lna[f"iip3_{mode}"]
+    shapes = {}
+    for mode, name in (("hg", "wake"), ("lg", "wake_lg")):
+        run, log = runs[name]
+        lna[f"wake_{mode}"] = figure(log, "wake_ns", name)
+        shapes[mode] = wake_shape(run / "tran.txt", -30.0)
+        for key, value in fit_wake(*shapes[mode]).items():
+            params[f"wake_{key}_{mode}"] = value
+
+    write_params(folder / "full.params", params, "full")
+    log = icarus(folder, folder / "full.params", envelope="envelope")
+
+    results = {}
+    for mode in ("hg", "lg"):
+        iip3 = figure(log, f"iip3_{mode}_dbm", "the model's testbench")
+        wake = figure(log, f"wake_{mode}_ns", "the model's testbench")
+        data = np.loadtxt(folder / f"envelope_{mode}.txt", ndmin=2)
+        results[f"model_iip3_{mode}_dbm"] = iip3
+        results[f"lna_iip3_{mode}_dbm"] = lna[f"iip3_{mode}"]
+        results[f"iip3_{mode}_error_db"] = abs(iip3 - lna[f"iip3_{mode}"])
+        results[f"model_wake_{mode}_ns"] = wake
+        results[f"lna_wake_{mode}_ns"] = lna[f"wake_{mode}"]
+        results[f"wake_{mode}_error_pct"] = abs(wake - lna[f"wake_{mode}"]) / lna[f"wake_{mode}"] * 100
+        results[f"envelope_{mode}_error_db"] = envelope_error(*shapes[mode], data[:, 0], data[:, 1])
+    results["model_p_mw"] = figure(log, "p_mw", "the model's testbench")
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=("gain", "dynamics"))
+    args = parser.parse_args()
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+               if name not in os.environ]
+    if missing:
+        print(f"characterise: {', '.join(missing)} not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        results = gain(folder) if args.part == "gain" else dynamics(folder)
+    except (Failed, OSError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

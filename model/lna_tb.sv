@@ -1,0 +1,249 @@
+`timescale 1ps / 1fs
+
+// Self-checking testbench of the LNA model: sequences of EN, LG, supply and reference, then the
+// figures that the characterisation compares with the transistors, printed as "name = value".
+module lna_tb;
+
+  localparam real Z0 = 50.0;
+  localparam real PI = 3.14159265358979;
+  localparam real CARRIER = 3.5e9;
+  localparam real SMALL = 1e-4;
+  localparam int  TONE_SAMPLES = 200;
+  localparam real TONE_STEP = 500.0;
+  localparam real WAKE_STEP = 100.0;
+  localparam int  WAKE_SAMPLES = 4000;
+
+  real  vcc, iref, rf_freq, rf_in_re, rf_in_im, rf_out_re, rf_out_im, idd;
+  logic en, lg, active, probe;
+  int   failures;
+  real  out_re [TONE_SAMPLES], out_im [TONE_SAMPLES], envelope [WAKE_SAMPLES];
+  bit   inputs_known;
+  real  supply;
+  string envelope_prefix;
+
+  lna dut (
+    .vcc, .iref, .en, .lg, .rf_freq, .rf_in_re, .rf_in_im,
+    .rf_out_re, .rf_out_im, .idd, .active
+  );
+
+  // no unknown output once the inputs are known
+  always @(rf_out_re, rf_out_im, idd, active) if (inputs_known) begin
+    if (rf_out_re != rf_out_re || rf_out_im != rf_out_im || idd != idd || $isunknown(active)) begin
+      $display("FAIL at %0t ps: unknown output (%g, %g, %g, %b)", $time, rf_out_re, rf_out_im, idd, active);
+      failures++;
+    end
+  end
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      $display("FAIL at %0t ps: %s", $time, what);
+      failures++;
+    end
+  endtask
+
+  function automatic real magnitude();
+    return $sqrt(rf_out_re * rf_out_re + rf_out_im * rf_out_im);
+  endfunction
+
+  function automatic real dbm(input real amplitude);
+    return 10.0 * $log10(amplitude * amplitude / (2.0 * Z0) / 1e-3);
+  endfunction
+
+  // small-signal gain at one carrier, with the amplifier settled
+  task automatic gain_at(input real freq, output real gain_db);
+    rf_freq = freq;
+    rf_in_re = SMALL;
+    rf_in_im = 0.0;
+    #1;
+    gain_db = 20.0 * $log10(magnitude() / SMALL);
+  endtask
+
+  // two tones 20 MHz apart about the carrier, one envelope period of 100 ns, worst sideband
+  task automatic two_tone(input real tone_dbm, output real iip3_dbm);
+    real amplitude;
+    real lower, upper, lower_im3, upper_im3;
+
+    amplitude = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (tone_dbm / 10.0));
+    rf_freq = CARRIER;
+    for (int n = 0; n < TONE_SAMPLES; n++) begin
+      rf_in_re = 2.0 * amplitude * $cos(2.0 * PI * n / TONE_SAMPLES);
+      rf_in_im = 0.0;
+      #(TONE_STEP);
+      out_re[n] = rf_out_re;
+      out_im[n] = rf_out_im;
+    end
+
+    lower = bin(-1);
+    upper = bin(1);
+    lower_im3 = bin(-3);
+    upper_im3 = bin(3);
+    iip3_dbm = tone_dbm + 0.5 * (dbm(lower) - dbm(lower_im3));
+    if (tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3)) < iip3_dbm)
+      iip3_dbm = tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3));
+    check(upper > 0 && lower > 0, "two-tone output has both tones");
+  endtask
+
+  // one DFT bin of the sampled output envelope
+  function automatic real bin(input int k);
+    real sum_re, sum_im, phase;
+    sum_re = 0.0;
+    sum_im = 0.0;
+    for (int n = 0; n < TONE_SAMPLES; n++) begin
+      phase = -2.0 * PI * k * n / TONE_SAMPLES;
+      sum_re += out_re[n] * $cos(phase) - out_im[n] * $sin(phase);
+      sum_im += out_re[n] * $sin(phase) + out_im[n] * $cos(phase);
+    end
+    return $sqrt(sum_re * sum_re + sum_im * sum_im) / TONE_SAMPLES;
+  endfunction
+
+  // EN rises with a -30 dBm carrier applied; wake-up is the last time the gain is more than
+  // 1 dB from its value at 400 ns, and +envelope=PREFIX writes the envelope for the characterisation
+  task automatic wake_up(input bit mode, input string suffix, output real wake_ns, output real gain_db);
+    real final_gain;
+    int  file;
+
+    en = 0;
+    lg = mode;
+    rf_freq = CARRIER;
+    rf_in_re = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (-30.0 / 10.0));
+    rf_in_im = 0.0;
+    #(10e3);
+    check(magnitude() == 0.0 && active === 0, "no output before EN");
+
+    en = 1;
+    #1;
+    check(active === 1, "active follows EN");
+    for (int n = 0; n < WAKE_SAMPLES; n++) begin
+      envelope[n] = magnitude() > 0 ? 20.0 * $log10(magnitude() / rf_in_re) : -200.0;
+      #(WAKE_STEP);
+    end
+    final_gain = envelope[WAKE_SAMPLES - 1];
+
+    wake_ns = 0.0;
+    for (int n = 0; n < WAKE_SAMPLES; n++)
+      if (envelope[n] < final_gain - 1.0 || envelope[n] > final_gain + 1.0) wake_ns = n * WAKE_STEP * 1e-3;
+    gain_db = final_gain;
+
+    if (envelope_prefix.len() > 0) begin
+      file = $fopen({envelope_prefix, suffix}, "w");
+      for (int n = 0; n < WAKE_SAMPLES; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
+      $fclose(file);
+    end
+  endtask
+
+  initial begin
+    real gain_hg, gain_lg, band_min, step_min, step_max, gain, gain_other, iip3_hg, iip3_lg;
+    real wake_hg, wake_lg, wake_gain_hg, wake_gain_lg, gain_before;
+
+    failures = 0;
+    if (!$value$plusargs("envelope=%s", envelope_prefix)) envelope_prefix = "";
+    if (!$value$plusargs("vcc=%g", supply)) supply = 1.5;
+
+    // disabled, then supplied but EN low
+    vcc = 0.0;
+    iref = 0.0;
+    en = 0;
+    lg = 0;
+    rf_freq = CARRIER;
+    rf_in_re = 0.0;
+    rf_in_im = 0.0;
+    #1;
+    inputs_known = 1;
+    check(active === 0 && magnitude() == 0.0 && idd == 0.0, "off without supply");
+    vcc = supply;
+    iref = 50e-6;
+    #1;
+    check(active === 0 && idd == 0.0, "off with EN low");
+
+    // high-gain wake-up, then the settled gain over the band
+    wake_up(0, "_hg.txt", wake_hg, wake_gain_hg);
+    gain_at(CARRIER, gain_hg);
+    check(idd > 0.0, "supply current when enabled");
+    band_min = gain_hg;
+    step_min = 1e9;
+    step_max = -1e9;
+    for (int k = 0; k <= 10; k++) begin
+      gain_at(3.3e9 + k * 0.05e9, gain);
+      if (gain < band_min) band_min = gain;
+    end
+
+    // mode change while enabled, both ways
+    gain_at(CARRIER, gain_before);
+    lg = 1;
+    #1;
+    gain_at(CARRIER, gain_lg);
+    check(gain_lg < gain_before, "LG lowers the gain while enabled");
+    for (int k = 0; k <= 10; k++) begin
+      gain_at(3.3e9 + k * 0.05e9, gain);
+      lg = 0;
+      gain_at(3.3e9 + k * 0.05e9, gain_other);
+      lg = 1;
+      #1;
+      if (gain_other - gain < step_min) step_min = gain_other - gain;
+      if (gain_other - gain > step_max) step_max = gain_other - gain;
+    end
+    lg = 0;
+    gain_at(CARRIER, gain);
+    check(gain == gain_hg, "high gain restored after a mode change");
+
+    // distortion in both modes at the specification's tone levels
+    two_tone(-30.0, iip3_hg);
+    lg = 1;
+    #1;
+    two_tone(-20.0, iip3_lg);
+    lg = 0;
+
+    // EN falling, then supply and reference lost while enabled
+    gain_at(CARRIER, gain);
+    en = 0;
+    #1;
+    check(magnitude() == 0.0 && active === 0 && idd == 0.0, "off at once when EN falls");
+    en = 1;
+    #(1e6);
+    vcc = 0.0;
+    #1;
+    check(magnitude() == 0.0 && active === 0, "off when VCC is lost");
+    vcc = supply;
+    iref = 0.0;
+    #1;
+    check(magnitude() == 0.0 && active === 0, "off when IREF is lost");
+    iref = 50e-6;
+    #(1e6);
+    gain_at(CARRIER, gain);
+    check(gain > gain_hg - 0.01 && gain < gain_hg + 0.01, "awake again after the reference returns");
+
+    // unknown EN is flagged, not hidden; a two-state simulator (Verilator) cannot drive it
+    probe = 1'bx;
+    if ($isunknown(probe)) begin
+      inputs_known = 0;
+      en = 1'bx;
+      #1;
+      check($isunknown(active) && rf_out_re != rf_out_re, "unknown EN gives unknown outputs");
+      en = 0;
+      #1;
+      inputs_known = 1;
+    end else begin
+      $display("note: two-state simulator, unknown EN not tried");
+    end
+
+    // low-gain wake-up
+    wake_up(1, "_lg.txt", wake_lg, wake_gain_lg);
+
+    $display("gain_hg_db = %.6f", gain_hg);
+    $display("gain_lg_db = %.6f", gain_lg);
+    $display("s21_hg_min_db = %.6f", band_min);
+    $display("gain_step_min_db = %.6f", step_min);
+    $display("gain_step_max_db = %.6f", step_max);
+    $display("iip3_hg_dbm = %.6f", iip3_hg);
+    $display("iip3_lg_dbm = %.6f", iip3_lg);
+    $display("wake_hg_ns = %.3f", wake_hg);
+    $display("wake_lg_ns = %.3f", wake_lg);
+    $display("wake_gain_hg_db = %.6f", wake_gain_hg);
+    $display("wake_gain_lg_db = %.6f", wake_gain_lg);
+    $display("p_mw = %.6f", idd * vcc * 1e3);
+    $display("checks_failed = %0d", failures);
+    if (failures != 0) $fatal(1, "lna_tb: %0d checks failed", failures);
+    $finish;
+  end
+
+endmodule
