@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners model-test model-params
+	mismatch-corners model-test model-params curves
 all: netlists layouts
 
 netlists: $(NETLISTS)
@@ -106,3 +106,8 @@ model-params: netlists layouts
 	@for corner in $(CORNERS); do \
 	  cp build/model_params/spec/model_dynamics/$$corner/full.params model/params/$$corner.params || exit 1; \
 	done
+
+# datasheet curves at every corner, then the plots; the two-tone plot reads the last make tone-sweep
+curves: netlists layouts
+	python3 analysis/curves.py
+	python3 doc/plot_datasheet.py

@@ -564,15 +564,22 @@ block joins are exact in a linear network, so the only approximation is that int
 model agrees with the whole amplifier's S21 within 0.001 dB at 3.5 GHz in both modes at all five
 corners (model, extracted). A missing block, a wrong sign or swapped ports moves it by decibels.
 
-Distortion is a memoryless cubic on the incident wave, rf_out = S21 (1 - c |rf_in|^2) rf_in with
-c = 1 / (2 Z0 P_IIP3). Two tones of amplitude A then give third-order products of c A^3 (times S21),
-so the intercept falls at P_IIP3. Above |rf_in|^2 = 1 / 3c the output is held at its peak. P_IIP3 of
-each mode is the iip3_hg or iip3_lg figure of the same corner. The model knows nothing of the
+Distortion is a memoryless cubic on the incident wave,
+``rf_out = S21 (1 - cubic |rf_in|^2) rf_in`` with ``cubic = 1 / (2 Z0 P_IIP3)``. Two tones of
+amplitude A then give third-order products of cubic A^3 (times S21), so the intercept falls at
+P_IIP3. Above ``|rf_in|^2 = 1 / (3 cubic)`` the output is held at its peak. P_IIP3 of each mode
+(iip3_hg_dbm, iip3_lg_dbm) is the iip3_hg or iip3_lg figure of the same corner. The model knows nothing of the
 cascode running out of Vce, so in high gain it is optimistic above about -25 dBm a tone (Large
 signals).
 
-After EN the gain follows w(x) = (1 - exp(-x / t_rise)) (1 + a_fast exp(-x / t_fast) + a_slow
-exp(-x / t_slow)), with x the time since EN less t_delay and no gain before t_delay. The six
+After EN the gain follows
+
+.. code-block:: text
+
+    wake = (1 - exp(-x / wake_rise)) (1 + wake_fast exp(-x / wake_fast_time)
+                                        + wake_slow exp(-x / wake_slow_time))
+
+with x the time since EN less wake_delay, and no gain before wake_delay. The six
 parameters of each mode are fitted to the envelope of the wake or wake_lg run of the same corner,
 from its -20 dB point on, by least squares in amplitude. They describe the shape of the envelope
 rather than circuit time constants, since the transistors settle from below at the fast corners and
@@ -621,6 +628,99 @@ is a two-state simulator and cannot drive an unknown EN, so that one step runs i
 The figures are from the model and model_dynamics benches at the five corners against the extracted
 core (signoff sim, then again in CI). The model's IIP3 lies 0.002 to 0.025 dB under its parameter
 because the cubic also compresses the tones a little at the specification's levels.
+
+Bypass mode
+-----------
+
+This section is the plan for the bypass mode, written before it is designed. In bypass the
+amplifier is off and a switch carries RFIN straight to RFOUT, for slots in which the wanted signal
+is strong enough that the receiver needs linearity more than gain.
+
+Pin and modes. A new logic pin BYP, at the same levels as EN and LG, selects bypass while EN is high.
+EN low turns everything off, the bypass switch too, so the disabled current and the off bench stay
+as they are. LG has no effect in bypass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - BYP
+     - LG
+     - Mode
+   * - low
+     - any
+     - any
+     - disabled
+   * - high
+     - low
+     - low
+     - high gain
+   * - high
+     - low
+     - high
+     - low gain
+   * - high
+     - high
+     - any
+     - bypass
+
+How the amplifier is disabled. A new leaf, lna_bypass, takes the EN pin and gives lna_bias its enable
+as EN and not BYP, through hv logic on VCC. The amplifier then turns off exactly as it does when EN
+falls, with the turn-off clamp of lna_bias, and wakes as it does at EN when BYP falls. lna_bias is not
+changed. The BYP input inverter has its supply switched by EN, as LG's has, because BYP may sit at
+1.08 V under a 1.65 V VCC through an off slot.
+
+Switch devices. All switches are sg13_hv_nmos with L = 0.45 um, gates driven between GND and VCC by
+hv inverters through rhigh, and channels held at 0 V DC by rhigh as in lna_gainsw. sg13_lv devices
+cannot be used, since their gates would see VCC.
+
+* M_byp, the bypass path from RFIN to RFOUT, as a T: two series switches with a shunt switch to GND
+  between them that is on whenever the bypass is off. A single series switch would couple RFOUT back
+  to RFIN through its off capacitance (about 20 fF for 200 um) around the amplifier's own 15 dB.
+* M_in, in series between rf_in (the on-chip end of Lg) and C_in, on in both gain modes. With the
+  amplifier off the input network is a series resonance near 4 GHz, about 9.5 - j20 ohm at 3.5 GHz
+  (sparam with EN low, tt, extracted), which would short the bypass path. M_in off leaves Lg in series
+  with M_in's off capacitance instead.
+* M_out, in series between the tap (rfout of lna_tap) and RFOUT, on in both gain modes. The off
+  amplifier's output is 28 + j22 to 98 - j34 ohm over the band (same run), which would load the
+  bypass path by several dB.
+
+What it costs the gain modes, first estimates by hand. The hv NMOS gives about 3 ohm for 800 um
+near 1.5 V of gate drive. M_in then adds about 0.25 dB of noise figure and moves the input match, and
+M_out costs about 0.3 dB of gain. Their off capacitances (near 0.3 fF/um on each side) and the T's
+series and shunt capacitances load rf_in, RFIN and RFOUT by a few hundred fF, which moves the input
+resonance and the tap, so Lg, C_in and the tap must be searched again with the new leaf in place. The
+margins today are 1.45 dB on high-gain S21, 1.2 dB on noise figure and 0.99 dB on S11 (sparam and
+noise, extracted), so the cost must stay well inside them. Every locked row is held with BYP low.
+
+Rows of the bypass mode, project rows at the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Bench
+   * - bypass insertion loss, 3.3 to 3.8 GHz
+     - at most 3 dB
+     - bypass (.sp with EN and BYP high)
+   * - bypass S11, 3.3 to 3.8 GHz
+     - at most -7 dB
+     - bypass
+   * - bypass IIP3, two tones at 3.49 and 3.51 GHz, -10 dBm a tone
+     - at least +15 dBm
+     - bypass_iip3
+   * - mode change, BYP falling to gain within 1 dB of its final value, and BYP rising to the bypass
+       gain within 1 dB
+     - at most 200 ns each
+     - bypass_change
+   * - peak voltage on any switch or sg13_lv terminal and peak HBT Vce in bypass at -10 dBm a tone
+     - 1.2 V and 1.6 V
+     - bypass_iip3
+
+The limits are ours, since the specification gives none. Large signals in bypass are bounded by the
+off switches: a channel swing below about -0.6 V turns on an off switch whose gate is at GND, so the
+largest input in bypass is near +4 dBm, which the datasheet will state.
 
 Verification
 ------------

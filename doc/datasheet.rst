@@ -1,0 +1,288 @@
+LNA for 3.3 to 3.8 GHz, IHP SG13G2
+==================================
+
+A low-noise amplifier for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode with
+inductive emitter degeneration gives 15 dB of gain and a 2.9 dB noise figure at typical. An sg13_lv
+NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain IIP3 of
++3.3 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and the
+amplifier is usable within 30 ns of EN. It draws 7.8 mA from 1.5 V and about 1 uA while disabled.
+The three coils are off the core, as lumped parts with a Q of 10.
+
+.. code-block:: text
+
+    RFIN -- Lg -- rf_in --| C_in |-- base -- Q1 -- cn -- Q2 -- coll --| C1 |-- rfout -- RFOUT
+                                      |       |      |     |     |                |
+                                    C_be    emit   M_aux vb_casc Lc to VCC     C2 to GND
+                                      |       |
+                                    emit    Le to GND
+    coll --| C_f1 |-- R_f -- M_sw --| C_f2 |-- base          low gain: feedback branch
+    coll --| C_t |-- R_t -- M_t -- GND                       low gain: load branch
+    lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed, precharge
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - 50 ohm, no DC
+     - RF input, through the external Lg (3.15 nH)
+   * - RFOUT
+     - output
+     - 50 ohm, no DC
+     - RF output, from the capacitive tap
+   * - VCC
+     - supply
+     - 1.35 to 1.65 V
+     - supply, also the collector feed through the external Lc (2.05 nH)
+   * - GND
+     - supply
+     - 0 V
+     - ground, also the emitter return through the external Le (0.36 nH)
+   * - EN
+     - input
+     - 0 or 1.08 to 1.32 V
+     - high enables the amplifier
+   * - LG
+     - input
+     - 0 or 1.08 to 1.32 V
+     - high selects low gain; static while enabled; may stay high while disabled
+   * - IREF
+     - input
+     - 50 uA into the pin
+     - reference current, sunk at all times; the pin sits at 0.65 to 0.83 V
+
+Absolute maximum ratings
+------------------------
+
+These are the limits that the benches covered. Nothing was simulated beyond them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Run
+   * - VCC
+     - 1.65 V
+     - every bench at ff_cold and ff_hot, and the crossings (slow models at 1.65 V)
+   * - EN, LG
+     - 1.32 V
+     - every bench at 1.2 V, and the crossings with 1.08 V under a 1.65 V VCC
+   * - VCC ramp from 0 with EN low
+     - 1 us or slower
+     - powerup, peak Vce 1.29 V at ff_cold, extracted
+   * - RF input, high gain, two tones
+     - -19.8 dBm a tone at tt, -17.8 dBm at ss_hot (peak Vce reaches 1.6 V)
+     - make tone-sweep, extracted
+   * - RF input, low gain, two tones
+     - -6.8 dBm a tone at tt; above -5 dBm at ss_hot (1.56 V there)
+     - make tone-sweep, extracted
+   * - Temperature
+     - -40 to 85 C
+     - every bench
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VCC
+     - 1.35 to 1.65 V
+   * - Temperature
+     - -40 to 85 C
+   * - IREF
+     - 50 uA from the chip's reference
+   * - EN and LG high level
+     - 1.08 to 1.32 V, from a logic supply independent of VCC
+   * - Source and load
+     - 50 ohm
+   * - Lg, Le, Lc
+     - 3.15, 0.36 and 2.05 nH with a Q of at least 10 at 3.5 GHz
+
+Electrical characteristics
+--------------------------
+
+Typical is tt (1.5 V, 27 C). Worst is the least favourable of the five sign-off corners (tt, ss_cold
+and ss_hot at 1.35 V, ff_cold and ff_hot at 1.65 V, cold -40 C, hot 85 C). "Extracted" means the four
+core leaves from their drawn layouts with lna_bias as a schematic. Frequencies are 3.3 to 3.8 GHz
+unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+     - Run
+   * - Gain (S21), high gain
+     - band minimum
+     - 15.2 dB
+     - 13.4 dB (ss_hot, 3.8 GHz)
+     - at least 12 dB
+     - sparam, extracted
+   * - Gain step, high to low
+     - at 3.3 to 3.8 GHz in 0.1 GHz steps
+     - 11.6 to 12.6 dB
+     - 10.8 dB (ss_hot), 13.2 dB (ff_cold)
+     - 10 to 14 dB
+     - sparam, extracted
+   * - Noise figure, high gain
+     - band maximum, source at 290 K
+     - 2.9 dB
+     - 3.8 dB (ss_hot, 3.8 GHz)
+     - at most 5.0 dB
+     - noise, extracted
+   * - Input match S11, high gain
+     - band maximum
+     - -10.0 dB
+     - -8.0 dB (ff_hot)
+     - at most -7 dB
+     - sparam, extracted
+   * - Input match S11, low gain
+     - band maximum
+     - -9.5 dB
+     - -8.3 dB (ss_cold)
+     - at most -7 dB
+     - sparam, extracted
+   * - IIP3, high gain
+     - tones at 3.49 and 3.51 GHz, -30 dBm each
+     - +3.3 dBm
+     - +0.7 dBm (ss_hot)
+     - at least -8 dBm
+     - iip3_hg, extracted
+   * - IIP3, high gain, mismatch
+     - 16 fixed-seed samples at tt and ss_hot
+     - +2.8 to +4.6 dBm
+     - +0.55 dBm (ss_hot)
+     - at least -8 dBm
+     - iip3_hg, extracted
+   * - IIP3, low gain
+     - tones at 3.49 and 3.51 GHz, -20 dBm each
+     - +9.2 dBm
+     - +7.2 dBm (ss_hot)
+     - at least 0 dBm
+     - iip3_lg, extracted
+   * - 1 dB compression, two tones
+     - high gain / low gain, per tone
+     - -16.4 dBm / above -5 dBm
+     - -16.3 dBm / -6.5 dBm (ss_hot)
+     -
+     - make tone-sweep (tt, ss_hot), extracted
+   * - Wake-up, high gain
+     - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
+     - 29.1 ns
+     - 29.1 ns (tt)
+     - at most 200 ns
+     - wake, extracted
+   * - Wake-up, low gain
+     - as above
+     - 18.1 ns
+     - 29.2 ns (ss_hot)
+     - at most 200 ns
+     - wake_lg, extracted
+   * - Supply power, high gain
+     - tt only
+     - 11.7 mW (7.8 mA)
+     - not a row at other corners
+     - at most 16 mW at tt
+     - wake, extracted
+   * - Supply current, disabled
+     - 85 C
+     - 0.58 uA
+     - 1.13 uA (ff_cold and ff_hot)
+     - at most 2 uA (stretch)
+     - off, extracted
+   * - IREF current, disabled
+     - sunk at all times
+     - 50 uA
+     - 50 uA
+     - 
+     - off, extracted
+   * - Stability factor mu
+     - 0.1 to 20 GHz, both modes
+     - 1.0003
+     - 1.0002 (ff_cold, 0.1 GHz)
+     - at least 1
+     - stability, extracted
+   * - Model gain against transistors
+     - high gain / low gain, 3.5 GHz
+     - below 0.001 dB in both
+     - 0.0002 dB (ss_hot) / 0.0003 dB (ff_hot)
+     - at most 0.5 dB
+     - model, model against extracted
+   * - Off-state feedthrough
+     - EN low, 3.5 GHz
+     - -33 dB
+     -
+     -
+     - wake and wake_lg before EN, extracted
+
+Curves
+------
+
+S21 and S11 over 3 to 4 GHz in both modes at the five corners (curves_sparam, extracted). The
+grey band is 3.3 to 3.8 GHz and the dotted lines are the specification's limits.
+
+.. image:: sparam.png
+
+High-gain noise figure over the band at the five corners, source at 290 K (curves_noise, .noise,
+extracted).
+
+.. image:: nf.png
+
+Gain and IIP3 against input power, two tones 20 MHz apart about 3.5 GHz, in both modes with the
+auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted). In high
+gain the intercept holds within 0.4 dB up to -25 dBm a tone. Above that the cascode runs out of Vce
+and the intercept read from the products is no longer meaningful.
+
+.. image:: tone_sweep.png
+
+Gain at 3.5 GHz against time after EN rises, -30 dBm input, at the five corners (wake and wake_lg,
+extracted). Before EN the output sits about 33 dB under the input. The low-gain envelope overshoots
+by up to 2 dB at the slow corners before it settles.
+
+.. image:: wake.png
+
+The drawn core leaves (make layouts): lna_main, lna_aux, lna_gainsw and lna_tap.
+
+.. image:: layout.png
+
+The curves are written by doc/plot_datasheet.py from the runs of make curves and make tone-sweep;
+the layout picture by doc/plot_layout.py.
+
+Model
+-----
+
+The chip's simulations use model/lna.sv, a real-number model with complex-envelope RF ports (the
+incident wave at RFIN and the wave into 50 ohm at RFOUT, about the carrier rf_freq). Its parameters
+for each corner are in model/params. It reproduces the transistors' S21 at 3.5 GHz within 0.001 dB,
+their IIP3 within 0.03 dB and their wake-up time within 3.3 % at every corner (model and
+model_dynamics). It does not model the compression of the cascode above about -25 dBm a tone in high
+gain, the disabled supply current, the off-state feedthrough, the reflection at RFIN or the noise.
+
+What was not run
+----------------
+
+* Single-tone compression. The compression points above are two-tone figures, per tone.
+* Noise figure in low gain, and noise in any transient.
+* Output match (S22) and reverse isolation (S12) as rows; the stability bench uses both.
+* The tone sweep at corners other than tt in its last run. An earlier run at ss_hot, before the
+  gain switch's precharge switches were added, is in the design description (Large signals).
+* Supplies above 1.65 V or below 1.35 V, temperatures outside -40 to 85 C, and VCC ramps faster
+  than 1 us.
+* Inductance and resistance of the drawn wiring, which extraction does not give (hand estimates
+  are in the design description, Layout). The bias generator is simulated as a schematic.
+* Density and antenna checks on the drawn leaves.
+* ESD. The RF pins have no protection in this IP.

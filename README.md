@@ -63,32 +63,66 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 | Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
 | High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.3 dBm | tt | iip3_hg | extracted |
 | Stability factor mu, 0.1 to 20 GHz, both modes | at least 1 | 1.0002 | ff_cold, 0.1 GHz | stability | extracted |
-| Model gain against transistors | at most 0.5 dB | not built yet | | | |
+| Model gain against transistors, high gain at 3.5 GHz | at most 0.5 dB | 0.0002 dB | ss_hot | model | model against extracted |
+| Model against transistors: low-gain S21, IIP3 in both modes | at most 0.5 dB | 0.0003 dB, 0.011 and 0.025 dB | ff_hot, ss_hot | model, model_dynamics | model against extracted |
+| Model against transistors: wake-up time, high / low gain | within 10 % | 1.5 / 3.3 % | ss_hot / ss_cold | model_dynamics | model against extracted |
+| Model against transistors: wake-up envelope after -6 dB, high / low gain | within 1 dB | 0.59 / 0.82 dB | ss_cold | model_dynamics | model against extracted |
+| Model's own S21 band minimum and gain step | as the rows above | 13.45 dB; 10.76 to 13.22 dB | ss_hot, ff_cold | model | model |
 
 Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
 DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
 
+The datasheet for the receiver's designers is [LNA datasheet](doc/datasheet.rst). The chip's
+simulations use the real-number model `model/lna.sv` with one of the parameter files in
+`model/params/` (a corner each), described in the design description under Model.
+
+The IP has no synthesisable logic. EN and LG are decoded by transistor gates in `lna_bias`, so the
+sign-off check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic
+fault) do not apply. The model has its own self-checking testbench, run in Icarus and Verilator.
+
 ## Tools
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45, Magic, KLayout (its
-SG13_dev PCells and its Python module), Python 3 with numpy and pytest (matplotlib for the layout
-picture), and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the list of open
-items in `signoff/pending`, which CI prints.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything failing is on the list of open items in `signoff/pending`, which CI prints. The figures
+in this README and in the design documents were made with the versions below, all on `PATH` or
+under `PDK_ROOT` on the project's build machine; `.ci/run` stops when one of them is missing.
+
+| Tool | Version | Used for |
+|---|---|---|
+| IHP SG13G2 open PDK under `$PDK_ROOT` | 0.3.0 | device models, xschem symbols, Magic and KLayout technology, DRC and LVS decks |
+| signoff | 1.6c | the sign-off check (`signoff run`, `signoff sim`) |
+| ngspice | 45 | every simulation |
+| xschem | 3.4.7 | leaf schematics and their netlists |
+| Magic | 8.3.629 | drawing and extracting the core leaves |
+| KLayout | 0.30.8 | kit PCells for the leaves, DRC, the layout picture |
+| Netgen | 1.5.321 | LVS, run by signoff |
+| Icarus Verilog | 13.0 | the model's testbench, in CI at every corner |
+| Verilator | 5.046 | the model's testbench with the committed parameters |
+| Python | 3.11 with numpy 2.4 and pytest 9.2 | measurement scripts and their tests, the model's characterisation |
+| matplotlib | 3.11 | the datasheet's plots and the layout picture (not needed in CI) |
 
 ## Commands
 
-| Command | What it does |
-|---|---|
-| `make layouts` | draws the four core leaves from their Magic scripts into `build/layout` |
-| `make typical` | netlists and layouts, then every bench at the typical corner and the results tables; it fails when a row is missed at typical |
-| `make test` | what CI runs: netlists, layouts, the measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
-| `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy |
-| `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux |
-| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot |
-| `make crossings` | every bench at the supply, logic-level and passive crossings |
-| `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot |
-| `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` |
+Times are wall-clock on the project's 8-core machine, measured while other jobs shared it, so an
+idle machine is faster.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make layouts` | draws the four core leaves from their Magic scripts into `build/layout` | 14 s |
+| `make typical` | netlists and layouts, then every bench at the typical corner, one run a core, and one results table in the form above; it fails when a row is missed at typical | 3 min 15 s (the longest bench, wake) |
+| `make test` | what CI runs: netlists, layouts, the measurement tests, the model's testbench, `signoff run` on every configuration in `signoff/`, and the open items | see CI below |
+| `make model-test` | the model's testbench in Icarus and Verilator with each corner's committed parameters | 19 s |
+| `make model-params` | characterises the model at the five corners and writes `model/params/` | 8 min |
+| `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 12 min with 3 runs at a time |
+| `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
+| `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
+| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 53 min with 5 runs at a time; 17 min for tt alone with 3 |
+| `make crossings` | every bench at the supply, logic-level and passive crossings | 26 min with 5 runs at a time |
+| `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 15 min with 5 runs at a time |
+| `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
+
+CI (`.ci/run`, which installs the Python packages and calls `make test`) took CI_TIME on 8 cores in
+a fresh clone with an empty HOME.
 
 ## Layout of the repository
 
@@ -99,6 +133,7 @@ items in `signoff/pending`, which CI prints.
 | `spice/` | lna, lna_core and coil, written by hand |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configurations |
 | `meas/` | FFT, envelope, spectral-line, stability-factor and noise-share measurements run after the benches |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the planted faults |
-| `analysis/` | the Volterra model and the scripts behind the long make targets |
+| `tests/` | tests of the measurement and characterisation code; `tests/cases/` holds the planted faults |
+| `analysis/` | the Volterra model, the results table and the scripts behind the long make targets |
+| `model/` | the real-number model, its testbench, the characterisation script and the committed parameters |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
