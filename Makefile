@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners model-test model-params curves
+	mismatch-corners model-test model-params curves bypass-study
 all: netlists layouts
 
 netlists: $(NETLISTS)
@@ -111,3 +111,7 @@ model-params: netlists layouts
 curves: netlists layouts
 	python3 analysis/curves.py
 	python3 doc/plot_datasheet.py
+
+# linear study of bypass-switch placements around the drawn core, both states
+bypass-study: netlists layouts
+	python3 analysis/bypass_study.py

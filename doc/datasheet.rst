@@ -286,3 +286,4 @@ What was not run
   are in the design description, Layout). The bias generator is simulated as a schematic.
 * Density and antenna checks on the drawn leaves.
 * ESD. The RF pins have no protection in this IP.
+* A bypass mode. It is planned but not built (LNA design, Bypass mode).

@@ -592,7 +592,10 @@ gives a warning, since the specification makes LG static.
 The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off, wake-up
 in each mode, mode change while enabled both ways, EN falling, VCC and IREF lost while enabled, and an
 unknown EN), fails on any NaN or unknown output, and prints the model's gain, IIP3 from its own
-two-tone run over one 100 ns envelope period, and wake-up times. characterise.py runs it in Icarus at
+two-tone run over one 100 ns envelope period, and wake-up times. It also fails when that IIP3 is
+more than 0.1 dB from the parameter it was built from or when the tones come out above the
+small-signal gain, which catches a factor of 2 or a wrong sign in the cubic (both tried by hand on a
+copy of the model). characterise.py runs it in Icarus at
 every corner and compares its figures with the transistors. make model-test runs it in Icarus and
 Verilator with the committed parameter files (model/params, written by make model-params). Verilator
 is a two-state simulator and cannot drive an unknown EN, so that one step runs in Icarus only.
@@ -721,6 +724,80 @@ Rows of the bypass mode, project rows at the five corners:
 The limits are ours, since the specification gives none. Large signals in bypass are bounded by the
 off switches: a channel swing below about -0.6 V turns on an off switch whose gate is at GND, so the
 largest input in bypass is near +4 dBm, which the datasheet will state.
+
+Study of the switch placements. Before drawing anything, make bypass-study put hv NMOS switches
+around the drawn core in the placements below and ran .sp in both states at tt (the core leaves
+extracted, the switches and lna_bias as schematics, the enable and gates from ideal sources). Each
+switch has its own 20 kohm gate feed. A first run fed M_in and M_out from one gate node, and the
+two 400 um gates then coupled RFOUT back to rf_in, which cut high-gain S21 to 0.8 dB. Nothing of
+that kind may be shared in the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - High-gain S21, least, dB
+     - High-gain S11, greatest, dB
+     - Bypass S21, least, dB
+     - Bypass S11, greatest, dB
+   * - none (the core as built)
+     - 15.22
+     - -9.99
+     - -34.2 (isolation)
+     - -2.4
+   * - plan: M_in and M_out 400 um, tee 200 um at the pins
+     - 11.05
+     - -17.4
+     - -4.14
+     - -13.3
+   * - M_in only, tee at the pins
+     - 12.44
+     - -17.5
+     - -9.30
+     - -15.0
+   * - M_out only, tee at the pins
+     - 13.75
+     - -9.31
+     - -14.1
+     - -2.8
+   * - tee at the pins, amplifier not isolated
+     - 15.11
+     - -9.29
+     - -14.9
+     - -2.9
+   * - shunt switch from rf_in to GND, tee behind a 35 um MIM
+     - 14.94
+     - -10.07
+     - -10.65
+     - -16.8
+   * - the shunt switch and M_out, tee behind the MIM
+     - 13.55
+     - -10.09
+     - -5.72
+     - -16.5
+   * - switched branch from coll to base (the feedback branch without R_f)
+     - 14.12
+     - -9.29
+     - -9.61
+     - -4.8
+
+The hv NMOS gives about 3 kohm um of on-resistance at 1.5 V of gate drive (30 ohm for 100 um, op,
+tt) and, off, about 0.46 fF/um at each terminal (46 fF for 100 um with its gate grounded). One
+400 um switch between two 50 ohm ports loses 1.3 dB at 3.5 GHz (that switch alone, .sp, tt). A scan of the plan's sizes
+(M_in and M_out 100 and 200 um, tee 100 to 400 um) gave a bypass of 2.8 to 5.1 dB, but high-gain
+S21 of 9.0 to 10.9 dB at tt, because M_in sits in the series-resonant input and M_out in series
+with the 50 ohm load. Without M_in and M_out the off amplifier loads both pins. Its input is the
+series resonance of Lg, C_in and C_be (9.5 - j20 ohm at 3.5 GHz) and its output is the tank's loss
+seen through the tap (about 45 + j27 ohm), and both absorb about as much power as the path carries.
+The shunt switch at rf_in cures the input (bypass S11 -17 dB), but the output still needs M_out.
+
+Decision. No placement keeps high-gain S21 within its 1.45 dB margin at ss_hot and gives a bypass
+loss under 3 dB. The best compromise found (the shunt switch with M_out) loses 1.67 dB of
+high-gain S21 at tt, which would put ss_hot under the specification's 12 dB, for a bypass of
+5.7 dB. The bypass mode is therefore not built. It needs a switch with a lower on-resistance times
+capacitance than the kit's hv NMOS, or a bypass outside this IP, or a new co-design of the input
+network, tap and Lc with M_out in place, which would start the corners and the drawn leaves over.
+The attempts are recorded in the design failures, and the mode stays open in the sign-off's list.
 
 Verification
 ------------

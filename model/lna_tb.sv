@@ -59,7 +59,7 @@ module lna_tb;
   endtask
 
   // two tones 20 MHz apart about the carrier, one envelope period of 100 ns, worst sideband
-  task automatic two_tone(input real tone_dbm, output real iip3_dbm);
+  task automatic two_tone(input real tone_dbm, output real iip3_dbm, output real tone_gain_db);
     real amplitude;
     real lower, upper, lower_im3, upper_im3;
 
@@ -81,6 +81,7 @@ module lna_tb;
     if (tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3)) < iip3_dbm)
       iip3_dbm = tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3));
     check(upper > 0 && lower > 0, "two-tone output has both tones");
+    tone_gain_db = 20.0 * $log10(upper / amplitude);
   endtask
 
   // one DFT bin of the sampled output envelope
@@ -133,7 +134,7 @@ module lna_tb;
 
   initial begin
     real gain_hg, gain_lg, band_min, step_min, step_max, gain, gain_other, iip3_hg, iip3_lg;
-    real wake_hg, wake_lg, wake_gain_hg, wake_gain_lg, gain_before;
+    real wake_hg, wake_lg, wake_gain_hg, wake_gain_lg, gain_before, tone_gain_hg, tone_gain_lg;
 
     failures = 0;
     if (!$value$plusargs("envelope=%s", envelope_prefix)) envelope_prefix = "";
@@ -187,11 +188,16 @@ module lna_tb;
     check(gain == gain_hg, "high gain restored after a mode change");
 
     // distortion in both modes at the specification's tone levels
-    two_tone(-30.0, iip3_hg);
+    two_tone(-30.0, iip3_hg, tone_gain_hg);
     lg = 1;
     #1;
-    two_tone(-20.0, iip3_lg);
+    two_tone(-20.0, iip3_lg, tone_gain_lg);
     lg = 0;
+    if (dut.distortion_known) begin
+      check(tone_gain_hg < gain_hg && tone_gain_lg < gain_lg, "the cubic compresses");
+      check(iip3_hg > dut.iip3_dbm[0] - 0.1 && iip3_hg < dut.iip3_dbm[0] + 0.1, "high-gain IIP3 as characterised");
+      check(iip3_lg > dut.iip3_dbm[1] - 0.1 && iip3_lg < dut.iip3_dbm[1] + 0.1, "low-gain IIP3 as characterised");
+    end
 
     // EN falling, then supply and reference lost while enabled
     gain_at(CARRIER, gain);

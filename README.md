@@ -76,6 +76,11 @@ The datasheet for the receiver's designers is [LNA datasheet](doc/datasheet.rst)
 simulations use the real-number model `model/lna.sv` with one of the parameter files in
 `model/params/` (a corner each), described in the design description under Model.
 
+The bypass mode that the specification leaves for later is planned and reviewed in the design
+description, but not built: with the kit's hv NMOS as the switch no placement found keeps the
+high-gain margins and loses under 3 dB in bypass (Bypass mode, and the design failures). It is the
+one open item in `signoff/pending`.
+
 The IP has no synthesisable logic. EN and LG are decoded by transistor gates in `lna_bias`, so the
 sign-off check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic
 fault) do not apply. The model has its own self-checking testbench, run in Icarus and Verilator.
@@ -119,6 +124,7 @@ idle machine is faster.
 | `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 53 min with 5 runs at a time; 17 min for tt alone with 3 |
 | `make crossings` | every bench at the supply, logic-level and passive crossings | 26 min with 5 runs at a time |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 15 min with 5 runs at a time |
+| `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt, both states | 8 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
 CI (`.ci/run`, which installs the Python packages and calls `make test`) took CI_TIME on 8 cores in
