@@ -61,7 +61,7 @@ echo "bypass_s11_max_db = $&b11"
 
 def switch(name, drain, gate, source, width):
     """An hv NMOS with its own 20 kohm gate feed, so no two switches share a gate node at RF."""
-    fingers = max(1, round(width / 10))
+    fingers = max(1, round(width / 2))
     return (f"R{name} {gate}_source {name}_gate 20k\n"
             f"X{name} {drain} {name}_gate {source} 0 sg13_hv_nmos w={width}u l=0.45u ng={fingers}\n")
 
@@ -110,7 +110,7 @@ def write(name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt,ss_hot")
     parser.add_argument("-j", "--jobs", default="5")
     args = parser.parse_args()
 

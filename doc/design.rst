@@ -726,78 +726,72 @@ off switches: a channel swing below about -0.6 V turns on an off switch whose ga
 largest input in bypass is near +4 dBm, which the datasheet will state.
 
 Study of the switch placements. Before drawing anything, make bypass-study put hv NMOS switches
-around the drawn core in the placements below and ran .sp in both states at tt (the core leaves
-extracted, the switches and lna_bias as schematics, the enable and gates from ideal sources). Each
-switch has its own 20 kohm gate feed. A first run fed M_in and M_out from one gate node, and the
-two 400 um gates then coupled RFOUT back to rf_in, which cut high-gain S21 to 0.8 dB. Nothing of
-that kind may be shared in the product.
+around the drawn core in the placements below and ran .sp in both states at tt and ss_hot (the core
+leaves extracted, the switches and lna_bias as schematics, the enable and gates from ideal
+sources). Every switch has 2 um fingers and its own 20 kohm gate feed. A first run fed M_in and M_out
+from one gate node, and the two 400 um gates then coupled RFOUT back to rf_in, which cut high-gain
+S21 to 0.8 dB, so no two switches may share a gate node. With 10 um fingers every placement lost
+0.3 to 1.8 dB more in high gain, because the card's gate resistance counts at 3.5 GHz (the review
+below found the same on a single switch).
 
 .. list-table::
    :header-rows: 1
 
    * - Placement
-     - High-gain S21, least, dB
-     - High-gain S11, greatest, dB
-     - Bypass S21, least, dB
-     - Bypass S11, greatest, dB
+     - High-gain S21, least, tt / ss_hot, dB
+     - Bypass S21, least, tt / ss_hot, dB
+     - Bypass S11, greatest, tt, dB
    * - none (the core as built)
-     - 15.22
-     - -9.99
-     - -34.2 (isolation)
+     - 15.22 / 13.45
+     - -34.2 / -34.3 (isolation)
      - -2.4
    * - plan: M_in and M_out 400 um, tee 200 um at the pins
-     - 11.05
-     - -17.4
-     - -4.14
-     - -13.3
+     - 12.84 / 10.16
+     - -3.17 / -4.54
+     - -13.9
    * - M_in only, tee at the pins
-     - 12.44
-     - -17.5
-     - -9.30
-     - -15.0
+     - 13.83 / 11.30
+     - -8.96 / -9.04
+     - -17.2
    * - M_out only, tee at the pins
-     - 13.75
-     - -9.31
-     - -14.1
-     - -2.8
-   * - tee at the pins, amplifier not isolated
-     - 15.11
-     - -9.29
-     - -14.9
+     - 14.17 / 11.91
+     - -13.6 / -17.6
      - -2.9
-   * - shunt switch from rf_in to GND, tee behind a 35 um MIM
-     - 14.94
-     - -10.07
-     - -10.65
-     - -16.8
-   * - the shunt switch and M_out, tee behind the MIM
-     - 13.55
-     - -10.09
-     - -5.72
-     - -16.5
+   * - tee at the pins, amplifier not isolated
+     - 15.16 / 13.05
+     - -14.5 / -18.4
+     - -3.0
+   * - shunt switch (100 um) from rf_in to GND, tee behind a 35 um MIM
+     - 14.95 / 12.80
+     - -10.4 / -11.6
+     - -15.3
+   * - the shunt switch and a 400 um M_out, tee behind the MIM
+     - 14.01 / 11.66
+     - -5.15 / -7.42
+     - -14.3
    * - switched branch from coll to base (the feedback branch without R_f)
-     - 14.12
-     - -9.29
-     - -9.61
-     - -4.8
+     - 13.55 / 11.67
+     - -9.22 / -11.0
+     - -5.0
 
 The hv NMOS gives about 3 kohm um of on-resistance at 1.5 V of gate drive (30 ohm for 100 um, op,
-tt) and, off, about 0.46 fF/um at each terminal (46 fF for 100 um with its gate grounded). One
-400 um switch between two 50 ohm ports loses 1.3 dB at 3.5 GHz (that switch alone, .sp, tt). A scan of the plan's sizes
-(M_in and M_out 100 and 200 um, tee 100 to 400 um) gave a bypass of 2.8 to 5.1 dB, but high-gain
-S21 of 9.0 to 10.9 dB at tt, because M_in sits in the series-resonant input and M_out in series
-with the 50 ohm load. Without M_in and M_out the off amplifier loads both pins. Its input is the
-series resonance of Lg, C_in and C_be (9.5 - j20 ohm at 3.5 GHz) and its output is the tank's loss
-seen through the tap (about 45 + j27 ohm), and both absorb about as much power as the path carries.
-The shunt switch at rf_in cures the input (bypass S11 -17 dB), but the output still needs M_out.
+tt) and, off, about 0.46 fF/um at each terminal (46 fF for 100 um with its gate grounded). M_in sits
+in the series-resonant input and M_out in series with the load, so the plan's placement gives a
+bypass near 3 dB but takes 2.4 dB of high-gain S21 at tt and 3.3 dB at ss_hot, where the margin is
+1.45 dB. Without M_in and M_out the off amplifier loads both pins. Its input is the series resonance
+of Lg, C_in and C_be (9.5 - j20 ohm at 3.5 GHz) and its output is the tank's loss seen through the
+tap (about 45 + j27 ohm), and both absorb about as much power as the path carries. The shunt switch
+at rf_in cures the input (bypass S11 -15 dB), but the output still needs M_out. The noise figure,
+which M_in would also raise, was not run.
 
-Decision. No placement keeps high-gain S21 within its 1.45 dB margin at ss_hot and gives a bypass
-loss under 3 dB. The best compromise found (the shunt switch with M_out) loses 1.67 dB of
-high-gain S21 at tt, which would put ss_hot under the specification's 12 dB, for a bypass of
-5.7 dB. The bypass mode is therefore not built. It needs a switch with a lower on-resistance times
-capacitance than the kit's hv NMOS, or a bypass outside this IP, or a new co-design of the input
-network, tap and Lc with M_out in place, which would start the corners and the drawn leaves over.
-The attempts are recorded in the design failures, and the mode stays open in the sign-off's list.
+Decision. Only the placements without M_in and M_out keep high-gain S21 over 12 dB at ss_hot, and
+they lose 10 dB or more in bypass. The best compromise found, the shunt switch with M_out, gives a
+5.2 dB bypass for 1.2 dB of high-gain S21 at tt, and 11.7 dB of high-gain S21 at ss_hot, under the
+specification's 12 dB. The bypass mode is therefore not built. It needs a switch with a lower
+on-resistance times capacitance than the kit's hv NMOS, or a bypass outside this IP, or a new
+co-design of the input network, tap and Lc with M_out in place, which would start the corners and
+the drawn leaves over. The attempts are recorded in the design failures, the review's findings in
+the design review, and the mode stays open in the sign-off's list.
 
 Verification
 ------------

@@ -229,3 +229,96 @@ The figures are from the extracted core with lna_bias as a schematic unless a ru
        left at L = 0.5 um to keep its gate fast (design description, Operating point).
      - iip3_hg_mismatch, 16 samples at tt and ss_hot (run); make mismatch-corners at the other
        three corners (run once, outside CI).
+
+Review of the bypass plan
+-------------------------
+
+The bypass plan (design description, Bypass mode) was reviewed by a reviewer who had no part in it
+and who was given only the specification and the plan. The reviewer backed each finding with hand
+calculations and small ngspice runs of kit devices around a stand-in for the amplifier, not the
+project's circuit. Because the bypass was not built (make bypass-study found no placement that holds
+the high-gain rows), the fixes below are what a built bypass must take over; none is covered by a
+bench yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - High gain at ss, 85 C and 1.35 V with 800 um M_in and M_out. One such switch loses 1.1 dB at
+       tt and 1.4 dB at ss at 3.5 GHz with 10 um fingers (0.55 and 0.77 dB with 2 um fingers),
+       against 0.32 dB from its DC resistance, because the card's gate resistance counts. M_in's
+       loss adds to the noise figure, so M_in and M_out use up the 1.2 dB NF and 1.45 dB S21
+       margins.
+     - blocking
+     - Switch losses budgeted from AC runs at the worst corner, with 2 um fingers and a gate
+       resistor each. make bypass-study with those switches around the extracted core showed
+       2.4 dB (tt) and 3.3 dB (ss_hot) of high-gain S21 lost to M_in and M_out. This is why the
+       bypass was not built.
+     - make bypass-study, tt and ss_hot (run once, outside CI). NF with the switches not run.
+   * - DR-24
+     - BYP rising or falling at ff and -40 C. With 24 ns gate time constants and no ordering, the
+       tee can close while the amplifier is still biased. RFIN and RFOUT are then tied with a loop
+       gain near +9 dB, and an oscillation burst is likely (estimate).
+     - major
+     - Break before make in the logic: the amplifier's enable, M_in and M_out first, then the tee
+       series switches, and the reverse on BYP falling. The mode-change bench looks for growing
+       ringing with and without a tone.
+     - not yet run (the bypass is not built).
+   * - DR-25
+     - Bypass, or EN low, at VCC 1.65 V. With both HBT bases at 0 V, cn falls near 0 V and Q2's Vce
+       is 1.65 V, over the card's 1.6 V, before any signal; a -10 dBm tone coupled through M_out's
+       off capacitance lifts the peak to 1.70 V.
+     - major
+     - In bypass, hold the cascode base as lna_bias does when disabled (the divider keeps vb_casc
+       at 0.65 VCC, so cn sits near 0.55 V; off, at ff_cold, worst 1.13 V, extracted), and run the
+       bypass two-tone at 1.65 V. The stand-in's clamped bases do not match lna_bias's disabled
+       state, which the off bench covers.
+     - off (run) for the disabled state; the bypass two-tone not yet run.
+   * - DR-26
+     - Bypass insertion loss with 10 um fingers: 3.1 to 3.5 dB at tt and 3.7 to 4.1 dB at ss and
+       85 C in the stand-in, over the plan's 3 dB. The tee alone takes 2.3 dB.
+     - major
+     - 2 um fingers (1.6 to 2.4 dB in the stand-in). On the drawn core the loss depends on the
+       placement, 3.2 to 18.4 dB (design description, Bypass mode).
+     - make bypass-study (run once, outside CI).
+   * - DR-27
+     - The plan's row "peak voltage on any switch terminal at most 1.2 V" fails by construction:
+       the tee's gates sit at VCC and ride on the signal to 2.1 V at +4 dBm.
+     - minor
+     - Rows split by device: hv switches against their own rating, sg13_lv terminals at 1.2 V,
+       HBT Vce at 1.6 V.
+     - not yet run (the bypass is not built).
+   * - DR-28
+     - The plan's large-signal argument assumes off gates at GND at RF. They float through rhigh,
+       which keeps an on switch's loss at 1.1 dB (4.6 dB with the gate AC-grounded). With a small
+       gate resistor an off switch conducts 0.5 mA at -0.4 V (ff, 85 C), near +2 dBm.
+     - minor
+     - Gate resistors of at least 5 kohm and bounded above by the mode-change time, and a row for
+       compression and peak voltages at the stated largest input.
+     - not yet run (the bypass is not built).
+   * - DR-29
+     - EN low and BYP low: the output of the supply-switched BYP inverter floats, and a stage that
+       reads it can sit at mid-rail and draw up to 12 uA at ff and 85 C, over the 2 uA stretch row.
+       The plan also gives the tee's shunt switch as on whenever the bypass is off, which contradicts
+       "EN low turns everything off".
+     - minor
+     - Every reader of a switched-supply output gated by EN or pulled down, and every gate's state
+       listed for the disabled mode.
+     - not yet run (the bypass is not built).
+   * - DR-30
+     - RFOUT was DC-free behind the tap. With the switches, both RF pins carry junctions and
+       channels that conduct from about -0.4 V, also unpowered, and RFOUT is tied to GND by rhigh.
+     - minor
+     - The pins' DC state (0 V) and the need for AC coupling stated in the pin table with the
+       largest negative excursion.
+     - not yet run (the bypass is not built).
+
+The reviewer also found the plan's off capacitances (0.27 fF/um gate to drain, 26 fF drain to
+source for 200 um with the gate floating) and the choice of a tee of hv devices sound, and put the
+bypass IIP3 near +38 dBm in the stand-in, so the plan's +15 dBm row would have held.

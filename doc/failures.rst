@@ -180,28 +180,30 @@ Bypass, first attempt: series switches in the amplifier's path
 ---------------------------------------------------------------
 
 The plan put 400 um hv NMOS switches in series with the amplifier's input (M_in, after Lg) and
-output (M_out, after the tap), with a tee from RFIN to RFOUT. The bypass lost 4.1 dB, but high-gain
-S21 fell from 15.2 to 11.1 dB at tt (make bypass-study, tt). A scan of 100 and 200 um switches gave
-2.8 to 5.1 dB of bypass loss for 9.0 to 10.9 dB of high-gain S21. M_in's on-resistance and junction
-capacitance sit in the series-resonant input and M_out's on-resistance in series with the load. In
-the same study a shared gate node for M_in and M_out coupled the output back to the input through
-the two gates and left 0.8 dB of gain, so every switch gets its own gate resistor.
+output (M_out, after the tap), with a tee from RFIN to RFOUT. The bypass lost 3.2 dB at tt and
+4.5 dB at ss_hot, but high-gain S21 fell from 15.2 to 12.8 dB at tt and from 13.5 to 10.2 dB at
+ss_hot (make bypass-study, 2 um fingers). M_in's on-resistance and junction capacitance sit in the
+series-resonant input and M_out's on-resistance in series with the load. With 10 um fingers the
+high-gain loss was 1.8 dB larger, and a shared gate node for M_in and M_out coupled the output back
+to the input through the two gates and left 0.8 dB of gain. Every switch now gets narrow fingers and
+its own gate resistor.
 
 Bypass, second attempt: the amplifier off but not isolated
 ----------------------------------------------------------
 
-A tee at the pins alone costs high gain only 0.1 dB, but with the amplifier off its input is the
+A tee at the pins alone costs high gain 0.1 to 0.4 dB, but with the amplifier off its input is the
 series resonance of Lg, C_in and C_be, 9.5 - j20 ohm at 3.5 GHz, and its output shows the tank's
-loss through the tap, so the bypass lost 14.9 dB with S11 at -2.9 dB. A shunt switch from rf_in to
-GND in bypass turns Lg into a shunt inductor at RFIN and brought the bypass S11 to -16.8 dB and the
-loss to 10.7 dB, at 0.3 dB of high-gain S21. A switched branch from coll to base, which uses the
-input and output networks as the bypass's matching, lost 9.6 dB (make bypass-study, tt).
+loss through the tap, so the bypass lost 14.5 dB at tt with S11 at -3.0 dB. A shunt switch from
+rf_in to GND in bypass turns Lg into a shunt inductor at RFIN and brought the bypass S11 to -15 dB
+and the loss to 10.4 dB, at 0.3 dB of high-gain S21. A switched branch from coll to base, which
+uses the input and output networks as the bypass's matching, lost 9.2 dB and took 1.7 dB of
+high-gain S21 (make bypass-study, tt).
 
 Bypass, third attempt: shunt switch at the input, series switch at the output
 ------------------------------------------------------------------------------
 
 The shunt switch at rf_in with a 400 um M_out and the tee behind a 35 um MIM gave a bypass of
-5.7 dB with S11 at -16.5 dB, for 1.67 dB of high-gain S21 at tt (make bypass-study, tt). The margin
-on that row at ss_hot is 1.45 dB, so this is out of reach without a new co-design of the input
-network, tap and Lc, and the 3 dB bypass loss of the plan is out of reach with the kit's hv NMOS at
-any placement tried. The bypass mode was not built.
+5.2 dB at tt and 7.4 dB at ss_hot with S11 at -14 dB, and left high-gain S21 at 14.0 dB at tt and
+11.7 dB at ss_hot, under the specification's 12 dB (make bypass-study). A 3 dB bypass is therefore
+out of reach with the kit's hv NMOS at every placement tried while the high-gain rows hold, short of
+a new co-design of the input network, tap and Lc. The bypass mode was not built.

@@ -124,7 +124,7 @@ idle machine is faster.
 | `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 53 min with 5 runs at a time; 17 min for tt alone with 3 |
 | `make crossings` | every bench at the supply, logic-level and passive crossings | 26 min with 5 runs at a time |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 15 min with 5 runs at a time |
-| `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt, both states | 8 s |
+| `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
 CI (`.ci/run`, which installs the Python packages and calls `make test`) took CI_TIME on 8 cores in
