@@ -127,7 +127,7 @@ idle machine is faster.
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
-CI (`.ci/run`, which installs the Python packages and calls `make test`) took CI_TIME on 8 cores in
+CI (`.ci/run`, which installs the Python packages and calls `make test`) took 18 min 19 s on 8 cores in
 a fresh clone with an empty HOME.
 
 ## Layout of the repository
