@@ -2,20 +2,13 @@
 import argparse
 import csv
 import sys
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files that it includes."""
-    data = tomllib.loads((ROOT / config).read_text())
-    rows = []
-    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        rows += rows_of(include)
-    return rows + data.get("spec", [])
+from analysis.crossings import load, missed as outside
 
 
 def limit_text(row):
@@ -56,7 +49,7 @@ def main():
     missed, stretch_missed, absent = [], [], []
     print("| Row | Limit | Value | Where | Run | Netlist |")
     print("|---|---|---|---|---|---|")
-    for row in rows_of(args.config):
+    for row in load(args.config)["spec"]:
         name, bench = row["name"], row["figure"].split(".")[0]
         about = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
         if name not in found:
@@ -66,7 +59,7 @@ def main():
         where, value, unit, netlist = worst(row, found[name])
         print(f"| {about} | {limit_text(row)} {row.get('unit', unit)} | {value:.4g} {unit} | {where} "
               f"| {bench} | {netlist} |")
-        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+        if outside(row, value):
             (stretch_missed if row.get("stretch") else missed).append(name)
 
     print()

@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from analysis.tone_sweep import LEVELS, bench_name, figures
-from meas.wake import window_samples
-from meas.wrdata import MeasError, Table, uniform_step
+from meas import wake
+from meas.wrdata import MeasError, Table
 
 CURVES = ROOT / "build/curves/out/spec"
 TONES = ROOT / "build/tone_sweep/out/spec"
@@ -169,31 +169,12 @@ def plot_tone_sweep(corners):
 
 def envelope(path):
     """Gain at F0 against time after EN, and the settled gain, from a wake-up transient."""
-    data = table(path, "time")
-    time, output, enable = data.scale, data.real("v(rfout)"), data.real("v(en)")
     try:
-        step = uniform_step(time)
-        samples = window_samples(F0, step)
+        data, time, _, step, centre, gain = wake.envelope(str(path), "v(rfout)", F0, PIN_DBM, LOAD)
+        final = wake.final_gain(time, step, centre, gain, FINAL, TOLERANCE_DB)
+        t_en = wake.enable_edge(time, data.real("v(en)"), step, *FINAL, "v(en)")
     except MeasError as error:
         fail(f"{path.relative_to(ROOT)}: {error}")
-
-    # sliding single-bin DFT
-    mixed = output * np.exp(-2j * np.pi * F0 * step * np.arange(len(time)))
-    amplitude = 2 / samples * np.abs(np.convolve(mixed, np.ones(samples), "valid"))
-    centre = time[:len(amplitude)] + (samples - 1) * step / 2
-    with np.errstate(divide="ignore"):
-        gain = 20 * np.log10(amplitude) - 10 * np.log10(2 * LOAD * 1e-3) - PIN_DBM
-    settled = (centre >= FINAL[0]) & (centre <= FINAL[1])
-    final = gain[settled].mean()
-
-    # EN at half its final level
-    en_final = enable[(time >= FINAL[0]) & (time <= FINAL[1])].mean()
-    above = enable >= en_final / 2
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    if not edges.size or not np.isfinite(final):
-        fail(f"{path.relative_to(ROOT)}: no EN edge or no settled output at {F0 / 1e9:g} GHz")
-    k = edges[0]
-    t_en = time[k] + (en_final / 2 - enable[k]) / (enable[k + 1] - enable[k]) * step
     return (centre - t_en) * 1e9, gain, final
 
 

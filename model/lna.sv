@@ -74,7 +74,7 @@ module lna #(
   real f_start, f_step, idd_on;
   real iip3_dbm [2], wake_delay [2], wake_rise [2], wake_fast [2], wake_fast_time [2], wake_slow [2],
        wake_slow_time [2];
-  bit  distortion_known, wake_known, ready;
+  bit  dynamics_known, ready;
 
   // whitespace-separated fields of a line, since simulators differ in what $sscanf returns
   function automatic int fields(input string line);
@@ -104,8 +104,7 @@ module lna #(
     if (file == 0) $fatal(1, "lna: cannot open the parameter file %s", path);
 
     seen = 0;
-    distortion_known = 0;
-    wake_known = 0;
+    dynamics_known = 0;
     while ($fgets(line, file) != 0) begin
       count = fields(line);
       if (count == 0) continue;
@@ -115,8 +114,7 @@ module lna #(
       if (count == 2) void'($sscanf(line, "%s %g", name, a));
       if (name == "kind") begin
         void'($sscanf(line, "%s %s", name, word));
-        distortion_known = word == "full";
-        wake_known = word == "full";
+        dynamics_known = word == "full";
         continue;
       end
       if (name == "corner") continue;
@@ -167,9 +165,9 @@ module lna #(
     $fclose(file);
 
     // 16 tables and 3 scalars, and 14 more for distortion and wake-up
-    if (seen != 16 * FREQS + 3 + (distortion_known ? 14 : 0))
+    if (seen != 16 * FREQS + 3 + (dynamics_known ? 14 : 0))
       $fatal(1, "lna: %s holds %0d values, not a whole parameter set", path, seen);
-    if (!distortion_known)
+    if (!dynamics_known)
       $warning("lna: %s has the gain only; no distortion and an immediate wake-up", path);
     ready = 1;
   end
@@ -202,7 +200,7 @@ module lna #(
   // no gain for a delay after EN, then a rise and two settling terms
   function automatic real wake_factor(input real since, input bit mode);
     real x, settling;
-    if (!wake_known) return 1.0;
+    if (!dynamics_known) return 1.0;
     if (since < wake_delay[mode]) return 0.0;
     x = since - wake_delay[mode];
     settling = 1.0 + wake_fast[mode] * $exp(-x / wake_fast_time[mode]) + wake_slow[mode] * $exp(-x / wake_slow_time[mode]);
@@ -269,7 +267,7 @@ module lna #(
 
       // c = 1 / (2 Z0 P_IIP3) in 1/V^2 of incident wave, so two tones of A volts give IM3 of c A^3
       power = rf_in_re * rf_in_re + rf_in_im * rf_in_im;
-      cubic = distortion_known ? 1.0 / (2.0 * Z0 * 1e-3 * 10.0 ** (iip3_dbm[lg] / 10.0)) : 0.0;
+      cubic = dynamics_known ? 1.0 / (2.0 * Z0 * 1e-3 * 10.0 ** (iip3_dbm[lg] / 10.0)) : 0.0;
       peak = cubic > 0 ? 1.0 / (3.0 * cubic) : 0.0;
       scale = cubic == 0 || power <= peak ? 1.0 - cubic * power : (2.0 / 3.0) * $sqrt(peak / power);
 

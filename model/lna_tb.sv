@@ -193,7 +193,7 @@ module lna_tb;
     #1;
     two_tone(-20.0, iip3_lg, tone_gain_lg);
     lg = 0;
-    if (dut.distortion_known) begin
+    if (dut.dynamics_known) begin
       check(tone_gain_hg < gain_hg && tone_gain_lg < gain_lg, "the cubic compresses");
       check(iip3_hg > dut.iip3_dbm[0] - 0.1 && iip3_hg < dut.iip3_dbm[0] + 0.1, "high-gain IIP3 as characterised");
       check(iip3_lg > dut.iip3_dbm[1] - 0.1 && iip3_lg < dut.iip3_dbm[1] + 0.1, "low-gain IIP3 as characterised");
