@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lna_main lna_aux lna_gainsw lna_tap lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := sparam noise op stability iip3_hg iip3_lg wake wake_lg off en_fall powerup model model_dynamics
+BENCHES := sparam noise op stability stability_feed iip3_hg iip3_lg wake wake_lg off off_cw en_fall powerup model model_dynamics
 JOBS ?= 8
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,12 +12,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners model-test model-params curves bypass-study
+	mismatch-corners model-test model-params curves bypass-study cw-limits
 all: netlists layouts
 
 netlists: $(NETLISTS)
 
+# then every p+ ring and tie of each leaf must have contacts (signoff's DRC does not check it)
 layouts: $(LAYOUTS)
+	python3 layout/check_ties.py $(LAYOUTS:%.mag=%.gds)
 
 # xschem wants a writable HOME with .xschem; undo in memory lets several run at once
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -74,6 +76,11 @@ volterra: netlists
 # two-tone level sweep in both gain modes, auxiliary biased and grounded, at tt and ss_hot
 tone-sweep: netlists layouts
 	python3 analysis/tone_sweep.py
+
+# largest CW at RFIN for a peak Vce of 1.6 V in five states, at 2.6, 3.5 and 5.0 GHz, tt, ss_hot and
+# ff_cold; bisection to 0.5 dB from a coarse grid, four runs at a time
+cw-limits: netlists layouts
+	python3 analysis/cw_limits.py
 
 # every bench at the supply, logic-level and passive crossings
 crossings: netlists layouts

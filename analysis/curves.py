@@ -1,4 +1,4 @@
-"""Runs behind the datasheet's curves: S-parameters, noise figure and wake-up at every corner"""
+"""Runs behind the datasheet's curves: S-parameters, wide-band S21, noise figure and wake-up at every corner"""
 import argparse
 import json
 import re
@@ -10,12 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 HOME = Path("build/curves")
 BASE = "signoff/lna.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-NEW_BENCHES = {"curves_sparam": "benches/curves_sparam.sp", "curves_noise": "benches/curves_noise.sp"}
+NEW_BENCHES = {"curves_sparam": "benches/curves_sparam.sp", "curves_noise": "benches/curves_noise.sp",
+               "curves_s21_wide": "benches/curves_s21_wide.sp"}
 
 # files and printed figures that each run must leave
 EXPECTED = {
     "curves_sparam": ("curves.txt", "run.log", ("s21_hg_3p5_db", "s21_lg_3p5_db")),
     "curves_noise": ("nf.txt", "run.log", ("nf_hg_3p5_db",)),
+    "curves_s21_wide": ("s21_wide.txt", "run.log", ("s21_hg_2p6_db", "s21_hg_band_min_db", "s21_hg_5p0_db",
+                                                     "s21_lg_2p6_db", "s21_lg_band_min_db", "s21_lg_5p0_db")),
     "wake": ("tran.txt", "post.log", ("wake_ns", "gain_db")),
     "wake_lg": ("tran.txt", "post.log", ("wake_ns", "gain_db")),
 }

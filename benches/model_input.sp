@@ -6,8 +6,13 @@ Iref 0 IREF 50u
 Ven en_src 0 {vlogic}
 Ren en_src EN 1k
 Rlg LG 0 1k
-Xbias VCC 0 IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed precharge lna_bias
-Xmain rf_in base emit cn coll vb_main vb_casc en_bleed 0 lna_main
+Xbias VCC 0 IREF EN LG bias_main bias_casc bias_aux sw_gate bias_en_bleed precharge bias_mute lna_bias
+Xroute_main bias_main vb_main 0 bias_route
+Xroute_casc bias_casc vb_casc 0 casc_route length={casc_length}
+Xroute_aux bias_aux vb_aux 0 bias_route
+Xroute_en_bleed bias_en_bleed en_bleed 0 bias_route
+Xroute_mute bias_mute mute 0 bias_route
+Xmain rf_in base emit cn coll vb_main vb_casc en_bleed mute 0 lna_main
 Xaux cn vb_aux 0 lna_aux
 Xwiring rf_in base emit cn 0 0 0 lna_wiring
 Xlg RFIN rf_in coil L={l_in}

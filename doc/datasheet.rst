@@ -17,7 +17,8 @@ The three coils are off the core, as lumped parts with a Q of 10.
                                     emit    Le to GND
     coll --| C_f1 |-- R_f -- M_sw --| C_f2 |-- base          low gain: feedback branch
     coll --| C_t |-- R_t -- M_t -- GND                       low gain: load branch
-    lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed, precharge
+    rf_in -- M_mute -- GND                                    disabled: input mute
+    lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed, precharge, mute
 
 Pins
 ----
@@ -32,7 +33,7 @@ Pins
    * - RFIN
      - input
      - 50 ohm, no DC
-     - RF input, through the external Lg (3.15 nH)
+     - RF input, through the external Lg (3.0 nH); shorted to GND on chip while EN is low
    * - RFOUT
      - output
      - 50 ohm, no DC
@@ -40,7 +41,7 @@ Pins
    * - VCC
      - supply
      - 1.35 to 1.65 V
-     - supply, also the collector feed through the external Lc (2.05 nH)
+     - supply, also the collector feed through the external Lc (1.95 nH)
    * - GND
      - supply
      - 0 V
@@ -107,7 +108,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Lg, Le, Lc
-     - 3.15, 0.36 and 2.05 nH with a Q of at least 10 at 3.5 GHz
+     - 3.0, 0.36 and 1.95 nH with a Q of at least 10 at 3.5 GHz
 
 Electrical characteristics
 --------------------------
@@ -267,10 +268,40 @@ Model
 
 The chip's simulations use model/lna.sv, a real-number model with complex-envelope RF ports (the
 incident wave at RFIN and the wave into 50 ohm at RFOUT, about the carrier rf_freq). Its parameters
-for each corner are in model/params. It reproduces the transistors' S21 at 3.5 GHz within 0.001 dB,
-their IIP3 within 0.03 dB and their wake-up time within 3.3 % at every corner (model and
-model_dynamics). It does not model the compression of the cascode above about -25 dBm a tone in high
-gain, the disabled supply current, the off-state feedthrough, the reflection at RFIN or the noise.
+for each corner are in model/params. Its S21 is composed from block runs and agrees with the whole
+amplifier's at 3.5 GHz within 0.001 dB at every corner (model, extracted). Its IIP3 and wake-up
+terms are fitted to the iip3_hg, iip3_lg, wake and wake_lg runs of each corner, so its IIP3 within
+0.03 dB of those runs is a fit residual and not a check.
+
+The model was checked in high gain at conditions it was not fitted on, against transistor runs of
+the same corner (model_dynamics at the five corners, extracted). The worst differences are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Model against transistors
+     - Limit
+   * - Output tones, two tones of -40 dBm
+     - 0.23 dB (tt)
+     - 1 dB
+   * - Third-order products, two tones of -40 dBm
+     - 1.43 dB (ff_hot)
+     - 3 dB
+   * - Output tones, two tones of -20 dBm
+     - 0.32 dB (tt)
+     - 1 dB
+   * - Third-order products, two tones of -20 dBm
+     - model 4.1 dB (ss_cold) to 19.6 dB (ff_hot) low, missed
+     - 3 dB
+   * - Wake-up time in the second slot of EN, 500 ns on and 500 ns off
+     - 0.16 to 1.9 %, and 20.7 % at ss_hot (21.0 ns against 26.5 ns), missed
+     - 15 %
+
+The model can be used for gain and for intermodulation up to about -25 dBm a tone. Above that its
+products are too low because it does not model the cascode running out of Vce, so blocker studies
+need the transistors. At ss_hot it wakes up about 5 ns early. It does not model the disabled supply
+current, the off-state feedthrough, the reflection at RFIN or the noise.
 
 What was not run
 ----------------

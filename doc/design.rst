@@ -18,7 +18,8 @@ drawn and simulated extracted.
                                     emit    Le to GND
     coll --| C_f1 |-- R_f -- M_sw --| C_f2 |-- base          low gain: feedback branch
     coll --| C_t |-- R_t -- M_t -- GND                       low gain: load branch
-    lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed
+    rf_in -- M_mute -- GND                                    disabled: input mute
+    lna_bias: IREF, EN, LG -> vb_main, vb_casc, vb_aux, sw_gate, en_bleed, precharge, mute
 
 Cells
 -----
@@ -32,7 +33,7 @@ Cells
      - Ports
    * - lna
      - SPICE
-     - lna_core, lna_bias, three coils (Lg 3.15 nH, Le 0.36 nH, Lc 2.05 nH)
+     - lna_core, lna_bias, three coils (Lg 3.0 nH, Le 0.36 nH, Lc 1.95 nH)
      - RFIN RFOUT VCC GND EN LG IREF
    * - lna_core
      - SPICE
@@ -91,22 +92,24 @@ Input match and noise
 ---------------------
 
 The real part of the input impedance is about 2 pi fT,eff Le. C_be (0.75 pF) and Le (0.36 nH) set
-it together with rb, re and the coil losses, and C_in (0.9 pF) with Lg (3.15 nH) tunes the series
-resonance. These four, the tap, Lc and both low-gain branches were chosen together for S11 in both
+it together with rb, re and the coil losses, and C_in (0.9 pF) with Lg (3.0 nH, with M_mute's 36 fF at rf_in) tunes the
+series resonance. These four, the tap, Lc and both low-gain branches were chosen together for S11 in both
 modes, the step and high-gain S21 at all five corners (see Low gain). Le is larger than the plan's
-0.35 nH, which costs collector shot noise, but the noise figure stays under 3.9 dB at every corner
-(3.83 dB at ss_hot and 3.8 GHz, 2.94 dB at typical, noise, extracted). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
+0.35 nH, which costs collector shot noise. The noise figure is 3.17 dB at typical and 4.11 dB at
+ss_hot and 3.8 GHz (noise, extracted), about 0.3 dB more at ss_hot than before the input mute and
+the contacted rings (Input mute). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
 IIP3 over the first cut comes from.
 
 Gain and output tap
 -------------------
 
 C1 equal to C2 transforms 50 ohm to about 220 ohm at coll (222 to 230 ohm over three corners on
-the drawn tap, tap bench, extracted). With the 2.05 nH coil's own loss this gives a loaded Q near 3,
+the drawn tap, tap bench, extracted). With the coil's own loss this gives a loaded Q near 3,
 so a 4 % shift of the MIM capacitance costs little at the band edges. Lc was lowered from 2.3 nH
-once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low.
-High-gain S21 runs from 13.5 dB (ss_hot, 3.8 GHz) to 17.0 dB (ff_cold, 3.8 GHz) over the band and
-corners (sparam, extracted).
+once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low,
+then to 2.05 nH and, with the redrawn lna_main, to 1.95 nH (design failures). The high-gain S21
+band minimum is 13.0 dB at ss_hot (at 3.8 GHz), 14.4 dB at typical and 15.1 dB at ff_cold
+(sparam, extracted).
 
 The spread is process, not temperature. A bias whose current rose fully in proportion to absolute
 temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot up by 0.5 dB and at
@@ -235,7 +238,8 @@ low gain over the five corners (wake, wake_lg, extracted).
 
 Disabled, vb_main and vb_aux go to GND and an rhigh divider (1.15 and 2.1 Mohm) holds vb_casc at
 0.65 VCC, so cn sits near 0.55 V and neither HBT sees more than 1.2 V. The vb_casc decoupling is
-split in the divider's ratio, 1.75 pF to GND and 3.25 pF to VCC. When VCC ramps up with EN low,
+split in the divider's ratio, 1.75 pF to GND (C_cb's 1.45 pF in lna_main and C_casc's 0.25 pF in
+lna_bias) and 3.25 pF to VCC. When VCC ramps up with EN low,
 vb_casc then follows at once instead of with the divider's 2.8 us time constant, which had left Q2
 over the card's 1.6 V for up to 3.7 us at ff_cold (peak Vce 1.29 V at ff_cold with the split, powerup).
 
@@ -249,6 +253,101 @@ draws 50 uA from the chip's reference while disabled, with the pin at 0.65 to 0.
 corner). Gating it would leave the pin to the reference's compliance while disabled and make M_ref's
 3 pF gate slew back at wake-up. The owner of the reference can switch it off with EN if the 50 uA
 matters.
+
+Cascode base
+------------
+
+Q2's bases are held at RF ground inside lna_main by C_cb, a 31 x 31 um MIM (1.45 pF, 31 ohm at
+3.5 GHz) drawn right above Q2 and reached from the middle of the two base buses by a 6 um
+TopMetal1 lead. Before it was added the only AC ground of the bases was the decoupling in lna_bias,
+at the far end of the route between the blocks, and an inductive cascode base is a classic source
+of negative resistance at the collector. With 0.5 nH in that feed mu fell to 0.965 at 26 GHz
+(stability, ff_cold, high gain, extracted core without C_cb). C_cb's size is set by the route it
+must hide. With the feed's 0.5 nH and C_cb alone the bases would see a parallel resonance near
+5.8 GHz, so the route comes in through R_feed, a 100 ohm rppd, which leaves that loop with a Q
+near 0.2. Q2's base current is about 30 uA, so R_feed drops 3 mV. The 1.45 pF is where C_cb's own
+reactance at the top of Q2's useful gain stays well under re2 times beta, and it fits over Q2 in
+the leaf's width. In band R_feed adds 1.3 % of the output noise (noise, tt).
+
+The routes between lna_bias and the core are not drawn yet, so spice/lna.sp carries an estimate for
+each: 150 um of 2 um wide Metal3, 7 ohm and 20 fF. The vb_casc route also carries its inductance
+(1 nH/mm) at the kit's least Metal3 sheet resistance (73 mohm/sq), since a less damped route is the
+harder case for Q2. The stability benches sweep 10 MHz to 50 GHz. The locked one uses the 150 um
+estimate, and stability_feed a 500 um route (0.5 nH, 18 ohm). mu never falls below 1 in either
+mode at any corner. Its minimum sits at 10 MHz, where the two ports are nearly lossless and mu
+exceeds 1 by about 2e-6, so no margin can be quoted there.
+
+Above 50 GHz the answer depends on inductance that extraction does not give. A study with an
+inductance in series with C_cb's ground (stability swept to 100 GHz, ff_cold, high gain, C_cb as a
+kit MIM at the leaf's vb_casc port) gave mu of 0.997 at 100 GHz with 20 pH and an oscillation near
+87 GHz with 40 pH. A 50 ohm base stopper between C_cb and the bases cured it up to about 40 pH, but
+its noise took 9.3 % of the output noise power (0.4 dB of NF at tt), so it was not kept. The drawn
+loop is a 6 um lead of 4.8 um TopMetal1 and a 31 um plate over a ground bar, which we put at 10 to
+20 pH by hand. The kit's HBT model is not fitted this far out, so the figure above 50 GHz is a
+warning rather than a result, and it is listed in the design review.
+
+Input mute
+----------
+
+In a TDD transceiver the disabled amplifier sees its own transmitter through the T/R switch in
+every transmit slot. Before the mute, +10 dBm of CW at 3.5 GHz into RFIN gave Q2 a peak Vce of
+3.03 V at ff_cold and reversed Q1's base-emitter junction by 1.75 V at ss_hot, against the card's
+1.6 V and the process's BVEBO of at least 1.0 V (SG13G2 Process Specification, section 3.1). The
+input resonates, so the base swings over a volt, Q1 conducts on the peaks and kicks the tank.
+
+M_mute, an sg13_hv NMOS of 8 fingers of 10 um from rf_in to GND, shorts the input while EN is low.
+Its gate is lna_bias's mute output, an inverter (8 and 4 um) on the buffered enable, so it is at
+VCC while disabled and falls to 0 V when EN rises (by hand, well under a nanosecond for the 4 um
+NMOS into about 0.2 pF of gate). With rf_in shorted the source
+sees Lg in series with M_mute's channel, a reactive mismatch that reflects most of the incident
+power, and the base stays under about 0.6 V. M_mute sits at rf_in rather than at the base because
+at the base Lg and C_in stay close to series resonance and the same device would let the base swing
+further. Under +10 dBm the channel saturates (about 8 mA at 0.5 V for 160 um at ss_hot in the review's
+single-device runs), so the width was chosen on the stress rows rather than on the on-resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M_mute
+     - off capacitance
+     - NF, ss_hot, before Lg is retuned
+     - peak Vce, ss_hot, +10 dBm at 3.5 / 2.6 GHz
+     - Q1's reverse Vbe, same
+   * - none
+     - 0
+     - 3.84 dB
+     - 2.17 V / not run
+     - 1.75 V / not run
+   * - 80 um
+     - 36 fF
+     - 4.08 dB
+     - 1.12 / 1.35 V
+     - 0.63 / 0.61 V
+   * - 160 um
+     - 72 fF
+     - 4.36 dB
+     - 0.84 / 0.91 V
+     - 0.39 / 0.39 V
+
+(off_cw at ss_hot, extracted core with M_mute as a kit device at rf_in in a copy of the netlist,
+Lg 3.15 nH.) Most of M_mute's NF cost is its capacitance, which moves the noise match: an ideal
+75 fF capacitor at rf_in cost 0.44 dB at ss_hot, the 160 um device 0.52 dB. We kept 80 um, which
+holds every stress row with margin, and retuned Lg to 3.0 nH and Lc to 1.95 nH with it in place.
+
+The off_cw bench runs the +10 dBm CW for 50 ns at 10 ps steps with EN low, then EN rises 4 ns after
+the CW ends and a -30 dBm tone measures the wake-up. Its rows hold peak Vce at 1.6 V, Q1's reverse
+base-emitter voltage at 1.0 V, every sg13_lv terminal at 1.2 V and the RF path's hv NMOS at 3.3 V,
+and the wake-up at 200 ns. The bench also prints the drift of vb_casc and the base over the burst,
+because a transmit slot lasts milliseconds and a slow node that charged during the burst would
+keep moving. Over the 50 ns vb_casc moves 0.01 mV or less at four corners and 5.1 mV at ss_hot,
+where Q1 still conducts a little on the peaks (off_cw, extracted). That is about 0.5 uA into the
+divider's 0.74 Mohm, so over a long slot vb_casc could sink by about 0.4 V and Q2's Vce rise toward
+VCC, 1.35 V at that corner, still under 1.6 V. The base moves 13 to 29 mV, its rectified swing on
+the 1 kohm feed from a held vb_main, which settles in nanoseconds.
+
+M_mute protects only once VCC is up. With VCC at 0 its gate is at 0 and the input is unprotected,
+so RFIN must see no transmitter power until VCC has reached 1.35 V. make cw-limits gives the largest
+CW in each state, including unpowered, for the datasheet.
 
 Large signals
 -------------
@@ -451,11 +550,13 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
      - Matching and wiring
      - Own row
    * - lna_main
-     - 51 x 69 um
+     - 57 x 101 um
      - Q1's halves in one mirrored row with Q2's above, each pair abutted about one axis with equal
        emitter and base wiring. Both Q1 emitter bars go straight up through Metal3 to TopMetal1
        onto one 42 x 4.4 um pad, the emit port. The base bus is fed from both ends by mirrored
-       Metal5 legs from C_in and C_be.
+       Metal5 legs from C_in and C_be. Every HBT's substrate ring is contacted all round (158 cuts)
+       under Metal1 tied to GND. C_cb sits over Q2 on a ground bar, and M_mute right of C_in on
+       its own tap.
      - cascode current with vb_main from a replica, 6.0 to 6.3 mA (limits 5.0 to 7.5 mA)
    * - lna_aux
      - 36 x 50 um
@@ -465,10 +566,13 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
    * - lna_gainsw
      - 50 x 97 um
      - M_sw mirror-symmetric about the channel, with R_hd and R_hs, and M_pd and M_ps, mirror images
-       with equal wiring (drain-to-gate 3.31 fF, source-to-gate 3.30 fF). Via1 only on the last
-       6 um of each strip, which cut drain-to-source from 23 to 8.6 fF. The precharge line runs
-       over the ground rail, so it couples equally to drain and source. Two substrate taps.
-     - through admittance of the feedback branch at 3.5 GHz, 4.1 to 4.4 mS (3.8 to 4.9 mS)
+       with equal wiring to the gate (about 2.8 fF each in the extraction read at the drawn core's
+       review). With nf 4 the drain has three strips and the source two, so the drain carries
+       more diffusion (29.7 against 21.3 um^2). Via1 only on the last 6 um of each strip, which
+       cut drain-to-source from 23 to 8.6 fF. The precharge line runs over the ground rail, so
+       it couples equally to drain and source. Three substrate taps, one along M_t's rail.
+     - through admittance of the feedback branch at 3.5 GHz, 4.03 to 4.67 mS over ss, tt and ff
+       (limits 3.8 to 4.9 mS, through, extracted)
    * - lna_tap
      - 75 x 50 um
      - eight identical units in a checkerboard, C1 and C2 with one common centroid. C1's top plates
@@ -488,7 +592,15 @@ lna_tap the coll bar adds 25 to 45 pH to C1's path and the ground path 30 to 70 
 raise their effective values by 2 and 3 % at 3.5 GHz. M_sw's strips run on Metal1 alone for about
 29 um, about 3 ohm more on-resistance that extraction does not see (about 1 % of the branch).
 lna_core keeps 5 to 20 fF for the wiring between the leaves and out to the coil and pad terminals,
-which no leaf draws.
+which no leaf draws, and spice/lna.sp an estimate for each route from lna_bias (Cascode base).
+
+Every leaf has substrate ties within the kit's latch-up distance of its N+ Activ (SG13G2 Layout
+Rules, section 7.2, LU.b, 20 um). The kit's DRC runs no latch-up rules by default and counts an
+uncontacted p+ ring as a tie, so make layouts runs an own check, layout/check_ties.py, on each
+leaf's GDS. It fails when a p+ region outside NWell has no contact, when a ring of 10 um^2 or more
+has a part over 2 um from a contact, or when N+ Activ lies over 20 um from a contacted tie. Today
+the farthest N+ Activ is 11.75 um from a tie (lna_aux), and on the earlier lna_main the check finds
+all four HBT rings uncontacted. The MIM-only lna_tap has one tap and no N+ Activ.
 
 Model
 -----
@@ -562,15 +674,17 @@ switch across them, then gives the model's S21:
 The parameters are tabulated from 3.0 to 4.0 GHz in 50 MHz steps and interpolated linearly. The
 block joins are exact in a linear network, so the only approximation is that interpolation, and the
 model agrees with the whole amplifier's S21 within 0.001 dB at 3.5 GHz in both modes at all five
-corners (model, extracted). A missing block, a wrong sign or swapped ports moves it by decibels.
+corners (model, extracted). That is a check, because the whole amplifier's run (model_lna) gives
+the model nothing. A missing block, a wrong sign or swapped ports moves it by decibels.
 
 Distortion is a memoryless cubic on the incident wave,
 ``rf_out = S21 (1 - cubic |rf_in|^2) rf_in`` with ``cubic = 1 / (2 Z0 P_IIP3)``. Two tones of
 amplitude A then give third-order products of cubic A^3 (times S21), so the intercept falls at
 P_IIP3. Above ``|rf_in|^2 = 1 / (3 cubic)`` the output is held at its peak. P_IIP3 of each mode
-(iip3_hg_dbm, iip3_lg_dbm) is the iip3_hg or iip3_lg figure of the same corner. The model knows nothing of the
-cascode running out of Vce, so in high gain it is optimistic above about -25 dBm a tone (Large
-signals).
+(iip3_hg_dbm, iip3_lg_dbm) is the iip3_hg or iip3_lg figure of the same corner, so the model's
+IIP3 at those benches' levels (-30 dBm a tone in high gain, -20 dBm in low gain) matches them by
+construction. The model knows nothing of the cascode running out of Vce, so in high gain it is
+optimistic above about -25 dBm a tone (Large signals).
 
 After EN the gain follows
 
@@ -579,58 +693,120 @@ After EN the gain follows
     wake = (1 - exp(-x / wake_rise)) (1 + wake_fast exp(-x / wake_fast_time)
                                         + wake_slow exp(-x / wake_slow_time))
 
-with x the time since EN less wake_delay, and no gain before wake_delay. The six
-parameters of each mode are fitted to the envelope of the wake or wake_lg run of the same corner,
-from its -20 dB point on, by least squares in amplitude. They describe the shape of the envelope
-rather than circuit time constants, since the transistors settle from below at the fast corners and
-overshoot by up to 2.3 dB in low gain at the slow ones. A first form with one settling term missed
-the overshooting corners (design failures). When EN falls the output stops at once. idd is the
-input block's supply current while enabled and zero while disabled, so the disabled current
-(1.13 uA at most, off) is not modelled. LG changing while enabled switches the gain at once and
-gives a warning, since the specification makes LG static.
+with x the time since EN less wake_delay, and no gain before wake_delay. The six parameters of each
+mode are fitted to the envelope of the wake or wake_lg run of the same corner, from its -20 dB point
+on, by least squares in amplitude, so the wake-up rows on those runs measure how well the form fits
+and not whether the model predicts anything. They describe the shape of the envelope rather than
+circuit time constants, since the transistors settle from below at the fast corners and overshoot by
+up to 2.3 dB in low gain at the slow ones. A first form with one settling term missed the
+overshooting corners (design failures). When EN falls the output stops at once. idd is the input
+block's supply current while enabled and zero while disabled, so the disabled current (1.13 uA at
+most, off) is not modelled. LG changing while enabled switches the gain at once and gives a warning,
+since the specification makes LG static.
 
-The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off, wake-up
-in each mode, mode change while enabled both ways, EN falling, VCC and IREF lost while enabled, and an
-unknown EN), fails on any NaN or unknown output, and prints the model's gain, IIP3 from its own
-two-tone run over one 100 ns envelope period, and wake-up times. It also fails when that IIP3 is
-more than 0.1 dB from the parameter it was built from or when the tones come out above the
-small-signal gain, which catches a factor of 2 or a wrong sign in the cubic (both tried by hand on a
-copy of the model). characterise.py runs it in Icarus at
-every corner and compares its figures with the transistors. make model-test runs it in Icarus and
-Verilator with the committed parameter files (model/params, written by make model-params). Verilator
-is a two-state simulator and cannot drive an unknown EN, so that one step runs in Icarus only.
+The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off,
+wake-up in each mode, mode change while enabled both ways, EN falling, VCC and IREF lost while
+enabled, an unknown EN, and EN 500 ns on and 500 ns off), fails on any NaN or unknown output, and
+prints the model's gain, IIP3 from its own two-tone run over one 100 ns envelope period, the tones
+and third-order products in high gain at -40 and -20 dBm a tone, and wake-up times. It also fails
+when that IIP3 is more than 0.1 dB from the parameter it was built from or when the tones come out
+above the small-signal gain, which catches a factor of 2 or a wrong sign in the cubic (both tried by
+hand on a copy of the model). characterise.py runs it in Icarus at every corner and compares its
+figures with the transistors. make model-test runs it in Icarus and Verilator with the committed
+parameter files (model/params, written by make model-params). Verilator is a two-state simulator and
+cannot drive an unknown EN, so that one step runs in Icarus only.
+
+The rows on the model fall into three groups. The gain rows are checks against a run that gave
+the model nothing. The IIP3 and wake-up rows against iip3_hg, iip3_lg, wake and wake_lg are fit
+residuals, because those very runs set the parameters. The model_check rows test the model at
+conditions it was not fitted on, each against a transistor run of the same corner that
+model_dynamics makes besides the fitted ones:
+
+* model_check_two_tone_m40 and model_check_two_tone_m20 are the two-tone bench (benches/iip3.inc)
+  in high gain at -40 and -20 dBm a tone, where the IIP3 parameter comes from -30 dBm. The tones
+  and the third-order products are compared in dBm at RFOUT over the same 100 ns window, the worse
+  sideband counting. The transistors' product at -40 dBm lies 80 to 90 dB under the tones, so
+  model_check_im3_m40_floor keeps it at least 20 dB over the largest other line of the run, which
+  is the numerical floor.
+* model_check_wake_slot holds EN high for 500 ns, low for 500 ns and high again, with a -30 dBm
+  carrier from 10 ns before the second edge, and compares the high-gain wake-up in that second
+  slot, taken as the last time the gain is more than 1 dB from its mean 80 to 95 ns after EN. The
+  wake-up terms come from a single EN edge. The deck leaves the step to the truncation error so that
+  the first slot and the off time cost little, and stores only the second slot. On the wake bench at
+  tt this moved the wake-up time by 0.1 ns and the gain by 0.12 dB against fixed 5 ps steps.
+
+The three check runs cost model_dynamics 1.1 to 1.4 times the wake bench's CPU time of the same
+corner (4.6 to 5.8 CPU-minutes in a run that shared the machine), and run in parallel with the
+fitted benches. An LG change while enabled is not checked, since the specification makes LG static
+and the model only warns of it.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
+     - Kind
      - Limit
      - Worst over the five corners
    * - model_gain, high-gain S21 at 3.5 GHz against the transistors
+     - check
      - at most 0.5 dB
      - 0.0002 dB (ss_hot)
    * - model_gain_lg, the same in low gain
+     - check
      - at most 0.5 dB
      - 0.0003 dB (ff_hot)
    * - model_s21_hg, the model's own band minimum
+     - the model alone
      - at least 12 dB
      - 13.45 dB (ss_hot)
    * - model_step_min and model_step_max, the model's gain step
+     - the model alone
      - 10 to 14 dB
      - 10.76 dB (ss_hot) to 13.22 dB (ff_cold)
-   * - model_iip3_hg and model_iip3_lg, IIP3 from the model's two-tone run against the transistors
+   * - model_iip3_hg and model_iip3_lg, IIP3 from the model's two-tone run against iip3_hg and iip3_lg
+     - fit residual
      - at most 0.5 dB
-     - 0.011 dB and 0.025 dB (ss_hot)
-   * - model_wake_hg and model_wake_lg, wake-up time against the transistors
+     - 0.012 dB (ss_hot) and 0.023 dB (ss_cold)
+   * - model_wake_hg and model_wake_lg, wake-up time against wake and wake_lg
+     - fit residual
      - at most 10 %
-     - 1.5 % (ss_hot) and 3.3 % (ss_cold)
+     - 20.4 % (ss_hot, missed) and 2.6 % (ss_cold)
    * - model_envelope_hg and model_envelope_lg, envelope from the transistors' -6 dB point on
+     - fit residual
      - at most 1 dB
-     - 0.59 dB and 0.82 dB (ss_cold)
+     - 0.61 dB and 0.73 dB (ss_cold)
+   * - model_check_tone_m40 and model_check_im3_m40, tones and products at -40 dBm a tone
+     - check
+     - at most 1 dB and 3 dB
+     - 0.23 dB (tt) and 1.43 dB (ff_hot)
+   * - model_check_im3_m40_floor, the transistors' product over the largest other line
+     - validity of the check above
+     - at least 20 dB
+     - 31.0 dB (ss_hot)
+   * - model_check_tone_m20 and model_check_im3_m20, tones and products at -20 dBm a tone
+     - check
+     - at most 1 dB and 3 dB
+     - 0.32 dB (tt) and 19.6 dB (ff_hot, missed at every corner)
+   * - model_check_wake_slot, high-gain wake-up in the second slot
+     - check
+     - at most 15 %
+     - 20.7 % (ss_hot, missed), 0.16 to 1.9 % at the other corners
 
-The figures are from the model and model_dynamics benches at the five corners against the extracted
-core (signoff sim, then again in CI). The model's IIP3 lies 0.002 to 0.025 dB under its parameter
-because the cubic also compresses the tones a little at the specification's levels.
+The gain rows and the model's own rows are from the model bench at the five corners against the
+extracted core (signoff sim, then again in CI). Every other figure is from one run of
+model_dynamics at the five corners against the extracted core (signoff sim). The model's IIP3 lies
+0.005 to 0.023 dB under its parameter because the cubic also compresses the tones a little at the
+specification's levels.
+
+The checks say what a chip simulation with the model can rely on. The tones agree within 0.32 dB
+at both levels, and the products within 1.5 dB at -40 dBm a tone. At -20 dBm a tone the model's
+products are 4.1 dB (ss_cold) to 19.6 dB (ff_hot) under the transistors', because the memoryless
+cubic knows nothing of the cascode running out of Vce, so blocker studies above about -25 dBm a
+tone need the transistors. The second slot wakes up like the first in the transistors (26.4 ns
+after a first EN edge and 26.5 ns in the second slot at ss_hot). The miss there comes from the
+fitted envelope, which overshoots by 0.76 dB at ss_hot where the transistors overshoot by 1.09 dB,
+so the 1 dB criterion jumps from 21.0 to 26.5 ns. It shows in the fit residual model_wake_hg of the
+same run as well. Both misses are open items in signoff/pending.
 
 Bypass mode
 -----------

@@ -322,3 +322,136 @@ bench yet.
 The reviewer also found the plan's off capacitances (0.27 fF/um gate to drain, 26 fF drain to
 source for 200 um with the gate floating) and the choice of a tee of hv devices sound, and put the
 bypass IIP3 near +38 dBm in the stand-in, so the plan's +15 dBm row would have held.
+
+Review of the drawn core
+------------------------
+
+Runs on the extracted leaves found the faults below, which no row saw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - Q2's bases had no RF ground in lna_main. Their AC ground was the decoupling in lna_bias at the
+       end of the route, and with 0.5 nH in that feed mu fell to 0.965 at 26 GHz (ff_cold, high
+       gain), and the locked 0.1 to 20 GHz sweep failed too.
+     - serious
+     - C_cb (1.45 pF MIM) drawn over Q2 on the bases, the route through R_feed (100 ohm), route
+       estimates in spice/lna.sp, both stability benches swept from 10 MHz to 50 GHz (design
+       description, Cascode base).
+     - stability and stability_feed (500 um route, 0.5 nH), both modes, every corner, project rows
+       stability_feed_hg and stability_feed_lg (run).
+   * - DR-32
+     - The kit's npn13G2 PCell draws its p+ substrate ring with no contact, and lna_main's four
+       rings had none. The leaf's one tap was 30 to 60 um from the HBTs, and M_t's far fingers in
+       lna_gainsw were about 30 um from a tap. The kit's DRC sees neither.
+     - serious
+     - Every ring contacted all round under Metal1 tied to GND, a third tap in lna_gainsw, and an
+       own check in make layouts (layout/check_ties.py) that signoff does not make.
+     - make layouts in CI, with tests of the check (bare ring, ring contacted on one side, missing
+       file) in tests/test_layout_rings.py (run).
+   * - DR-33
+     - The model's IIP3 and wake-up were compared with the same runs they were fitted to, and the
+       README and datasheet presented those residuals as agreement.
+     - serious
+     - The fit figures are called fit residuals, and model_check rows compare the model with
+       transistor runs it was not fitted on (design description, Model).
+     - model_check rows at every corner (run).
+   * - DR-34
+     - Disabled, +10 dBm at 3.5 GHz into RFIN (the transceiver's own transmitter through its T/R
+       switch) gave Q2 3.03 V of Vce at ff_cold and reversed Q1's base-emitter junction by 1.75 V
+       at ss_hot. Q1 conducted on the peaks and the base pumped to -0.3 V, so the next wake-up took
+       longer.
+     - serious
+     - M_mute, an 80 um hv NMOS that shorts rf_in while EN is low (design description, Input mute).
+       The plan was reviewed before the design (DR-37 to DR-42).
+     - off_cw at every corner, project rows vce_peak_cw, vbe_reverse_cw, lv_peak_cw, hv_peak_cw and
+       wake_after_cw (run).
+   * - DR-35
+     - The largest input the amplifier survives was not known in any state, and out of band the
+       gain falls slowly (5.6 dB under the in-band gain at 2.6 GHz, high gain, tt), so a -10 dBm
+       blocker at 2.6 GHz took Q2 to 1.67 V.
+     - moderate
+     - Measured and put in the datasheet's absolute maximum ratings, with the wide-band S21.
+     - make cw-limits and make curves (run once, outside CI).
+   * - DR-36
+     - Claims that the runs did not show: a 30 ns wake-up (33.3 ns at the ss_cold, 1.65 V crossing),
+       M_sw's drain and source capacitances and through admittance from an earlier extraction, and
+       lna_bias simulated with no wire loads.
+     - minor
+     - Texts corrected from the present runs, and lna_bias's outputs reach the core through
+       estimated routes.
+     - through (lna_gainsw, three corners), every bench through spice/lna.sp (run).
+
+Review of the input mute
+------------------------
+
+The plan for the input mute and the cascode base's RF ground was reviewed by one reviewer who had
+no part in it and saw only the specification and the plan, by hand and with single-device runs of
+the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-37
+     - The plan sized M_mute (160 um) on its on-resistance, but under +10 dBm the channel saturates
+       (7.8 mA at 0.5 V, ss, 85 C, against 19 mA needed), so rf_in swings about 1 V and Q1's base
+       reaches 0.53 V at 3.5 GHz and 0.66 V at 2.6 GHz.
+     - serious
+     - Width chosen on the stress rows with the whole amplifier (80 um holds every row at 3.5 GHz
+       with 0.48 V of Vce margin at ss_hot). 400 um, as suggested, cost 1 dB of NF at ss_hot
+       already at 320 um, so it was not used.
+     - off_cw at every corner (run), make cw-limits at 2.6, 3.5 and 5.0 GHz (run once).
+   * - DR-38
+     - Q2's base input turns negative above 20 GHz, and 50 to 170 pH in C_cb's loop would tune it
+       to oscillate between 50 and 80 GHz, above the 50 GHz sweep.
+     - serious
+     - Confirmed in a study (oscillation near 87 GHz with 40 pH, mu 0.997 at 100 GHz with 20 pH).
+       The suggested base stopper cost 0.4 dB of NF with 50 ohm, so C_cb stays directly on the
+       bases with the shortest lead we could draw (10 to 20 pH by hand). Open above 50 GHz.
+     - stability to 50 GHz at every corner (run). Above 50 GHz only the study (design description,
+       Cascode base). Not covered by a row.
+   * - DR-39
+     - With VCC at 0 M_mute's gate is at 0, and +10 dBm drives Q1's base-emitter junction to its
+       1.0 V reverse rating.
+     - moderate
+     - The datasheet requires no power at RFIN until VCC reaches 1.35 V.
+     - make cw-limits, unpowered state (run once).
+   * - DR-40
+     - A transmit slot lasts milliseconds while vb_casc's disabled node settles in microseconds, so a
+       100 ns bench could miss slow charging.
+     - moderate
+     - off_cw prints the drift of vb_casc and the base over the burst. vb_casc moves 0.01 mV or
+       less at four corners but 5.1 mV at ss_hot, where Q1 still conducts a little on the peaks.
+       That is about 0.5 uA into the divider's 0.74 Mohm, which over a long slot could pull vb_casc
+       down by about 0.4 V. Q2's Vce then rises toward VCC, which is 1.35 V at that corner, under
+       1.6 V. A long-burst run was not made.
+     - off_cw, figures casc_drift_mv and base_drift_mv (run).
+   * - DR-41
+     - C_cb to GND upset the vb_casc capacitor ratio that lets vb_casc follow a VCC ramp.
+     - minor
+     - C_casc in lna_bias cut from 1.75 to 0.25 pF, so the two together keep 1.75 pF to GND.
+     - powerup at every corner (run).
+   * - DR-42
+     - LG can stay high through a transmit slot, and the disabled rows ran with LG low only.
+     - minor
+     - Disabled, the gain switch's gate is held low whatever LG is, so the core is the same in both.
+       make cw-limits runs the disabled state with LG high for its stress. The low-gain wake-up
+       after a burst is not run.
+     - make cw-limits, stress only (run once).
+
+The reviewer found sound: ss_hot as the worst corner for the mute, M_mute's off capacitance (61 to
+73 fF for 160 um), its off-state loss (about 0.1 dB of NF), its gate's turn-off well inside the
+wake-up budget, the unchanged disabled current, and R_feed's damping of the route (Q near 0.2).

@@ -207,3 +207,62 @@ The shunt switch at rf_in with a 400 um M_out and the tee behind a 35 um MIM gav
 11.7 dB at ss_hot, under the specification's 12 dB (make bypass-study). A 3 dB bypass is therefore
 out of reach with the kit's hv NMOS at every placement tried while the high-gain rows hold, short of
 a new co-design of the input network, tap and Lc. The bypass mode was not built.
+
+Input mute as wide as its on-resistance wanted
+----------------------------------------------
+
+The plan sized M_mute at 160 um for about 33 ohm at ss_hot. Under +10 dBm it protected well (peak
+Vce 0.84 V, Q1 reversed by 0.39 V, off_cw, ss_hot), but its 72 fF at rf_in moved the noise match,
+and NF rose from 3.84 to 4.36 dB at ss_hot (320 um: 5.0 dB). An ideal 75 fF capacitor at rf_in cost
+almost as much, so the loss is the capacitance, not the channel. The fix was to size the device on
+the stress rows instead: 80 um still holds Vce at 1.12 V and Q1's reverse Vbe at 0.63 V at ss_hot
+(sparam, noise and off_cw with M_mute as a kit device in a copy of the netlist).
+
+Input mute, NF not recovered by retuning
+----------------------------------------
+
+Three attempts to win back the NF that M_mute costs, each at five corners (sparam and noise,
+extracted core with the mute in a copy of the netlist). Retuning Lg alone with 120 um (2.85, 3.0 and
+3.15 nH) gave 4.09 dB at best at ss_hot, with high-gain S11 at ff_hot then at -7.67 dB. With 80 um,
+Lg of 3.0 nH gave 4.02 dB with both S11 rows at their old margins. Feeding M_mute's gate through a
+resistor, which the review suggested for large signals, cut its off capacitance by 18 % but doubled
+its loss (single device, ss, 85 C), so it was not used. The mute's NF cost stays, about 0.2 dB at
+ss_hot, and the NF margin is smaller than before the mute (design description, Input mute).
+
+Base stopper for Q2 too noisy
+-----------------------------
+
+A 50 ohm rppd between C_cb and Q2's bases kept mu above 1 up to 100 GHz with 40 pH in C_cb's loop
+(study, ff_cold), but took 9.3 % of the output noise power, and NF at tt went from 3.16 to 3.57 dB
+(noise, tt, extracted). At 3.5 GHz cn is held low by C_ac and M_aux, so a noise voltage at Q2's base
+drives a current into the tank almost unattenuated. C_cb went back onto the bases directly, and the
+risk above 50 GHz is listed in the design review (DR-38).
+
+Substrate rings and new devices in lna_main
+-------------------------------------------
+
+Contacting the HBT rings and adding C_cb, R_feed and M_mute met these layout faults, each found by
+the kit's DRC, LVS or the new tie check and mended in the script:
+
+- Q2's bases floated (LVS: 3 devices against 2), because erasing Metal2 for the notch in the cn
+  sheet also removed the Metal2 of the via1 already painted on the base islands. The vias are now
+  painted after the notch.
+- V1.c at M_mute's source vias. Magic's hv NMOS ends its strips' Metal1 nearer the middle on the
+  gate-contact side, so via1 there now starts 4.75 um from the middle.
+- M1.b, a 0.11 um gap between the ground strap and M_bl's tap, closed by raising the joining Metal1.
+- LU.b in lna_gainsw: M_t's far fingers were about 30 um from a tap. The kit deck passes this,
+  because it counts an uncontacted p+ region as a tie. A third tap along M_t's rail fixed it.
+- lna_aux placed every finger twice when rebuilt over its earlier .mag. Each script now deletes its
+  own output first.
+- Magic's cap_cmim generator stops at 30 um and silently drew C_cb 30 x 30. It takes wmax and lmax.
+- Magic's p+ contact type on the 0.5 um ring put cuts flush with the Activ edges. The cuts are now
+  drawn by KLayout on the PCell's GDS.
+
+Gain lower on the redrawn lna_main
+----------------------------------
+
+After the rings were contacted and C_cb, R_feed and M_mute drawn, high-gain S21 at tt was 14.7 dB
+against 15.1 dB in the study with the same mute as a kit device on the earlier layout (sparam, tt,
+extracted). The extraction shows 14 fF more at coll, 9 fF at cn and 12 fF at rf_in, which by hand
+explains only part of it, and the cause was not isolated. Lc was cut from 2.05 to 1.95 nH, which
+brought the band minimum at ss_hot from 12.70 to 13.03 dB at the cost of 0.3 dB at tt.

@@ -1,7 +1,8 @@
-"""Generates the datasheet's PNG plots: doc/sparam.png, doc/nf.png, doc/tone_sweep.png and doc/wake.png.
+"""Generates the datasheet's PNG plots: doc/sparam.png, doc/s21_wide.png, doc/nf.png, doc/tone_sweep.png
+and doc/wake.png.
 
-The S-parameter, noise and wake-up curves come from analysis/curves.py (make curves), the
-two-tone sweep from analysis/tone_sweep.py (make tone-sweep).
+The S-parameter, wide-band S21, noise and wake-up curves come from analysis/curves.py (make curves),
+the two-tone sweep from analysis/tone_sweep.py (make tone-sweep).
 """
 import argparse
 import sys
@@ -111,6 +112,24 @@ def plot_sparam(rows):
     save(figure, "sparam.png")
 
 
+def plot_s21_wide(rows):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = table(run_file(CURVES, "curves_s21_wide", corner, "s21_wide.txt", "make curves"), "frequency")
+        for mode, line in (("hg", "-"), ("lg", "--")):
+            axes.plot(data.scale / 1e9, data.real(f"s21_{mode}"), line, color=COLOURS[corner], linewidth=1)
+    axes.hlines(rows["s21_hg"]["min"], *BAND_GHZ, **LIMIT)
+    for ghz in (2.6, 5.0):
+        axes.axvline(ghz, color="0.5", linewidth=0.6)
+    axes.set_xlim(1, 10)
+    mark_band(axes)
+    style(axes)
+    axes.set_xlabel("Frequency, GHz", fontsize=8)
+    axes.set_ylabel("S21, dB", fontsize=8)
+    corner_legend(axes)
+    save(figure, "s21_wide.png")
+
+
 def plot_nf(rows):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -205,6 +224,7 @@ def main():
     rows = limits()
 
     plot_sparam(rows)
+    plot_s21_wide(rows)
     plot_nf(rows)
     plot_tone_sweep(args.tone_corner.split(","))
     plot_wake(rows)

@@ -17,6 +17,11 @@ set nf 16
 set pitch 2.0
 set rg_l 1.9
 
+# drawn afresh: an earlier run's lna_aux.mag would be loaded and drawn over
+foreach name [glob -nocomplain lna_aux.mag lna_aux.gds lna_aux_*.mag lna_aux_*.gds] {
+    file delete -force $name
+}
+
 source $::env(PROJECT_ROOT)/layout/leaf.tcl
 
 # R_g from the kit's PCell, which keeps its EXTBlock
@@ -125,4 +130,6 @@ port make 3
 select top cell
 save lna_aux
 writeall force
+# GDS for the tie check that make layouts runs (layout/check_ties.py)
+gds write lna_aux.gds
 quit -noprompt

@@ -27,7 +27,7 @@ set pitch 0.83
 set via_run 6.0
 
 set cell lna_gainsw
-foreach name [glob -nocomplain $cell.mag ${cell}_*.mag ${cell}_*.gds] {
+foreach name [glob -nocomplain $cell.mag $cell.gds ${cell}_*.mag ${cell}_*.gds] {
     file delete -force $name
 }
 
@@ -175,6 +175,15 @@ rect psubdiff [expr {$rail_sw + 0.2}] -[expr {$y_far0 - 0.2}] [expr {$rail_sw + 
 rect psubdiffcont [expr {$rail_sw + 0.4}] -[expr {$y_far0 - 0.4}] [expr {$rail_sw + 1.2}] \
     [expr {$y_far0 - 0.4}]
 
+# third tap, along the M_t rail: M_t's upper fingers sat up to 30 um from the first. The kit
+# deck let it pass, as its LU.b only asks that each N+ region reach a grown tap somewhere;
+# layout/check_ties.py holds every part of it to 20 um
+rect metal1 [expr {$rail_t - 1.6}] -$y_far0 $rail_t $y_far0
+rect psubdiff [expr {$rail_t - 1.4}] -[expr {$y_far0 - 0.2}] [expr {$rail_t - 0.2}] \
+    [expr {$y_far0 - 0.2}]
+rect psubdiffcont [expr {$rail_t - 1.2}] -[expr {$y_far0 - 0.4}] [expr {$rail_t - 0.4}] \
+    [expr {$y_far0 - 0.4}]
+
 # precharge switches
 # M_ps is M_pd flipped about y = 0. The drain column sits under the bus end and the source
 # column against the ground rail; the gate contact faces the axis. Offsets are those of Magic's
@@ -257,4 +266,6 @@ net_label gate metal1 [expr {$x_rgs - 2.0}] [expr {($y_gate0 + $y_gate1) / 2.0}]
 select top cell
 puts "lna_gainsw bbox (um): [box values]"
 writeall force
+# GDS for the tie check that make layouts runs (layout/check_ties.py)
+gds write lna_gainsw.gds
 quit -noprompt

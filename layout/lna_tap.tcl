@@ -70,7 +70,7 @@ proc pattern {series shunt} {
 }
 
 # unit cell, drawn afresh over any earlier run's files
-file delete -force lna_tap.mag lna_tap_unit.mag
+file delete -force lna_tap.mag lna_tap_unit.mag lna_tap.gds
 load lna_tap
 set generated [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_l doports 0]
 cellname rename $generated lna_tap_unit
@@ -174,4 +174,6 @@ port_label GND metal1 $tap_x 1.7 3
 select top cell
 puts "lna_tap size: [box width] x [box height]"
 writeall force
+# GDS for the tie check that make layouts runs (layout/check_ties.py)
+gds write lna_tap.gds
 quit -noprompt

@@ -12,7 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from meas.iip3 import tone_dbm
+from meas.spectrum import spur_rejection
 from meas.wake import enable_edge, envelope, final_gain
+from meas.wrdata import MeasError, Table, uniform_step
 
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = 50.0
@@ -20,6 +23,10 @@ FREQS = np.linspace(3.0e9, 4.0e9, 21)
 CARRIER = 10
 BAND = slice(6, 17)
 WAKE_FINAL = (300e-9, 400e-9)
+TONES = (3.49e9, 3.51e9)
+TONE_WINDOW = (50e-9, 100e-9)
+CHECK_LEVELS = {"m40": -40.0, "m20": -20.0}
+SLOT_FINAL = (80.0, 95.0)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                          r"Timestep too small|Unable to open|no such command|^Undefined parameter",
                          re.IGNORECASE | re.MULTILINE)
@@ -219,6 +226,67 @@ def envelope_error(time, amplitude, model_time, model_gain_db):
     return float(np.abs(model - 20 * np.log10(amplitude[keep])).max())
 
 
+# checks at conditions the parameters were not fitted on
+
+def tone_lines(path, start, window):
+    """Output tones, third-order products and the largest other line in dBm, from a two-tone run."""
+    table = Table(path, "time")
+    time, voltage = table.scale, table.real("v(rfout)")
+    step = uniform_step(time)
+    edge = 1e-3 * step
+    inside = (time >= start - edge) & (time < start + window - edge)
+    count = inside.sum()
+    if abs(window / step - count) > 1e-3 or start < time[0] - edge:
+        raise Failed(f"{path}: the window {start:g} s to {start + window:g} s is not inside the data")
+
+    spectrum = np.fft.rfft(voltage[inside]) * 2 / count
+    df = 1 / (count * step)
+    lower, upper = TONES
+    lines = {"tone_lower": tone_dbm(spectrum, df, lower, Z0), "tone_upper": tone_dbm(spectrum, df, upper, Z0),
+             "im3_lower": tone_dbm(spectrum, df, 2 * lower - upper, Z0),
+             "im3_upper": tone_dbm(spectrum, df, 2 * upper - lower, Z0)}
+    rejection, _ = spur_rejection(spectrum, df, TONES)
+    lines["floor"] = min(lines["tone_lower"], lines["tone_upper"]) - rejection
+    return lines
+
+
+def last_rising_edge(time, enable):
+    """Time at which the enable last rises through half its swing."""
+    half = (enable.max() + enable.min()) / 2
+    above = enable >= half
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if not enable.max() > enable.min() or not rising.size:
+        raise Failed("the enable never rises")
+    k = rising[-1]
+    return time[k] + (half - enable[k]) / (enable[k + 1] - enable[k]) * (time[k + 1] - time[k])
+
+
+def wake_time(time, gain, final, tol=1.0):
+    """Last time from EN at which the gain lies more than tol dB from its mean over the final window."""
+    settled = (time >= final[0]) & (time <= final[1])
+    if not settled.any():
+        raise Failed(f"no envelope from {final[0]:g} to {final[1]:g} ns")
+    value = gain[settled].mean()
+    if not np.isfinite(value) or np.abs(gain[settled] - value).max() > tol:
+        raise Failed(f"the gain is not settled to {tol:g} dB from {final[0]:g} to {final[1]:g} ns")
+    after = (time >= 0) & (time <= final[1])
+    outside = after & ~(np.abs(gain - value) <= tol)
+    return time[outside][-1] if outside.any() else time[after][0]
+
+
+def slot_wake(path):
+    """Wake-up time (ns) after the last EN edge of a transistor run."""
+    table, time, _, _, centre, gain = envelope(path, "v(rfout)", 3.5e9, -30.0, Z0)
+    t_en = last_rising_edge(time, table.real("v(en)"))
+    return wake_time((centre - t_en) * 1e9, gain, SLOT_FINAL)
+
+
+def line_errors(model, lna):
+    """Largest absolute difference over both sidebands, for the tones and for the products."""
+    return {kind: max(abs(model[f"{kind}_{side}"] - lna[f"{kind}_{side}"]) for side in ("lower", "upper"))
+            for kind in ("tone", "im3")}
+
+
 # parameter file and Icarus
 
 def write_params(path, params, kind):
@@ -283,10 +351,17 @@ def dynamics(folder):
     params = block_parameters(folder)
     benches = posts()
 
-    # the four transients are independent, one ngspice run and folder each
+    # The fitted transients and the check runs are independent, one ngspice run and folder each.
+    # LNA_MODEL_JOBS limits how many run at once on a shared machine.
     names = ("iip3_hg", "iip3_lg", "wake", "wake_lg")
-    with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        runs = dict(zip(names, pool.map(lambda name: transient(name, folder, benches), names)))
+    checks = {f"check_{level}": f"benches/model_check_two_tone_{level}.sp" for level in CHECK_LEVELS}
+    checks["check_slot"] = "benches/model_check_wake_slot.sp"
+    jobs = [lambda name=name: transient(name, folder, benches) for name in names]
+    jobs += [lambda name=name, deck=deck: simulate(name, deck, folder) for name, deck in checks.items()]
+    workers = int(os.environ.get("LNA_MODEL_JOBS", len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda job: job(), jobs))
+    runs = dict(zip((*names, *checks), done))
 
     lna = {}
     for mode, name in (("hg", "iip3_hg"), ("lg", "iip3_lg")):
@@ -316,6 +391,26 @@ def dynamics(folder):
         results[f"wake_{mode}_error_pct"] = abs(wake - lna[f"wake_{mode}"]) / lna[f"wake_{mode}"] * 100
         results[f"envelope_{mode}_error_db"] = envelope_error(*shapes[mode], data[:, 0], data[:, 1])
     results["model_p_mw"] = figure(log, "p_mw", "the model's testbench")
+
+    # two tones in high gain at -40 and -20 dBm, the parameter being from -30 dBm
+    for level in CHECK_LEVELS:
+        lna_lines = tone_lines(runs[f"check_{level}"][0] / "tran.txt", *TONE_WINDOW)
+        model_lines = {f"{kind}_{side}": figure(log, f"{kind}_{level}_{side}_dbm", "the model's testbench")
+                       for kind in ("tone", "im3") for side in ("lower", "upper")}
+        errors = line_errors(model_lines, lna_lines)
+        results[f"model_im3_{level}_dbm"] = max(model_lines["im3_lower"], model_lines["im3_upper"])
+        results[f"lna_im3_{level}_dbm"] = max(lna_lines["im3_lower"], lna_lines["im3_upper"])
+        results[f"tone_{level}_error_db"] = errors["tone"]
+        results[f"im3_{level}_error_db"] = errors["im3"]
+        results[f"im3_{level}_over_floor_db"] = min(lna_lines["im3_lower"], lna_lines["im3_upper"]) - lna_lines["floor"]
+
+    # high-gain wake-up in the second slot of EN, 500 ns on and 500 ns off
+    lna_slot = slot_wake(runs["check_slot"][0] / "tran.txt")
+    data = np.loadtxt(folder / "envelope_slot_hg.txt", ndmin=2)
+    model_slot = wake_time(data[:, 0], data[:, 1], SLOT_FINAL)
+    results["model_wake_slot_hg_ns"] = model_slot
+    results["lna_wake_slot_hg_ns"] = lna_slot
+    results["wake_slot_hg_error_pct"] = abs(model_slot - lna_slot) / lna_slot * 100
     return results
 
 
@@ -331,7 +426,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         results = gain(folder) if args.part == "gain" else dynamics(folder)
-    except (Failed, OSError, ValueError) as error:
+    except (Failed, MeasError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -12,6 +12,7 @@ module lna_tb;
   localparam real TONE_STEP = 500.0;
   localparam real WAKE_STEP = 100.0;
   localparam int  WAKE_SAMPLES = 4000;
+  localparam int  SLOT_SAMPLES = 1000;
 
   real  vcc, iref, rf_freq, rf_in_re, rf_in_im, rf_out_re, rf_out_im, idd;
   logic en, lg, active, probe;
@@ -58,10 +59,11 @@ module lna_tb;
     gain_db = 20.0 * $log10(magnitude() / SMALL);
   endtask
 
-  // two tones 20 MHz apart about the carrier, one envelope period of 100 ns, worst sideband
-  task automatic two_tone(input real tone_dbm, output real iip3_dbm, output real tone_gain_db);
+  // two tones 20 MHz apart about the carrier, one envelope period of 100 ns; output amplitudes
+  // of the tones and third-order products, lower sideband first
+  task automatic tone_lines(input real tone_dbm, output real lower, output real upper,
+                            output real lower_im3, output real upper_im3);
     real amplitude;
-    real lower, upper, lower_im3, upper_im3;
 
     amplitude = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (tone_dbm / 10.0));
     rf_freq = CARRIER;
@@ -77,6 +79,15 @@ module lna_tb;
     upper = bin(1);
     lower_im3 = bin(-3);
     upper_im3 = bin(3);
+  endtask
+
+  // IIP3 from the worse sideband
+  task automatic two_tone(input real tone_dbm, output real iip3_dbm, output real tone_gain_db);
+    real amplitude;
+    real lower, upper, lower_im3, upper_im3;
+
+    amplitude = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (tone_dbm / 10.0));
+    tone_lines(tone_dbm, lower, upper, lower_im3, upper_im3);
     iip3_dbm = tone_dbm + 0.5 * (dbm(lower) - dbm(lower_im3));
     if (tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3)) < iip3_dbm)
       iip3_dbm = tone_dbm + 0.5 * (dbm(upper) - dbm(upper_im3));
@@ -128,6 +139,50 @@ module lna_tb;
     if (envelope_prefix.len() > 0) begin
       file = $fopen({envelope_prefix, suffix}, "w");
       for (int n = 0; n < WAKE_SAMPLES; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
+      $fclose(file);
+    end
+  endtask
+
+  // tone and IM3 lines in dBm at one level, named by it (m40 for -40 dBm)
+  task automatic print_lines(input real tone_dbm, input string level);
+    real lower, upper, lower_im3, upper_im3;
+
+    tone_lines(tone_dbm, lower, upper, lower_im3, upper_im3);
+    check(lower_im3 > 0 && upper_im3 > 0, "two-tone output has both third-order products");
+    $display("tone_%s_lower_dbm = %.6f", level, dbm(lower));
+    $display("tone_%s_upper_dbm = %.6f", level, dbm(upper));
+    $display("im3_%s_lower_dbm = %.6f", level, dbm(lower_im3));
+    $display("im3_%s_upper_dbm = %.6f", level, dbm(upper_im3));
+  endtask
+
+  // EN 500 ns on and 500 ns off with a -30 dBm carrier, then the envelope of the second slot,
+  // written for the characterisation under +envelope=PREFIX
+  task automatic second_slot(input bit mode, input string suffix);
+    int file;
+
+    en = 0;
+    lg = mode;
+    rf_freq = CARRIER;
+    rf_in_re = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (-30.0 / 10.0));
+    rf_in_im = 0.0;
+    #(10e3);
+    en = 1;
+    #(500e3);
+    en = 0;
+    #1;
+    check(magnitude() == 0.0 && active === 0, "no output between the slots");
+    #(500e3 - 1);
+    en = 1;
+    #1;
+    check(active === 1, "active follows EN in the second slot");
+    for (int n = 0; n < SLOT_SAMPLES; n++) begin
+      envelope[n] = magnitude() > 0 ? 20.0 * $log10(magnitude() / rf_in_re) : -200.0;
+      #(WAKE_STEP);
+    end
+
+    if (envelope_prefix.len() > 0) begin
+      file = $fopen({envelope_prefix, suffix}, "w");
+      for (int n = 0; n < SLOT_SAMPLES; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
       $fclose(file);
     end
   endtask
@@ -199,6 +254,12 @@ module lna_tb;
       check(iip3_lg > dut.iip3_dbm[1] - 0.1 && iip3_lg < dut.iip3_dbm[1] + 0.1, "low-gain IIP3 as characterised");
     end
 
+    // two-tone lines in high gain off the level that the IIP3 parameter came from
+    if (dut.dynamics_known) begin
+      print_lines(-40.0, "m40");
+      print_lines(-20.0, "m20");
+    end
+
     // EN falling, then supply and reference lost while enabled
     gain_at(CARRIER, gain);
     en = 0;
@@ -232,8 +293,9 @@ module lna_tb;
       $display("note: two-state simulator, unknown EN not tried");
     end
 
-    // low-gain wake-up
+    // low-gain wake-up, then high gain in the second slot of an EN pattern
     wake_up(1, "_lg.txt", wake_lg, wake_gain_lg);
+    second_slot(0, "_slot_hg.txt");
 
     $display("gain_hg_db = %.6f", gain_hg);
     $display("gain_lg_db = %.6f", gain_lg);

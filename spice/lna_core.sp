@@ -1,6 +1,6 @@
 * LNA core: the four drawn leaves and the wiring between them
-.subckt lna_core rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate precharge en_bleed GND
-Xmain rf_in base emit cn coll vb_main vb_casc en_bleed GND lna_main
+.subckt lna_core rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate precharge en_bleed mute GND
+Xmain rf_in base emit cn coll vb_main vb_casc en_bleed mute GND lna_main
 Xaux cn vb_aux GND lna_aux
 Xgainsw coll base sw_gate precharge GND lna_gainsw
 Xtap coll rfout GND lna_tap

@@ -51,3 +51,81 @@ def test_expand_inlines_includes(tmp_path):
     (tmp_path / "loop.sp").write_text("* loop\n.include loop.sp\n")
     with pytest.raises(characterise.Failed):
         characterise.expand(tmp_path / "loop.sp")
+
+
+# checks at conditions the parameters were not fitted on
+
+def write_table(path, time, **columns):
+    names = " ".join(["time", *columns])
+    rows = np.column_stack([time, *columns.values()])
+    np.savetxt(path, rows, header=names, comments="", fmt="%.12e")
+
+
+def dbm(amplitude):
+    return 10 * np.log10(amplitude**2 / (2 * 50.0) / 1e-3)
+
+
+def test_tone_lines_reads_each_line_and_the_floor(tmp_path):
+    time = np.arange(0, 150e-9, 4e-12)
+    amplitudes = {3.49e9: 0.20, 3.51e9: 0.10, 3.47e9: 2e-4, 3.53e9: 5e-5, 5.0e9: 1e-6}
+    voltage = sum(a * np.cos(2 * np.pi * f * time) for f, a in amplitudes.items())
+    write_table(tmp_path / "tran.txt", time, **{"v(rfout)": voltage})
+    lines = characterise.tone_lines(tmp_path / "tran.txt", 50e-9, 100e-9)
+    assert lines["tone_lower"] == pytest.approx(dbm(0.20), abs=1e-6)
+    assert lines["tone_upper"] == pytest.approx(dbm(0.10), abs=1e-6)
+    assert lines["im3_lower"] == pytest.approx(dbm(2e-4), abs=1e-6)
+    assert lines["im3_upper"] == pytest.approx(dbm(5e-5), abs=1e-6)
+    assert lines["floor"] == pytest.approx(dbm(1e-6), abs=1e-4)
+
+
+def test_tone_lines_refuses_short_missing_and_garbled_data(tmp_path):
+    time = np.arange(0, 120e-9, 4e-12)
+    write_table(tmp_path / "short.txt", time, **{"v(rfout)": np.cos(2 * np.pi * 3.49e9 * time)})
+    with pytest.raises(characterise.Failed):
+        characterise.tone_lines(tmp_path / "short.txt", 50e-9, 100e-9)
+    with pytest.raises(characterise.MeasError):
+        characterise.tone_lines(tmp_path / "missing.txt", 50e-9, 100e-9)
+    (tmp_path / "garbled.txt").write_text("time v(rfout)\n0 0\n4e-12 x\n")
+    with pytest.raises(characterise.MeasError):
+        characterise.tone_lines(tmp_path / "garbled.txt", 50e-9, 100e-9)
+
+
+def test_line_errors_take_the_worse_sideband():
+    model = {"tone_lower": -24.0, "tone_upper": -24.0, "im3_lower": -110.0, "im3_upper": -110.0}
+    lna = {"tone_lower": -24.3, "tone_upper": -23.9, "im3_lower": -108.5, "im3_upper": -111.0}
+    errors = characterise.line_errors(model, lna)
+    assert errors["tone"] == pytest.approx(0.3)
+    assert errors["im3"] == pytest.approx(1.5)
+
+
+def test_last_rising_edge_finds_the_second_slot():
+    time = np.arange(0, 100.0, 0.5)
+    enable = np.interp(time, [0, 5, 6, 40, 41, 60, 61, 100], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    assert characterise.last_rising_edge(time, enable) == pytest.approx(60.5, abs=1e-9)
+    with pytest.raises(characterise.Failed):
+        characterise.last_rising_edge(time, np.zeros_like(time))
+
+
+def test_wake_time_is_the_last_excursion_past_1_db():
+    # 10 dB under the final gain at EN, recovering with 10 ns: 1 dB is left at 10 ln 10 ns
+    time = np.arange(-5.0, 100.0, 0.01)
+    gain = 15.0 - 10.0 * np.exp(-np.maximum(time, 0) / 10.0)
+    assert characterise.wake_time(time, gain, (80.0, 95.0)) == pytest.approx(10 * np.log(10), abs=0.05)
+    overshoot = 15.0 + 10.0 * np.exp(-np.maximum(time, 0) / 8.0)
+    assert characterise.wake_time(time, overshoot, (80.0, 95.0)) == pytest.approx(8 * np.log(10), abs=0.02)
+    with pytest.raises(characterise.Failed):
+        characterise.wake_time(time, 15.0 + 0.2 * time, (80.0, 95.0))
+    with pytest.raises(characterise.Failed):
+        characterise.wake_time(time[time < 50], gain[time < 50], (80.0, 95.0))
+
+
+def test_slot_wake_measures_from_the_second_edge(tmp_path):
+    # carrier from 20 ns, second EN edge at 25.5 ns, amplitude 1 - 0.9 exp(-x / 10 ns) after it
+    step = 5e-12
+    time = np.arange(0, 150e-9, step)
+    enable = np.interp(time, [0, 5e-9, 6e-9, 12e-9, 13e-9, 25e-9, 26e-9, 1], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    x = np.maximum(time - 25.5e-9, 0)
+    amplitude = np.where(time >= 20e-9, 0.01 * (1 - 0.9 * np.exp(-x / 10e-9)), 0.0)
+    write_table(tmp_path / "tran.txt", time, **{"v(rfout)": amplitude * np.sin(2 * np.pi * 3.5e9 * time),
+                                               "v(en)": enable})
+    assert characterise.slot_wake(tmp_path / "tran.txt") == pytest.approx(10 * np.log(0.9 / (1 - 10**-0.05)), abs=0.1)

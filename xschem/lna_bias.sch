@@ -16,6 +16,7 @@ C {iopin.sym} -1560 -1110 0 0 {name=p8 lab=vb_aux}
 C {iopin.sym} -1560 -1080 0 0 {name=p9 lab=sw_gate}
 C {iopin.sym} -1560 -1050 0 0 {name=p10 lab=en_bleed}
 C {iopin.sym} -1560 -1020 0 0 {name=p11 lab=precharge}
+C {iopin.sym} -1560 -990 0 0 {name=p12 lab=mute}
 
 T {Input buffers} -1400 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1340 -1000 0 0 {name=M_en_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -199,10 +200,11 @@ C {lab_pin.sym} 2990 -990 0 0 {name=l95 lab=casc_switch}
 C {lab_pin.sym} 2990 -930 0 0 {name=l96 lab=vb_casc}
 T {470 ohm: 70 MHz corner} 3160 -990 0 0 0.2 0.2 {}
 T {with C_casc} 3160 -970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2410 -820 0 0 {name=C_casc model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2410 -820 0 0 {name=C_casc model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2410 -850 0 0 {name=l97 lab=vb_casc}
 C {lab_pin.sym} 2410 -790 0 0 {name=l98 lab=GND}
-T {1.75 pF to GND and 3.25 pF to VCC, in the} 2580 -850 0 0 0.2 0.2 {}
+T {C_casc 0.25 pF and C_cb 1.5 pF in lna_main to GND,} 2580 -870 0 0 0.2 0.2 {}
+T {3.25 pF to VCC, in the} 2580 -850 0 0 0.2 0.2 {}
 T {divider's ratio: vb_casc follows a VCC ramp} 2580 -830 0 0 0.2 0.2 {}
 T {at once instead of in 2.8 us} 2580 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2410 -560 0 0 {name=C_casc_top model=cap_cmim w=46.5e-6 l=46.5e-6 m=1 spiceprefix=X}
@@ -439,3 +441,19 @@ C {lab_pin.sym} 5620 -370 0 0 {name=l232 lab=precharge}
 C {lab_pin.sym} 5580 -340 0 0 {name=l233 lab=timer}
 C {lab_pin.sym} 5620 -310 0 0 {name=l234 lab=GND}
 C {lab_pin.sym} 5620 -340 0 0 {name=l235 lab=GND}
+T {Input mute drive} -1400 -1280 0 0 0.3 0.3 {}
+T {mute is high while disabled, so M_mute in lna_main shorts rf_in} -1400 -1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1340 -1160 0 0 {name=M_mute_p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1320 -1190 0 0 {name=l236 lab=VCC}
+C {lab_pin.sym} -1360 -1160 0 0 {name=l237 lab=enable}
+C {lab_pin.sym} -1320 -1130 0 0 {name=l238 lab=mute}
+C {lab_pin.sym} -1320 -1160 0 0 {name=l239 lab=VCC}
+T {8 um: 80 um of hv gate up} -1170 -1190 0 0 0.2 0.2 {}
+T {within 2 ns of EN falling} -1170 -1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -760 -1160 0 0 {name=M_mute_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -740 -1190 0 0 {name=l240 lab=mute}
+C {lab_pin.sym} -780 -1160 0 0 {name=l241 lab=enable}
+C {lab_pin.sym} -740 -1130 0 0 {name=l242 lab=GND}
+C {lab_pin.sym} -740 -1160 0 0 {name=l243 lab=GND}
+T {4 um: the mute lets go within} -590 -1190 0 0 0.2 0.2 {}
+T {1 ns of EN rising} -590 -1170 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -95.0 80 -95.0 {}
-L 4 -80 125.0 80 125.0 {}
-L 4 -80 -95.0 -80 125.0 {}
-L 4 80 -95.0 80 125.0 {}
+L 4 -80 155.0 80 155.0 {}
+L 4 -80 -95.0 -80 155.0 {}
+L 4 80 -95.0 80 155.0 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VCC dir=inout}
 L 4 -100 -60.0 -80 -60.0 {}
 T {VCC} -75 -65.0 0 0 0.15 0.15 {}
@@ -44,5 +44,8 @@ T {en_bleed} 75 55.0 0 1 0.15 0.15 {}
 B 5 97.5 87.5 102.5 92.5 {name=precharge dir=inout}
 L 4 80 90.0 100 90.0 {}
 T {precharge} 75 85.0 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=mute dir=inout}
+L 4 80 120.0 100 120.0 {}
+T {mute} 75 115.0 0 1 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} -80 -110.0 0 0 0.2 0.2 {}

@@ -13,7 +13,8 @@ C {iopin.sym} -560 -320 0 0 {name=p5 lab=coll}
 C {iopin.sym} -560 -290 0 0 {name=p6 lab=vb_main}
 C {iopin.sym} -560 -260 0 0 {name=p7 lab=vb_casc}
 C {iopin.sym} -560 -230 0 0 {name=p8 lab=en_bleed}
-C {iopin.sym} -560 -200 0 0 {name=p9 lab=GND}
+C {iopin.sym} -560 -200 0 0 {name=p9 lab=mute}
+C {iopin.sym} -560 -170 0 0 {name=p10 lab=GND}
 
 T {Input coupling} -400 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -360 -340 0 0 {name=C_in model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
@@ -50,12 +51,12 @@ T {20 emitters at 6 mA: rb + re near 8 ohm} 0 -340 0 0 0.2 0.2 {}
 T {Cascode} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 40 -200 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 60 -230 0 0 {name=l15 lab=coll}
-C {lab_pin.sym} 20 -200 0 0 {name=l16 lab=vb_casc}
+C {lab_pin.sym} 20 -200 0 0 {name=l16 lab=casc_base}
 C {lab_pin.sym} 60 -170 0 0 {name=l17 lab=cn}
 C {lab_pin.sym} 60 -200 0 0 {name=l18 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 -230 0 0 {name=l19 lab=coll}
-C {lab_pin.sym} 180 -200 0 0 {name=l20 lab=vb_casc}
+C {lab_pin.sym} 180 -200 0 0 {name=l20 lab=casc_base}
 C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=cn}
 C {lab_pin.sym} 220 -200 0 0 {name=l22 lab=GND}
 T {20 emitters keep Vbe2 low, so Vce1 stays} 0 -140 0 0 0.2 0.2 {}
@@ -72,3 +73,24 @@ C {lab_pin.sym} 40 80 0 0 {name=l25 lab=bleed}
 C {lab_pin.sym} 0 110 0 0 {name=l26 lab=en_bleed}
 C {lab_pin.sym} 40 140 0 0 {name=l27 lab=GND}
 C {lab_pin.sym} 40 110 0 0 {name=l28 lab=GND}
+
+T {Cascode base RF ground} 400 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 440 -400 0 0 {name=C_cb model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 -430 0 0 {name=l29 lab=casc_base}
+C {lab_pin.sym} 440 -370 0 0 {name=l30 lab=GND}
+T {1.45 pF, 31 ohm at 3.5 GHz: Q2's bases} 460 -410 0 0 0.2 0.2 {}
+T {at RF ground right beside Q2} 460 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 -260 0 0 {name=R_feed w=2e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 -290 0 0 {name=l31 lab=vb_casc}
+C {lab_pin.sym} 440 -230 0 0 {name=l32 lab=casc_base}
+T {Shortest rppd, about 100 ohm with its heads:} 460 -270 0 0 0.2 0.2 {}
+T {keeps the vb_casc route's inductance off Q2's bases} 460 -250 0 0 0.2 0.2 {}
+
+T {Input mute} 400 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -60 0 0 {name=M_mute l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -90 0 0 {name=l33 lab=rf_in}
+C {lab_pin.sym} 400 -60 0 0 {name=l34 lab=mute}
+C {lab_pin.sym} 440 -30 0 0 {name=l35 lab=GND}
+C {lab_pin.sym} 440 -60 0 0 {name=l36 lab=GND}
+T {8 fingers of 10 um: +10 dBm at RFIN leaves Q1 under 0.65 V} 460 -70 0 0 0.2 0.2 {}
+T {either way; off, 40 fF costs 0.2 dB of NF at ss_hot} 460 -50 0 0 0.2 0.2 {}

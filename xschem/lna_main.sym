@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -110 60 -110 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -110 -60 110 {}
-L 4 60 -110 60 110 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -110 -60 140 {}
+L 4 60 -110 60 140 {}
 B 5 -82.5 -92.5 -77.5 -87.5 {name=rf_in dir=inout}
 L 4 -80 -90 -60 -90 {}
 T {rf_in} -55 -95 0 0 0.15 0.15 {}
@@ -35,8 +35,11 @@ T {vb_casc} -55 25 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=en_bleed dir=inout}
 L 4 -80 60 -60 60 {}
 T {en_bleed} -55 55 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=GND dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=mute dir=inout}
 L 4 -80 90 -60 90 {}
-T {GND} -55 85 0 0 0.15 0.15 {}
+T {mute} -55 85 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=GND dir=inout}
+L 4 -80 120 -60 120 {}
+T {GND} -55 115 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} -60 -125 0 0 0.2 0.2 {}

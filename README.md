@@ -3,7 +3,8 @@
 A low-noise amplifier IP for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode
 with inductive emitter degeneration carries the signal, an sg13_lv NMOS at the cascode node cancels
 part of its third-order intermodulation, two switched branches give a low-gain mode 12 dB down, and
-a gated current-mirror bias generator wakes the amplifier within 30 ns of EN. The three coils are
+a gated current-mirror bias generator wakes the amplifier in 18 to 30 ns from EN. While EN is low an hv
+NMOS shorts the input, so the transceiver's own transmitter does not overstress the off amplifier. The three coils are
 lumped models with a Q of 10 outside the core.
 
 ```
@@ -42,32 +43,43 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| High-gain S21, band minimum | at least 12 dB | 13.4 dB (15.2 dB at tt, 3.3 GHz) | ss_hot, 3.8 GHz | sparam | extracted |
-| High-gain NF, band maximum | at most 5.0 dB | 3.83 dB (2.94 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
+| High-gain S21, band minimum | at least 12 dB | 13.0 dB (14.4 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
+| High-gain NF, band maximum | at most 5.0 dB | 4.11 dB (3.17 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
 | High-gain S11, band maximum | at most -7 dB | -7.99 dB | ff_hot | sparam | extracted |
-| Low-gain S11, band maximum | at most -7 dB | -8.32 dB | ss_cold | sparam | extracted |
-| Gain step, six frequencies | 10 to 14 dB | 10.76 to 13.22 dB (11.6 to 12.6 dB at tt) | ss_hot and ff_cold, 3.8 GHz | sparam | extracted |
-| High-gain IIP3 | at least -8 dBm | +0.71 dBm (+3.3 dBm at tt) | ss_hot | iip3_hg | extracted |
-| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.55 dBm | ss_hot | iip3_hg | extracted |
-| Low-gain IIP3 | at least 0 dBm | +7.2 dBm | ss_hot | iip3_lg | extracted |
+| Low-gain S11, band maximum | at most -7 dB | -8.40 dB | ss_cold | sparam | extracted |
+| Gain step, six frequencies | 10 to 14 dB | 10.41 to 12.88 dB (11.2 to 12.3 dB at tt) | ff_hot and ff_cold | sparam | extracted |
+| High-gain IIP3 | at least -8 dBm | +0.68 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
+| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.54 dBm | ss_hot | iip3_hg | extracted |
+| Low-gain IIP3 | at least 0 dBm | +7.5 dBm | ss_hot | iip3_lg | extracted |
 | HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.871 V | ss_cold | op | extracted |
 | sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off | extracted |
 | HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off | extracted |
-| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.14 / 1.04 V | ff_cold | iip3_hg, iip3_lg | extracted |
+| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.11 / 1.04 V | ff_cold / ss_cold | iip3_hg, iip3_lg | extracted |
 | Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.94 / 0.89 / 0.88 V | ff_hot | wake, iip3_*, en_fall | extracted |
 | Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.29 / 0.63 V | ff_cold / ff_hot | powerup | extracted |
-| Gain from a transient after EN | at least 12 dB | 14.6 dB (15.8 dB at tt) | ss_hot | wake | extracted |
-| Wake-up, high / low gain | at most 200 ns | 29.1 / 29.2 ns | tt / ss_hot | wake, wake_lg | extracted |
+| Gain from a transient after EN | at least 12 dB | 13.9 dB (15.1 dB at tt) | ss_hot | wake | extracted |
+| Wake-up, high / low gain | at most 200 ns | 29.6 / 30.2 ns | tt / ss_hot | wake, wake_lg | extracted |
 | Power, high gain | at most 16 mW at tt | 11.7 mW | tt | wake | extracted |
-| Tone over the largest other line, two tones and wake-up | at least 40 dB | 115.7 dB | ss_cold, low gain | iip3_*, wake* | extracted |
-| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
-| High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.3 dBm | tt | iip3_hg | extracted |
-| Stability factor mu, 0.1 to 20 GHz, both modes | at least 1 | 1.0002 | ff_cold, 0.1 GHz | stability | extracted |
-| Model gain against transistors, high gain at 3.5 GHz | at most 0.5 dB | 0.0002 dB | ss_hot | model | model against extracted |
-| Model against transistors: low-gain S21, IIP3 in both modes | at most 0.5 dB | 0.0003 dB, 0.011 and 0.025 dB | ff_hot, ss_hot | model, model_dynamics | model against extracted |
-| Model against transistors: wake-up time, high / low gain | within 10 % | 1.5 / 3.3 % | ss_hot / ss_cold | model_dynamics | model against extracted |
-| Model against transistors: wake-up envelope after -6 dB, high / low gain | within 1 dB | 0.59 / 0.82 dB | ss_cold | model_dynamics | model against extracted |
+| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.0 dB | ss_cold, low gain | iip3_*, wake* | extracted |
+| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_hot | off | extracted |
+| High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.0 dBm | tt | iip3_hg | extracted |
+| Stability factor mu, 10 MHz to 50 GHz, both modes | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
+| Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm) | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
+| Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
+| Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.58 / 1.46 V | ss_hot | off_cw | extracted |
+| Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.6 ns | tt | off_cw | extracted |
+| Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ss_hot | model | model against extracted |
+| Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
+| Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.012 / 0.023 dB | ss_hot / ss_cold | model_dynamics | model against extracted |
+| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 20.4 % (missed) / 2.6 % | ss_hot / ss_cold | model_dynamics | model against extracted |
+| Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.61 / 0.73 dB | ss_cold | model_dynamics | model against extracted |
 | Model's own S21 band minimum and gain step | as the rows above | 13.45 dB; 10.76 to 13.22 dB | ss_hot, ff_cold | model | model |
+| Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.23 dB | tt | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 1.43 dB | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 31.0 dB | ss_hot | model_check_two_tone_m40 | extracted |
+| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.32 dB | tt | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 19.6 dB, missed at every corner (4.1 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 20.7 %, missed (0.16 to 1.9 % at the other corners), open item | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
 
 Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
 DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
@@ -78,8 +90,10 @@ simulations use the real-number model `model/lna.sv` with one of the parameter f
 
 The bypass mode that the specification leaves for later is planned and reviewed in the design
 description, but not built: with the kit's hv NMOS as the switch no placement found keeps the
-high-gain margins and loses under 3 dB in bypass (Bypass mode, and the design failures). It is the
-one open item in `signoff/pending`.
+high-gain margins and loses under 3 dB in bypass (Bypass mode, and the design failures). It stands
+in `signoff/pending` with three model rows that are missed: two checks of the model against runs it
+was not fitted on (IM3 at -20 dBm a tone, and the wake-up in a second EN slot at ss_hot) and the
+wake-up fit residual at ss_hot.
 
 The IP has no synthesisable logic. EN and LG are decoded by transistor gates in `lna_bias`, so the
 sign-off check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic
