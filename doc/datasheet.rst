@@ -2,10 +2,12 @@ LNA for 3.3 to 3.8 GHz, IHP SG13G2
 ==================================
 
 A low-noise amplifier for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode with
-inductive emitter degeneration gives 15 dB of gain and a 2.9 dB noise figure at typical. An sg13_lv
+inductive emitter degeneration gives 14.4 dB of gain and a 3.2 dB noise figure at typical. An sg13_lv
 NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain IIP3 of
-+3.3 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and the
-amplifier is usable within 30 ns of EN. It draws 7.8 mA from 1.5 V and about 1 uA while disabled.
++3.0 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and the
+amplifier is usable 18 to 30 ns after EN. It draws 7.8 mA from 1.5 V and about 1 uA while disabled.
+While disabled its input is shorted on chip, so it takes +10 dBm from its own transmitter in a
+transmit slot.
 The three coils are off the core, as lumped parts with a Q of 10.
 
 .. code-block:: text
@@ -81,10 +83,10 @@ These are the limits that the benches covered. Nothing was simulated beyond them
      - powerup, peak Vce 1.29 V at ff_cold, extracted
    * - RF input, high gain, two tones
      - -19.8 dBm a tone at tt, -17.8 dBm at ss_hot (peak Vce reaches 1.6 V)
-     - make tone-sweep, extracted
+     - make tone-sweep, extracted, before the input mute (not rerun)
    * - RF input, low gain, two tones
      - -6.8 dBm a tone at tt; above -5 dBm at ss_hot (1.56 V there)
-     - make tone-sweep, extracted
+     - make tone-sweep, extracted, before the input mute (not rerun)
    * - Temperature
      - -40 to 85 C
      - every bench
@@ -129,50 +131,50 @@ unless stated.
      - Run
    * - Gain (S21), high gain
      - band minimum
-     - 15.2 dB
-     - 13.4 dB (ss_hot, 3.8 GHz)
+     - 14.4 dB
+     - 13.0 dB (ss_hot, 3.8 GHz)
      - at least 12 dB
      - sparam, extracted
    * - Gain step, high to low
      - at 3.3 to 3.8 GHz in 0.1 GHz steps
-     - 11.6 to 12.6 dB
-     - 10.8 dB (ss_hot), 13.2 dB (ff_cold)
+     - 11.2 to 12.3 dB
+     - 10.4 dB (ff_hot), 12.9 dB (ff_cold)
      - 10 to 14 dB
      - sparam, extracted
    * - Noise figure, high gain
      - band maximum, source at 290 K
-     - 2.9 dB
-     - 3.8 dB (ss_hot, 3.8 GHz)
+     - 3.2 dB
+     - 4.1 dB (ss_hot, 3.8 GHz)
      - at most 5.0 dB
      - noise, extracted
    * - Input match S11, high gain
      - band maximum
-     - -10.0 dB
+     - -9.7 dB
      - -8.0 dB (ff_hot)
      - at most -7 dB
      - sparam, extracted
    * - Input match S11, low gain
      - band maximum
-     - -9.5 dB
-     - -8.3 dB (ss_cold)
+     - -9.3 dB
+     - -8.4 dB (ss_cold)
      - at most -7 dB
      - sparam, extracted
    * - IIP3, high gain
      - tones at 3.49 and 3.51 GHz, -30 dBm each
-     - +3.3 dBm
-     - +0.7 dBm (ss_hot)
+     - +3.0 dBm
+     - +0.7 dBm (ss_cold)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, high gain, mismatch
      - 16 fixed-seed samples at tt and ss_hot
-     - +2.8 to +4.6 dBm
-     - +0.55 dBm (ss_hot)
+     - see the typical above
+     - +0.54 dBm (ss_hot)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, low gain
      - tones at 3.49 and 3.51 GHz, -20 dBm each
-     - +9.2 dBm
-     - +7.2 dBm (ss_hot)
+     - +9.9 dBm
+     - +7.5 dBm (ss_hot)
      - at least 0 dBm
      - iip3_lg, extracted
    * - 1 dB compression, two tones
@@ -180,17 +182,23 @@ unless stated.
      - -16.4 dBm / above -5 dBm
      - -16.3 dBm / -6.5 dBm (ss_hot)
      -
-     - make tone-sweep (tt, ss_hot), extracted
+     - make tone-sweep (tt, ss_hot), extracted, before the input mute (not rerun)
    * - Wake-up, high gain
      - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
-     - 29.1 ns
-     - 29.1 ns (tt)
+     - 29.6 ns
+     - 29.6 ns (tt)
      - at most 200 ns
      - wake, extracted
+   * - Wake-up after a transmit burst
+     - +10 dBm CW at 3.5 GHz into RFIN for 50 ns with EN low, EN 4 ns after it ends
+     - 29.6 ns
+     - 29.6 ns (tt)
+     - at most 200 ns
+     - off_cw, extracted
    * - Wake-up, low gain
      - as above
      - 18.1 ns
-     - 29.2 ns (ss_hot)
+     - 30.2 ns (ss_hot)
      - at most 200 ns
      - wake_lg, extracted
    * - Supply power, high gain
@@ -212,11 +220,11 @@ unless stated.
      - 
      - off, extracted
    * - Stability factor mu
-     - 0.1 to 20 GHz, both modes
-     - 1.0003
-     - 1.0002 (ff_cold, 0.1 GHz)
+     - 10 MHz to 50 GHz, both modes, vb_casc route 150 um or 500 um (0.5 nH)
+     - 1 + 2e-6 (10 MHz)
+     - 1 + 2e-6 (10 MHz)
      - at least 1
-     - stability, extracted
+     - stability, stability_feed, extracted
    * - Model gain against transistors
      - high gain / low gain, 3.5 GHz
      - below 0.001 dB in both
@@ -225,10 +233,10 @@ unless stated.
      - model, model against extracted
    * - Off-state feedthrough
      - EN low, 3.5 GHz
-     - -33 dB
+     - -46 dB
+     - -43 dB (ss_hot)
      -
-     -
-     - wake and wake_lg before EN, extracted
+     - wake before EN (tt, ss_hot, ff_cold), extracted
 
 Curves
 ------
@@ -244,14 +252,15 @@ extracted).
 .. image:: nf.png
 
 Gain and IIP3 against input power, two tones 20 MHz apart about 3.5 GHz, in both modes with the
-auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted). In high
+auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted, run on the
+core before the input mute and the contacted rings and not rerun since). In high
 gain the intercept holds within 0.4 dB up to -25 dBm a tone. Above that the cascode runs out of Vce
 and the intercept read from the products is no longer meaningful.
 
 .. image:: tone_sweep.png
 
 Gain at 3.5 GHz against time after EN rises, -30 dBm input, at the five corners (wake and wake_lg,
-extracted). Before EN the output sits about 33 dB under the input. The low-gain envelope overshoots
+extracted). Before EN the output sits about 46 dB under the input (43 dB at ss_hot). The low-gain envelope overshoots
 by up to 2 dB at the slow corners before it settles.
 
 .. image:: wake.png

@@ -550,7 +550,7 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
      - Matching and wiring
      - Own row
    * - lna_main
-     - 57 x 101 um
+     - 55 x 101 um
      - Q1's halves in one mirrored row with Q2's above, each pair abutted about one axis with equal
        emitter and base wiring. Both Q1 emitter bars go straight up through Metal3 to TopMetal1
        onto one 42 x 4.4 um pad, the emit port. The base bus is fed from both ends by mirrored
