@@ -60,11 +60,6 @@ def monotonic(points, limit):
     return high is None or all(points[level] > limit for level in points if level >= high)
 
 
-def largest(points, limit):
-    """The largest passing level, or None when the lowest level run already fails."""
-    return bracket(points, limit)[0]
-
-
 def level_text(level, cap):
     if level is None:
         return "fails at the lowest level"
@@ -223,7 +218,7 @@ def summary(points, limit, cap):
 
 
 def table(runs, limit, corners, netlists, cap=max(GRID_DBM)):
-    """Markdown table, and the worst corner."""
+    """Markdown table, and how many rows each corner is the lowest in."""
     described = "; ".join(f"{', '.join(corner for corner in netlists if netlists[corner] == text)}: "
                           f"{text or 'no netlist line'}" for text in dict.fromkeys(netlists.values()))
     lines = [f"Largest CW at RFIN with the peak Vce of both HBTs at most {limit:g} V, and Q1's peak "
@@ -234,6 +229,7 @@ def table(runs, limit, corners, netlists, cap=max(GRID_DBM)):
              + " | Worst corner | Largest at the worst corner | Reverse Vbe there, V | HBT over the limit above it |",
              "|---|---|" + "---|" * len(corners) + "---|---|---|---|"]
     worst_count = {corner: 0 for corner in corners}
+    by_state = {}
     notes = []
     for state, (label, _) in STATES.items():
         for ghz in FREQUENCIES_GHZ:
@@ -245,29 +241,36 @@ def table(runs, limit, corners, netlists, cap=max(GRID_DBM)):
                     cells.append("not run")
                     continue
                 result = summary(points, limit, cap)
-                results[corner] = result
                 vbe = f" ({result['vbe']:.2f} V)" if result["vbe"] is not None else ""
                 cells.append(result["text"] + vbe)
-                if result["rank"] is None:
-                    del results[corner]
+                if result["rank"] is not None:
+                    results[corner] = result
                 if not result["monotonic"]:
                     notes.append(f"{label}, {ghz:g} GHz, {corner}: peak Vce is not monotonic in level")
+            tail = ["", "", "", ""]
             if results:
                 worst = min(results, key=lambda corner: results[corner]["rank"])
-                worst_count[worst] += 1
                 result = results[worst]
                 vbe = f"{result['vbe']:.2f}" if result["vbe"] is not None else ""
                 tail = [worst, result["text"], vbe, result["hbt"] or "none up to the cap"]
-            else:
-                tail = ["", "", "", ""]
+
+                # a row where every corner reaches the cap names no worst corner
+                if any(result["level"] is None or result["level"] < cap for result in results.values()):
+                    worst_count[worst] += 1
+                    by_state.setdefault(label, {}).setdefault(worst, []).append(f"{ghz:.1f}")
             lines.append(f"| {label} | {ghz:.1f} | " + " | ".join(cells + tail) + " |")
 
-    ranked = sorted(worst_count.items(), key=lambda item: -item[1])
-    others = "".join(f", {corner} in {count}" for corner, count in ranked[1:])
-    lines += ["", f"Worst corner: {ranked[0][0]}, lowest in {ranked[0][1]} of {sum(worst_count.values())} "
-              f"rows{others}. A tie goes to the corner with the higher peak Vce at the common level."]
+    lines += ["", "Lowest figure, by state (rows where every corner reaches the cap left out):", ""]
+    for state, (label, _) in STATES.items():
+        found = by_state.get(label)
+        text = "; ".join(f"{corner} at {', '.join(ghz)} GHz" for corner, ghz in found.items()) if found \
+            else f"every corner reaches {cap:+g} dBm"
+        lines.append(f"- {label}: {text}")
+    lines += ["", "Rows where each corner is the lowest: "
+              + ", ".join(f"{corner} {count}" for corner, count in worst_count.items())
+              + ". Between equal levels the corner with the higher peak Vce there counts as lower."]
     lines += [f"Note: {note}." for note in notes]
-    return "\n".join(lines) + "\n", ranked[0][0]
+    return "\n".join(lines) + "\n", worst_count
 
 
 def main():

@@ -91,6 +91,82 @@ These are the limits that the benches covered. Nothing was simulated beyond them
      - -40 to 85 C
      - every bench
 
+While the amplifier is disabled its own transmitter reaches RFIN through the T/R switch, and a
+strong signal can arrive in any state. The table below gives the largest CW at RFIN, as power
+available from 50 ohm, for which the peak Vce of Q1 and Q2 stays at most 1.6 V. Each figure is the
+lowest of tt, ss_hot and ff_cold, found to 0.5 dB up to +20 dBm with a 20 ns burst (make cw-limits,
+extracted core leaves with lna_bias as a schematic). Wherever the limit was reached, Q2 reached it
+first. Q1's peak reverse base-emitter voltage at the same level is given too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Frequency
+     - Largest CW at RFIN
+     - Worst corner
+     - Q1 reverse Vbe there
+   * - Disabled, LG low or high
+     - 2.6 GHz
+     - +12.0 dBm
+     - ss_hot
+     - 0.85 V
+   * - Disabled, LG low or high
+     - 3.5 GHz
+     - +12.0 dBm
+     - ss_hot
+     - 0.85 V
+   * - Disabled, LG low or high
+     - 5.0 GHz
+     - +15.5 dBm
+     - ss_hot
+     - 1.07 V
+   * - High gain
+     - 2.6 GHz
+     - -11.5 dBm
+     - ff_cold
+     - never reversed
+   * - High gain
+     - 3.5 GHz
+     - -15.0 dBm
+     - ff_cold
+     - never reversed
+   * - High gain
+     - 5.0 GHz
+     - -8.0 dBm
+     - ff_cold
+     - never reversed
+   * - Low gain
+     - 2.6 GHz
+     - -3.0 dBm
+     - ff_cold
+     - never reversed
+   * - Low gain
+     - 3.5 GHz
+     - -1.5 dBm
+     - ff_cold
+     - never reversed
+   * - Low gain
+     - 5.0 GHz
+     - +2.0 dBm
+     - ff_cold
+     - never reversed
+   * - Unpowered (VCC at 0 V, EN low)
+     - 2.6, 3.5 and 5.0 GHz
+     - +20 dBm or more
+     - every corner
+     - up to 4.0 V at +20 dBm (ss_hot)
+
+LG low and LG high gave the same figures while disabled. The disabled figures are lowest at ss_hot
+and the enabled ones at ff_cold. At 5.0 GHz the disabled amplifier's Q1 sees 1.07 V of reverse Vbe
+at the listed level, above the 1.0 V that the vbe_reverse_cw row allows. The search was not run for
+the level where reverse Vbe reaches 1.0 V.
+
+The unpowered row holds Vce only. The input mute takes its gate drive from VCC and does not short
+rf_in without it, so unpowered +10 dBm already reverses Q1's base-emitter junction by 0.76 to 1.19 V
+over the three corners, beyond its 1.0 V rating. The transmitter must stay off until VCC has reached
+1.35 V. The largest unpowered level that keeps Q1 inside its rating was not searched.
+
 Operating conditions
 --------------------
 
@@ -246,6 +322,16 @@ grey band is 3.3 to 3.8 GHz and the dotted lines are the specification's limits.
 
 .. image:: sparam.png
 
+S21 from 1 to 10 GHz in both modes at the five corners (curves_s21_wide, extracted), with the band
+and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.5 dB at
+2.6 GHz and 7.3 dB at 5.0 GHz, which is 4.9 and 7.0 dB under its band minimum of 14.4 dB. At
+ff_cold, the worst corner at 5.0 GHz, S21 is 10.4 dB at 2.6 GHz and 10.2 dB at 5.0 GHz, 4.7 and
+4.9 dB under its band minimum of 15.1 dB. The least rejection at 2.6 GHz is at ss_cold, 4.1 dB
+under its band minimum. In low gain S21 is within 0.4 dB of its band minimum at 2.6 GHz and 1.8 to
+2.2 dB under it at 5.0 GHz.
+
+.. image:: s21_wide.png
+
 High-gain noise figure over the band at the five corners, source at 290 K (curves_noise, .noise,
 extracted).
 
@@ -260,7 +346,8 @@ and the intercept read from the products is no longer meaningful.
 .. image:: tone_sweep.png
 
 Gain at 3.5 GHz against time after EN rises, -30 dBm input, at the five corners (wake and wake_lg,
-extracted). Before EN the output sits about 46 dB under the input (43 dB at ss_hot). The low-gain envelope overshoots
+extracted, plotted from the run before the input mute and not redrawn since). Before EN the output
+now sits about 46 dB under the input (43 dB at ss_hot, wake). The low-gain envelope overshoots
 by up to 2 dB at the slow corners before it settles.
 
 .. image:: wake.png

@@ -25,22 +25,22 @@ def figures(vce, q1=None, vbe=0.5):
 
 def test_bisection_known_answer():
     points = run_search(linear)
-    assert cw_limits.largest(points, 1.6) == -7.5
+    assert cw_limits.bracket(points, 1.6)[0] == -7.5
     assert -7.0 in points and points[-7.0] > 1.6
     assert len(points) <= len(cw_limits.GRID_DBM) + 5
 
 
 def test_limit_on_a_grid_level_passes():
     points = run_search(lambda level: 1.6 if level <= 4 else 2.0)
-    assert cw_limits.largest(points, 1.6) == 4
+    assert cw_limits.bracket(points, 1.6)[0] == 4
 
 
 def test_open_brackets():
     high = run_search(lambda level: 1.0)
     assert len(high) == len(cw_limits.GRID_DBM)
-    assert cw_limits.level_text(cw_limits.largest(high, 1.6), 20) == ">= +20 dBm"
+    assert cw_limits.level_text(cw_limits.bracket(high, 1.6)[0], 20) == ">= +20 dBm"
     low = run_search(lambda level: 2.0)
-    assert cw_limits.largest(low, 1.6) is None
+    assert cw_limits.bracket(low, 1.6)[0] is None
 
 
 def test_not_monotonic():
@@ -94,8 +94,20 @@ def test_table_worst_corner():
             for ghz in cw_limits.FREQUENCIES_GHZ:
                 points = run_search(lambda level: linear(level - shift))
                 runs[corner, state, ghz] = {level: figures(vce, q1=vce) for level, vce in points.items()}
-    text, worst = cw_limits.table(runs, 1.6, ["tt", "ff_cold"], {"tt": "Schematic of lna_bias",
-                                                                  "ff_cold": "Schematic of lna_bias"})
-    assert worst == "ff_cold"
+    text, counts = cw_limits.table(runs, 1.6, ["tt", "ff_cold"], {"tt": "Schematic of lna_bias",
+                                                                   "ff_cold": "Schematic of lna_bias"})
+    assert counts == {"tt": 0, "ff_cold": 15}
     assert "| high gain | 3.5 | -7.5 dBm (0.50 V) | -10.5 dBm (0.50 V) | ff_cold | -10.5 dBm | 0.50 | Q1 |" in text
-    assert "Worst corner: ff_cold, lowest in 15 of 15 rows, tt in 0." in text
+    assert "- low gain: ff_cold at 2.6, 3.5, 5.0 GHz" in text
+
+
+def test_table_leaves_out_rows_at_the_cap():
+    runs = {}
+    for corner, vce in (("tt", 1.0), ("ss_hot", 1.2)):
+        for state in cw_limits.STATES:
+            for ghz in cw_limits.FREQUENCIES_GHZ:
+                runs[corner, state, ghz] = {level: figures(vce) for level in cw_limits.GRID_DBM}
+    text, counts = cw_limits.table(runs, 1.6, ["tt", "ss_hot"], {"tt": "", "ss_hot": ""})
+    assert counts == {"tt": 0, "ss_hot": 0}
+    assert "| unpowered, VCC at 0 V | 5.0 | >= +20 dBm (0.50 V) | >= +20 dBm (0.50 V) | ss_hot |" in text
+    assert "- high gain: every corner reaches +20 dBm" in text

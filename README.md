@@ -136,6 +136,7 @@ idle machine is faster.
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
 | `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 53 min with 5 runs at a time; 17 min for tt alone with 3 |
+| `make cw-limits` | largest CW at RFIN for a peak HBT Vce of 1.6 V, disabled with LG low and high, in both gain modes and unpowered, at 2.6, 3.5 and 5.0 GHz and at tt, ss_hot and ff_cold; writes `build/cw_limits/table.md` | 65 min with 4 runs at a time (382 runs) |
 | `make crossings` | every bench at the supply, logic-level and passive crossings | 26 min with 5 runs at a time |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 15 min with 5 runs at a time |
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
