@@ -66,7 +66,7 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 | Stability factor mu, 10 MHz to 50 GHz, both modes | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
 | Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm) | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
 | Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
-| Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.58 / 1.46 V | ss_hot | off_cw | extracted |
+| Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.46 V | ff_hot / ss_hot | off_cw | extracted |
 | Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.6 ns | tt | off_cw | extracted |
 | Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ss_hot | model | model against extracted |
 | Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
@@ -142,8 +142,10 @@ idle machine is faster.
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
-CI (`.ci/run`, which installs the Python packages and calls `make test`) took 18 min 19 s on 8 cores in
-a fresh clone with an empty HOME.
+CI (`.ci/run`, which installs the Python packages and calls `make test`) took 35 min 16 s on 8 cores in
+a fresh clone with an empty HOME, while two other simulation jobs shared the machine, and used
+221 CPU-minutes. That run ended SIGNOFF FAIL on two model checks at ff_hot that were then listed as
+open items; it was not repeated.
 
 ## Layout of the repository
 
