@@ -75,8 +75,8 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 | Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.61 / 0.73 dB | ss_cold | model_dynamics | model against extracted |
 | Model's own S21 band minimum and gain step | as the rows above | 13.45 dB; 10.76 to 13.22 dB | ss_hot, ff_cold | model | model |
 | Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.23 dB | tt | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 1.43 dB | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 31.0 dB | ss_hot | model_check_two_tone_m40 | extracted |
+| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 5.50 dB at ff_hot, missed, open item (at most 1.4 dB at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 17.8 dB at ff_hot, missed, open item (31 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
 | Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.32 dB | tt | model_dynamics against model_check_two_tone_m20 | model against extracted |
 | Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 19.6 dB, missed at every corner (4.1 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
 | Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 20.7 %, missed (0.16 to 1.9 % at the other corners), open item | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
