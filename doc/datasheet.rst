@@ -43,7 +43,7 @@ Pins
    * - VCC
      - supply
      - 1.35 to 1.65 V
-     - supply, also the collector feed through the external Lc (1.95 nH)
+     - supply, also the collector feed through the external Lc (1.97 nH)
    * - GND
      - supply
      - 0 V
@@ -186,7 +186,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Lg, Le, Lc
-     - 3.0, 0.36 and 1.95 nH with a Q of at least 10 at 3.5 GHz
+     - 3.0, 0.36 and 1.97 nH with a Q of at least 10 at 3.5 GHz
 
 Electrical characteristics
 --------------------------

@@ -33,7 +33,7 @@ Cells
      - Ports
    * - lna
      - SPICE
-     - lna_core, lna_bias, three coils (Lg 3.0 nH, Le 0.36 nH, Lc 1.95 nH)
+     - lna_core, lna_bias, three coils (Lg 3.0 nH, Le 0.36 nH, Lc 1.97 nH)
      - RFIN RFOUT VCC GND EN LG IREF
    * - lna_core
      - SPICE
@@ -107,9 +107,9 @@ C1 equal to C2 transforms 50 ohm to about 220 ohm at coll (222 to 230 ohm over t
 the drawn tap, tap bench, extracted). With the coil's own loss this gives a loaded Q near 3,
 so a 4 % shift of the MIM capacitance costs little at the band edges. Lc was lowered from 2.3 nH
 once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low,
-then to 2.05 nH and, with the redrawn lna_main, to 1.95 nH (design failures). The high-gain S21
-band minimum is 13.0 dB at ss_hot (at 3.8 GHz), 14.4 dB at typical and 15.1 dB at ff_cold
-(sparam, extracted).
+then to 2.05 nH, and to 1.97 nH once C_cb had its final size (design failures). The high-gain
+S21 band minimum is 13.4 dB at ss_hot (at 3.8 GHz), 14.5 dB at typical and 15.2 dB at ff_cold
+(sparam, extracted, Lc 1.97 nH in the coil grid of the design failures).
 
 The spread is process, not temperature. A bias whose current rose fully in proportion to absolute
 temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot up by 0.5 dB and at
@@ -238,10 +238,11 @@ low gain over the five corners (wake, wake_lg, extracted).
 
 Disabled, vb_main and vb_aux go to GND and an rhigh divider (1.15 and 2.1 Mohm) holds vb_casc at
 0.65 VCC, so cn sits near 0.55 V and neither HBT sees more than 1.2 V. The vb_casc decoupling is
-split in the divider's ratio, 1.75 pF to GND (C_cb's 1.45 pF in lna_main and C_casc's 0.25 pF in
-lna_bias) and 3.25 pF to VCC. When VCC ramps up with EN low,
-vb_casc then follows at once instead of with the divider's 2.8 us time constant, which had left Q2
-over the card's 1.6 V for up to 3.7 us at ff_cold (peak Vce 1.29 V at ff_cold with the split, powerup).
+split in the divider's ratio, 5.1 pF to GND (C_cb's 4.8 pF in lna_main and C_casc's 0.25 pF in
+lna_bias) and 9.5 pF to VCC (C_casc_top, two MIMs). When VCC ramps up with EN low, vb_casc then
+follows at once instead of with the divider's time constant, which had left Q2 over the card's
+1.6 V for up to 3.7 us at ff_cold. Without the split the peak was 1.62 V at ff_cold, with it 1.29 V
+(powerup, ff_cold).
 
 When EN falls, a self-timed clamp (rppd timer, 80 to 140 ns over corners) keeps the cn bleed on and
 pulls vb_casc to 0.71 VCC through a switched rppd divider, then releases both. Without it, vb_casc
@@ -257,17 +258,21 @@ matters.
 Cascode base
 ------------
 
-Q2's bases are held at RF ground inside lna_main by C_cb, a 31 x 31 um MIM (1.45 pF, 31 ohm at
+Q2's bases are held at RF ground inside lna_main by C_cb, a 46 x 70 um MIM (4.8 pF, 9 ohm at
 3.5 GHz) drawn right above Q2 and reached from the middle of the two base buses by a 6 um
 TopMetal1 lead. Before it was added the only AC ground of the bases was the decoupling in lna_bias,
 at the far end of the route between the blocks, and an inductive cascode base is a classic source
 of negative resistance at the collector. With 0.5 nH in that feed mu fell to 0.965 at 26 GHz
-(stability, ff_cold, high gain, extracted core without C_cb). C_cb's size is set by the route it
-must hide. With the feed's 0.5 nH and C_cb alone the bases would see a parallel resonance near
-5.8 GHz, so the route comes in through R_feed, a 100 ohm rppd, which leaves that loop with a Q
-near 0.2. Q2's base current is about 30 uA, so R_feed drops 3 mV. The 1.45 pF is where C_cb's own
-reactance at the top of Q2's useful gain stays well under re2 times beta, and it fits over Q2 in
-the leaf's width. In band R_feed adds 1.3 % of the output noise (noise, tt).
+(stability, ff_cold, high gain, extracted core without C_cb). The route comes in through R_feed,
+a 100 ohm rppd, so the feed's inductance never resonates with C_cb undamped. Q2's base current is
+about 30 uA, so R_feed drops 3 mV. In band R_feed adds 1.3 % of the output noise (noise, tt).
+
+C_cb's size is set by the gain. Seen from cn, a capacitive base looks like a resistance of about
+1/(2 pi fT C) in series with Q2's emitter, so part of Q1's signal current goes into cn's own
+capacitance instead of through Q2. The first C_cb of 1.45 pF cost 0.6 dB of high-gain S21 at
+ss_hot against an ideal ground. In copies of the extracted netlist at ss_hot the band minimum was
+13.03, 13.29, 13.45 and 13.63 dB for 1.45 pF (the kit MIM), 3 pF, 6 pF and 1 nF (ideal), and the
+drawn 4.8 pF gives 13.43 dB (sparam, ss_hot). The leaf grew 39 um taller for it.
 
 The routes between lna_bias and the core are not drawn yet, so spice/lna.sp carries an estimate for
 each: 150 um of 2 um wide Metal3, 7 ohm and 20 fF. The vb_casc route also carries its inductance
@@ -281,10 +286,16 @@ Above 50 GHz the answer depends on inductance that extraction does not give. A s
 inductance in series with C_cb's ground (stability swept to 100 GHz, ff_cold, high gain, C_cb as a
 kit MIM at the leaf's vb_casc port) gave mu of 0.997 at 100 GHz with 20 pH and an oscillation near
 87 GHz with 40 pH. A 50 ohm base stopper between C_cb and the bases cured it up to about 40 pH, but
-its noise took 9.3 % of the output noise power (0.4 dB of NF at tt), so it was not kept. The drawn
-loop is a 6 um lead of 4.8 um TopMetal1 and a 31 um plate over a ground bar, which we put at 10 to
-20 pH by hand. The kit's HBT model is not fitted this far out, so the figure above 50 GHz is a
-warning rather than a result, and it is listed in the design review.
+its noise took 9.3 % of the output noise power (0.4 dB of NF at tt), so it was not kept. The
+larger C_cb changes little there. With C_cb in the extracted netlist swept to 150 GHz (stability,
+ff_cold), 40 pH in its loop gave mu of 0.995 at 72 GHz (0.996 at 76 GHz with 1.45 pF) and 80 pH
+gave 0.984 at 58 GHz (0.986 at 60 GHz). A snubber of 10 ohm and 0.3 pF from the base hub to ground
+kept mu at 1 or above up to 150 GHz with 80 pH in C_cb's loop, and changed neither S21 nor NF in
+band (ss_hot), but only while its own loop stayed near 20 pH; with 50 pH it made things worse
+(0.965 at 100 GHz). It is not drawn. The drawn C_cb loop is a 6 um lead of 4.8 um TopMetal1 and a
+70 um plate over a ground bar, which we put at 10 to 20 pH by hand. The kit's HBT model is not
+fitted this far out, so the figures above 50 GHz are a warning rather than a result, and they are
+listed in the design review.
 
 Input mute
 ----------
@@ -550,7 +561,7 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
      - Matching and wiring
      - Own row
    * - lna_main
-     - 55 x 101 um
+     - 55 x 140 um
      - Q1's halves in one mirrored row with Q2's above, each pair abutted about one axis with equal
        emitter and base wiring. Both Q1 emitter bars go straight up through Metal3 to TopMetal1
        onto one 42 x 4.4 um pad, the emit port. The base bus is fed from both ends by mirrored
@@ -690,18 +701,24 @@ After EN the gain follows
 
 .. code-block:: text
 
-    wake = (1 - exp(-x / wake_rise)) (1 + wake_fast exp(-x / wake_fast_time)
-                                        + wake_slow exp(-x / wake_slow_time))
+    rise = 1 - (1 + x / wake_rise) exp(-x / wake_rise)
+    wake = rise (1 + wake_bump (x / wake_bump_time) exp(1 - x / wake_bump_time)
+                   + wake_slow exp(-x / wake_slow_time))
 
-with x the time since EN less wake_delay, and no gain before wake_delay. The six parameters of each
-mode are fitted to the envelope of the wake or wake_lg run of the same corner, from its -20 dB point
-on, by least squares in amplitude, so the wake-up rows on those runs measure how well the form fits
-and not whether the model predicts anything. They describe the shape of the envelope rather than
-circuit time constants, since the transistors settle from below at the fast corners and overshoot by
-up to 2.3 dB in low gain at the slow ones. A first form with one settling term missed the
-overshooting corners (design failures). When EN falls the output stops at once. idd is the input
-block's supply current while enabled and zero while disabled, so the disabled current (1.13 uA at
-most, off) is not modelled. LG changing while enabled switches the gain at once and gives a warning,
+with x the time since EN less wake_delay, and no gain before wake_delay. The rise is the step
+response of two equal poles, the bump term peaks at wake_bump_time with height wake_bump, and the
+last term settles from above or below. The six parameters of each mode are fitted to the envelope
+of the wake or wake_lg run of the same corner, from its -20 dB point on, by least squares in
+amplitude. Of the 400 best candidates the first whose 1 dB wake-up time lies within 2 % of the
+transistors' is taken, since an overshoot near 1 dB otherwise lets the squared error put the
+peak on the wrong side of 1 dB. The wake-up rows on those runs therefore measure how well the form
+fits and not whether the model predicts anything. The parameters describe the shape of the
+envelope rather than circuit time constants, since the transistors settle from below at the fast
+corners and overshoot by up to 2.3 dB in low gain at the slow ones. Two earlier forms, one settling
+term and then two exponential terms, missed the overshooting corners (design failures).
+
+When EN falls the output stops at once. idd is the input block's supply current while enabled and
+zero while disabled, so the disabled current (1.13 uA at most, off) is not modelled. LG changing while enabled switches the gain at once and gives a warning,
 since the specification makes LG static.
 
 The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off,

@@ -342,9 +342,10 @@ Runs on the extracted leaves found the faults below, which no row saw.
        end of the route, and with 0.5 nH in that feed mu fell to 0.965 at 26 GHz (ff_cold, high
        gain), and the locked 0.1 to 20 GHz sweep failed too.
      - serious
-     - C_cb (1.45 pF MIM) drawn over Q2 on the bases, the route through R_feed (100 ohm), route
-       estimates in spice/lna.sp, both stability benches swept from 10 MHz to 50 GHz (design
-       description, Cascode base).
+     - C_cb drawn over Q2 on the bases, the route through R_feed (100 ohm), route estimates in
+       spice/lna.sp, both stability benches swept from 10 MHz to 50 GHz (design description,
+       Cascode base). C_cb was first 1.45 pF, which cost 0.4 dB of high-gain S21, and is now a
+       4.8 pF MIM sized on the gain.
      - stability and stability_feed (500 um route, 0.5 nH), both modes, every corner, project rows
        stability_feed_hg and stability_feed_lg (run).
    * - DR-32
@@ -420,7 +421,10 @@ the kit's models.
      - serious
      - Confirmed in a study (oscillation near 87 GHz with 40 pH, mu 0.997 at 100 GHz with 20 pH).
        The suggested base stopper cost 0.4 dB of NF with 50 ohm, so C_cb stays directly on the
-       bases with the shortest lead we could draw (10 to 20 pH by hand). Open above 50 GHz.
+       bases with the shortest lead we could draw (10 to 20 pH by hand). The 4.8 pF C_cb behaves
+       alike (0.995 at 72 GHz with 40 pH). A 10 ohm, 0.3 pF snubber at the base hub held mu at 1
+       to 150 GHz with 80 pH at no cost in band, but only with its own loop near 20 pH, and is not
+       drawn. Open above 50 GHz.
      - stability to 50 GHz at every corner (run). Above 50 GHz only the study (design description,
        Cascode base). Not covered by a row.
    * - DR-39
@@ -442,7 +446,9 @@ the kit's models.
    * - DR-41
      - C_cb to GND upset the vb_casc capacitor ratio that lets vb_casc follow a VCC ramp.
      - minor
-     - C_casc in lna_bias cut from 1.75 to 0.25 pF, so the two together keep 1.75 pF to GND.
+     - C_casc in lna_bias cut from 1.75 to 0.25 pF, so the two together kept 1.75 pF to GND. When
+       C_cb grew to 4.8 pF the ratio was lost again (Q2 at 1.62 V on the ramp at ff_cold), and
+       C_casc_top grew to 9.5 pF to VCC against 5.1 pF to GND.
      - powerup at every corner (run).
    * - DR-42
      - LG can stay high through a transmit slot, and the disabled rows ran with LG low only.

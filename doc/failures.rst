@@ -263,6 +263,84 @@ Gain lower on the redrawn lna_main
 
 After the rings were contacted and C_cb, R_feed and M_mute drawn, high-gain S21 at tt was 14.7 dB
 against 15.1 dB in the study with the same mute as a kit device on the earlier layout (sparam, tt,
-extracted). The extraction shows 14 fF more at coll, 9 fF at cn and 12 fF at rf_in, which by hand
-explains only part of it, and the cause was not isolated. Lc was cut from 2.05 to 1.95 nH, which
-brought the band minimum at ss_hot from 12.70 to 13.03 dB at the cost of 0.3 dB at tt.
+extracted), and Lc was first cut from 2.05 to 1.95 nH to hold the band minimum at ss_hot
+(12.70 to 13.03 dB). The extra wiring capacitance was not the cause. Restoring the earlier layout's
+values at coll, cn, base and rf_in in a copy of the extracted netlist moved the band minimum by
+0.12 dB at most (sparam, tt). The cause was C_cb. Before the repair Q2's bases sat directly on
+lna_bias's 5 pF of vb_casc decoupling, and C_cb's 1.45 pF left them 31 ohm above ground. Seen
+from cn, a capacitive base looks like a resistance of about 1/(2 pi fT C) in series with Q2's
+emitter, so more of Q1's signal current went into cn's capacitance. With C_cb replaced by an ideal
+1 nF the band minimum at ss_hot rose from 13.03 to 13.63 dB and NF fell from 4.11 to 4.04 dB; an
+ideal 3 pF gave 13.29 dB and 6 pF 13.45 dB (sparam and noise, ss_hot, copies of the extracted
+netlist). C_cb is now a 46 x 70 um MIM (4.8 pF), which gave 13.43 dB and 4.05 dB.
+
+Cascode decoupling split lost with the larger C_cb
+--------------------------------------------------
+
+With C_cb at 4.8 pF and lna_bias unchanged, vb_casc's decoupling was no longer split in the
+divider's ratio, so on a supply ramp with EN low it followed VCC at 0.39 instead of 0.65. Q2's
+peak Vce rose to 1.62 V at ff_cold (powerup), over the card's 1.6 V. C_casc_top is now two 56 um
+MIMs (9.5 pF) to VCC against 5.1 pF to GND, and the peak is back to 1.29 V (powerup, ff_cold).
+
+Wake-up fit misses an overshoot just over 1 dB
+----------------------------------------------
+
+At ss_hot the transistors' high-gain envelope rises in about 5 ns, overshoots by 1.1 dB near 25 ns,
+dips 0.58 dB under its final value at 34 ns and recovers with a 15 ns time constant (wake, ss_hot,
+extracted). The model's form, a one-pole rise times two exponential settling terms, cannot make a
+bump that rises and falls again, so the least-squares fit peaked at 0.78 dB. Its 1 dB wake-up time
+was then the end of the rise, 21.0 ns, against the transistors' 26.3 ns, a fit residual of 20 %
+(model_dynamics, ss_hot). A wider grid of rise times only traded two large terms of opposite sign
+against each other. The form is now a two-pole rise, a bump x/T exp(1 - x/T) and one exponential
+term, and of the 400 best least-squares candidates the first whose 1 dB time lies within 2 % of
+the transistors' is taken. On the same envelope this gives 25.9 ns, and the largest envelope
+error after the -6 dB point is 0.88 dB (offline fit of the wake run at ss_hot).
+
+Margins after the repairs: coils retuned
+----------------------------------------
+
+With C_cb at 4.8 pF the high-gain S21 came back, but at five corners no choice of the three coils
+restored every margin of the drawn core before the repairs (S21 13.45 dB, S11 -7.99 and -8.32 dB,
+step 10.76 to 13.22 dB). A grid of Lg 2.85 to 3.3 nH, Lc 1.90 to 2.03 nH and Le 0.32 to 0.40 nH
+(sparam, five corners, extracted core, bias as schematic) showed the trade. A larger Lg centres
+the high-gain input match but moves the low-gain one off at ss_cold. A smaller Lc lifts the band
+edge at ss_hot but widens the step at ff_hot, and a smaller Le raises gain but costs both S11 rows.
+Some points on the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg, Lc, Le (nH)
+     - S21 min (dB)
+     - S11 HG max (dB)
+     - S11 LG max (dB)
+     - step (dB)
+   * - 3.0, 1.95, 0.36
+     - 13.43
+     - -7.96
+     - -8.29
+     - 10.46 to 13.17
+   * - 3.0, 1.97, 0.36
+     - 13.37
+     - -7.99
+     - -8.31
+     - 10.57 to 13.18
+   * - 3.0, 2.0, 0.36
+     - 13.27
+     - -8.03
+     - -8.34
+     - 10.68 to 13.18
+   * - 3.15, 1.95, 0.32
+     - 13.69
+     - -8.24
+     - -7.40
+     - 10.81 to 13.58
+   * - 3.3, 1.95, 0.36
+     - 13.30
+     - -9.34
+     - -7.16
+     - 10.68 to 13.43
+
+Lc of 1.97 nH was kept. It leaves S21 0.08 dB and the low end of the step 0.19 dB under their
+earlier margins, and both S11 rows at them. The step's spread comes from the high-gain tilt at
+ff_hot (13.8 dB at 3.3 GHz, 15.4 dB at 3.8 GHz), which the coils alone cannot flatten.

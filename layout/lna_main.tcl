@@ -16,8 +16,8 @@ set mbl_l 0.45
 set mute_w 10
 set mute_nf 8
 set mute_l 0.45
-set ccb_w 31
-set ccb_l 31
+set ccb_w 46
+set ccb_l 70
 set rfeed_w 2
 set rfeed_l 0.5
 

@@ -175,29 +175,47 @@ def crossing(time, amplitude, level):
     return time[k - 1] + (level - amplitude[k - 1]) / (amplitude[k] - amplitude[k - 1]) * (time[k] - time[k - 1])
 
 
-def model_envelope(time, delay, rise, fast, fast_time, slow, slow_time):
+def rise_shape(x, time):
+    """Step response of two equal real poles: 1 - (1 + x/T) exp(-x/T)."""
+    return 1 - (1 + x / time) * np.exp(-x / time)
+
+
+def bump(x, time):
+    """x/T exp(1 - x/T): zero at the start, peak 1 at x = T."""
+    return x / time * np.exp(1 - x / time)
+
+
+def model_envelope(time, delay, rise, bump_size, bump_time, slow, slow_time):
     x = np.maximum(time - delay, 0.0)
-    return (1 - np.exp(-x / rise)) * (1 + fast * np.exp(-x / fast_time) + slow * np.exp(-x / slow_time))
+    return rise_shape(x, rise) * (1 + bump_size * bump(x, bump_time) + slow * np.exp(-x / slow_time))
+
+
+def one_db_time(time, amplitude):
+    """Last time the envelope lies more than 1 dB from its final value (amplitude 1)."""
+    outside = np.abs(20 * np.log10(np.maximum(amplitude, 1e-12))) > 1.0
+    return np.max(np.broadcast_to(time, outside.shape), axis=-1, initial=0.0, where=outside)
 
 
 def fit_wake(time, amplitude):
-    """Delay, rise and two settling terms that fit the envelope from its -20 dB point on.
+    """Delay, rise, an overshoot bump and a settling term that fit the envelope from -20 dB on.
 
-    For each delay, rise and pair of settling times the two settling amplitudes follow by linear
-    least squares (normal equations for every pair at once); the least squared error wins."""
+    For each delay, rise, bump time and settling time the two amplitudes follow by linear least
+    squares (normal equations for every pair of times at once). Near a 1 dB overshoot the least
+    squared error alone can put the peak on the wrong side of 1 dB and move the wake-up time by a
+    fifth, so of the 400 best candidates the first whose 1 dB time is within 2 % of the
+    transistors' wins."""
     t20, t6 = crossing(time, amplitude, 0.1), crossing(time, amplitude, 0.5)
     grid = np.arange(t20, 200.0, 0.25)
     measured = np.interp(grid, time, amplitude)
-    fast_times = np.geomspace(0.5, 20.0, 20)
+    bump_times = np.geomspace(0.5, 40.0, 24)
     slow_times = np.geomspace(2.0, 100.0, 20)
-    allowed = slow_times[None, :] > 1.5 * fast_times[:, None]
-    best = (np.inf,)
+    candidates = []
     for delay in np.arange(t20 - 4.0, t6, 0.1):
         x = np.maximum(grid - delay, 0.0)
-        for rise in np.geomspace(0.2, 8.0, 30):
-            shape = 1 - np.exp(-x / rise)
+        for rise in np.geomspace(0.1, 10.0, 40):
+            shape = rise_shape(x, rise)
             residual = measured - shape
-            fast = shape * np.exp(-x[None, :] / fast_times[:, None])
+            fast = shape * bump(x[None, :], bump_times[:, None])
             slow = shape * np.exp(-x[None, :] / slow_times[:, None])
             a11 = np.sum(fast * fast, axis=1)[:, None]
             a22 = np.sum(slow * slow, axis=1)[None, :]
@@ -209,12 +227,19 @@ def fit_wake(time, amplitude):
                 c1 = (b1 * a22 - b2 * a12) / det
                 c2 = (b2 * a11 - b1 * a12) / det
                 error = residual @ residual - (c1 * b1 + c2 * b2)
-            error = np.where(allowed & np.isfinite(error), error, np.inf)
-            i, j = np.unravel_index(np.argmin(error), error.shape)
-            if error[i, j] < best[0]:
-                best = (error[i, j], delay, rise, c1[i, j], fast_times[i], c2[i, j], slow_times[j])
-    _, delay, rise, fast, fast_time, slow, slow_time = best
-    return {"delay": delay, "rise": rise, "fast": fast, "fast_time": fast_time, "slow": slow,
+            error = np.where(np.isfinite(error), error, np.inf)
+            for i, j in zip(*np.unravel_index(np.argsort(error, axis=None)[:4], error.shape)):
+                if np.isfinite(error[i, j]):
+                    candidates.append((error[i, j], delay, rise, c1[i, j], bump_times[i], c2[i, j], slow_times[j]))
+
+    best = np.array(sorted(candidates, key=lambda candidate: candidate[0])[:400])
+    fine = np.arange(0.0, 200.0, 0.05)
+    shapes = model_envelope(fine[None, :], *(best[:, k, None] for k in range(1, 7)))
+    target = one_db_time(time[time <= 200.0], amplitude[time <= 200.0])
+    miss = np.abs(one_db_time(fine[None, :], shapes) - target) / target
+    pick = int(np.argmax(miss <= 0.02)) if (miss <= 0.02).any() else 0
+    _, delay, rise, bump_size, bump_time, slow, slow_time = best[pick]
+    return {"delay": delay, "rise": rise, "bump": bump_size, "bump_time": bump_time, "slow": slow,
             "slow_time": slow_time}
 
 

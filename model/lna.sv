@@ -5,7 +5,7 @@
 // 50 ohm source at RFIN and rf_out the wave into a 50 ohm load at RFOUT, so rf_out = S21 rf_in for
 // small signals. S21 is composed at the carrier from the block parameters of a characterisation
 // run (input stage, tank and tap, gain switch), a cubic term gives each mode's IIP3, and a delay,
-// a rise and a settling after EN give the wake-up.
+// a rise, an overshoot and a settling after EN give the wake-up.
 module lna #(
   parameter PARAMS = "model/params/tt.params"
 ) (
@@ -72,7 +72,7 @@ module lna #(
 
   // scalar parameters; index 0 is high gain, 1 low gain
   real f_start, f_step, idd_on;
-  real iip3_dbm [2], wake_delay [2], wake_rise [2], wake_fast [2], wake_fast_time [2], wake_slow [2],
+  real iip3_dbm [2], wake_delay [2], wake_rise [2], wake_bump [2], wake_bump_time [2], wake_slow [2],
        wake_slow_time [2];
   bit  dynamics_known, ready;
 
@@ -147,14 +147,14 @@ module lna #(
         else if (name == "iip3_lg_dbm") iip3_dbm[1] = a;
         else if (name == "wake_delay_hg") wake_delay[0] = a * 1e3;
         else if (name == "wake_rise_hg") wake_rise[0] = a * 1e3;
-        else if (name == "wake_fast_hg") wake_fast[0] = a;
-        else if (name == "wake_fast_time_hg") wake_fast_time[0] = a * 1e3;
+        else if (name == "wake_bump_hg") wake_bump[0] = a;
+        else if (name == "wake_bump_time_hg") wake_bump_time[0] = a * 1e3;
         else if (name == "wake_slow_hg") wake_slow[0] = a;
         else if (name == "wake_slow_time_hg") wake_slow_time[0] = a * 1e3;
         else if (name == "wake_delay_lg") wake_delay[1] = a * 1e3;
         else if (name == "wake_rise_lg") wake_rise[1] = a * 1e3;
-        else if (name == "wake_fast_lg") wake_fast[1] = a;
-        else if (name == "wake_fast_time_lg") wake_fast_time[1] = a * 1e3;
+        else if (name == "wake_bump_lg") wake_bump[1] = a;
+        else if (name == "wake_bump_time_lg") wake_bump_time[1] = a * 1e3;
         else if (name == "wake_slow_lg") wake_slow[1] = a;
         else if (name == "wake_slow_time_lg") wake_slow_time[1] = a * 1e3;
         else $fatal(1, "lna: %s: unknown parameter '%s'", path, name);
@@ -197,14 +197,16 @@ module lna #(
     return cmul(cx(2.0, 0.0), cmul(lerp(tap[k], tap[k + 1], t), v_coll));
   endfunction
 
-  // no gain for a delay after EN, then a rise and two settling terms
+  // no gain for a delay after EN, then a two-pole rise, an overshoot bump and a settling term
   function automatic real wake_factor(input real since, input bit mode);
-    real x, settling;
+    real x, rise, settling;
     if (!dynamics_known) return 1.0;
     if (since < wake_delay[mode]) return 0.0;
     x = since - wake_delay[mode];
-    settling = 1.0 + wake_fast[mode] * $exp(-x / wake_fast_time[mode]) + wake_slow[mode] * $exp(-x / wake_slow_time[mode]);
-    return (1.0 - $exp(-x / wake_rise[mode])) * (settling > 0.0 ? settling : 0.0);
+    rise = 1.0 - (1.0 + x / wake_rise[mode]) * $exp(-x / wake_rise[mode]);
+    settling = 1.0 + wake_bump[mode] * x / wake_bump_time[mode] * $exp(1.0 - x / wake_bump_time[mode])
+             + wake_slow[mode] * $exp(-x / wake_slow_time[mode]);
+    return rise * (settling > 0.0 ? settling : 0.0);
   endfunction
 
   // enable, supply and reference
@@ -219,7 +221,7 @@ module lna #(
     wait (on);
     woke_at = $realtime;
     wake = wake_factor(0.0, lg);
-    while (on && $realtime - woke_at < wake_delay[lg] + 12.0 * (wake_rise[lg] + wake_fast_time[lg] + wake_slow_time[lg])) begin
+    while (on && $realtime - woke_at < wake_delay[lg] + 12.0 * (wake_rise[lg] + wake_bump_time[lg] + wake_slow_time[lg])) begin
       #(WAKE_STEP);
       if (on) wake = wake_factor($realtime - woke_at, lg);
     end

@@ -14,8 +14,8 @@ def test_admittance_of_a_series_resistor():
 
 
 @pytest.mark.parametrize("shape", [
-    dict(delay=13.5, rise=1.2, fast=-0.6, fast_time=1.1, slow=-0.4, slow_time=12.0),
-    dict(delay=16.5, rise=2.0, fast=0.5, fast_time=3.0, slow=-0.1, slow_time=15.0),
+    dict(delay=13.5, rise=1.2, bump=0.05, bump_time=3.0, slow=-0.4, slow_time=12.0),
+    dict(delay=16.5, rise=1.0, bump=0.3, bump_time=8.0, slow=-0.2, slow_time=15.0),
 ])
 def test_wake_fit_follows_the_envelope(shape):
     time = np.arange(0.0, 400.0, 0.1)
@@ -26,6 +26,18 @@ def test_wake_fit_follows_the_envelope(shape):
     error = np.abs(20 * np.log10(np.maximum(model[after], 1e-6)) - 20 * np.log10(amplitude[after]))
     assert error.max() < 0.2
     assert fit["delay"] == pytest.approx(shape["delay"], abs=0.5)
+
+
+def test_wake_fit_keeps_an_overshoot_just_over_1_db():
+    # peak near +1.07 dB: the 1 dB time is where the overshoot falls back, not where the rise ends
+    time = np.arange(0.0, 400.0, 0.1)
+    shape = dict(delay=16.0, rise=1.0, bump=0.245, bump_time=7.0, slow=-0.2, slow_time=14.0)
+    amplitude = np.maximum(characterise.model_envelope(time, *shape.values()), 1e-6)
+    assert 1.0 < 20 * np.log10(amplitude.max()) < 1.2
+    fit = characterise.fit_wake(time, amplitude)
+    model = characterise.model_envelope(time, *fit.values())
+    target = characterise.one_db_time(time, amplitude)
+    assert characterise.one_db_time(time, model) == pytest.approx(target, rel=0.02)
 
 
 def test_wake_fit_needs_a_rise():

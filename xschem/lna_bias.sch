@@ -115,7 +115,7 @@ C {lab_pin.sym} 510 -830 0 0 {name=l55 lab=pmos_gate}
 C {lab_pin.sym} 510 -860 0 0 {name=l56 lab=VCC}
 T {Holds the PMOS gates} 660 -890 0 0 0.2 0.2 {}
 T {at VCC when disabled} 660 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -90 -720 0 0 {name=M_pdiode[9:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -90 -720 0 0 {name=M_pdiode l=0.5u w=5u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -70 -750 0 0 {name=l57 lab=VCC}
 C {lab_pin.sym} -110 -720 0 0 {name=l58 lab=pmos_gate}
 C {lab_pin.sym} -70 -690 0 0 {name=l59 lab=pmos_gate}
@@ -123,20 +123,23 @@ C {lab_pin.sym} -70 -720 0 0 {name=l60 lab=VCC}
 T {10 units of 5/0.5 um: Vsg 0.88 V} 80 -750 0 0 0.2 0.2 {}
 T {at 1.35 V -40 C; short L keeps} 80 -730 0 0 0.2 0.2 {}
 T {the gate fast on wake-up} 80 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 490 -720 0 0 {name=M_pmain[65:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 490 -720 0 0 {name=M_pmain l=0.5u w=5u ng=1 m=66 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 510 -750 0 0 {name=l61 lab=VCC}
 C {lab_pin.sym} 470 -720 0 0 {name=l62 lab=pmos_gate}
 C {lab_pin.sym} 510 -690 0 0 {name=l63 lab=vb_main}
 C {lab_pin.sym} 510 -720 0 0 {name=l64 lab=VCC}
 T {66 units: 0.33 mA, so Q1} 660 -750 0 0 0.2 0.2 {}
 T {runs at 6.0 mA at tt} 660 -730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -90 -580 0 0 {name=M_paux[16:0] l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -90 -580 0 0 {name=M_paux l=0.5u w=5u ng=1 m=17 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -70 -610 0 0 {name=l65 lab=VCC}
 C {lab_pin.sym} -110 -580 0 0 {name=l66 lab=pmos_gate}
 C {lab_pin.sym} -70 -550 0 0 {name=l67 lab=vb_aux}
 C {lab_pin.sym} -70 -580 0 0 {name=l68 lab=VCC}
 T {17 units: 85 uA, M_aux at} 80 -610 0 0 0.2 0.2 {}
 T {1.55 mA at tt} 80 -590 0 0 0.2 0.2 {}
+T {Each group is one instance with m units. The kit scales Vt and mobility} -150 -520 0 0 0.2 0.2 {}
+T {mismatch by 1/sqrt(m), so one draw stands for the group's average, at a} -150 -500 0 0 0.2 0.2 {}
+T {half the transient time of 93 separate units.} -150 -480 0 0 0.2 0.2 {}
 
 T {Main replica} 1100 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1160 -1000 0 0 {name=Q_rep model=npn13G2 spiceprefix=X Nx=1}
@@ -203,11 +206,11 @@ T {with C_casc} 3160 -970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2410 -820 0 0 {name=C_casc model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2410 -850 0 0 {name=l97 lab=vb_casc}
 C {lab_pin.sym} 2410 -790 0 0 {name=l98 lab=GND}
-T {C_casc 0.25 pF and C_cb 1.5 pF in lna_main to GND,} 2580 -870 0 0 0.2 0.2 {}
-T {3.25 pF to VCC, in the} 2580 -850 0 0 0.2 0.2 {}
+T {C_casc 0.25 pF and C_cb 4.8 pF in lna_main to GND,} 2580 -870 0 0 0.2 0.2 {}
+T {two 4.7 pF to VCC, in the} 2580 -850 0 0 0.2 0.2 {}
 T {divider's ratio: vb_casc follows a VCC ramp} 2580 -830 0 0 0.2 0.2 {}
 T {at once instead of in 2.8 us} 2580 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2410 -560 0 0 {name=C_casc_top model=cap_cmim w=46.5e-6 l=46.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2410 -560 0 0 {name=C_casc_top[1:0] model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2410 -590 0 0 {name=l191 lab=VCC}
 C {lab_pin.sym} 2410 -530 0 0 {name=l192 lab=vb_casc}
 C {sg13g2_pr/rhigh.sym} 2990 -820 0 0 {name=R_div_top w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=6 m=1}

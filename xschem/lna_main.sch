@@ -75,11 +75,12 @@ C {lab_pin.sym} 40 140 0 0 {name=l27 lab=GND}
 C {lab_pin.sym} 40 110 0 0 {name=l28 lab=GND}
 
 T {Cascode base RF ground} 400 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 440 -400 0 0 {name=C_cb model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -400 0 0 {name=C_cb model=cap_cmim w=46e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 -430 0 0 {name=l29 lab=casc_base}
 C {lab_pin.sym} 440 -370 0 0 {name=l30 lab=GND}
-T {1.45 pF, 31 ohm at 3.5 GHz: Q2's bases} 460 -410 0 0 0.2 0.2 {}
-T {at RF ground right beside Q2} 460 -390 0 0 0.2 0.2 {}
+T {4.8 pF, 9 ohm at 3.5 GHz. A capacitive base shows} 460 -410 0 0 0.2 0.2 {}
+T {at cn as about 1/(2 pi fT C), which steals signal} 460 -390 0 0 0.2 0.2 {}
+T {from Q2 into cn's capacitance: 1.45 pF cost 0.4 dB} 460 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 -260 0 0 {name=R_feed w=2e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -290 0 0 {name=l31 lab=vb_casc}
 C {lab_pin.sym} 440 -230 0 0 {name=l32 lab=casc_base}
