@@ -82,11 +82,11 @@ These are the limits that the benches covered. Nothing was simulated beyond them
      - 1 us or slower
      - powerup, peak Vce 1.29 V at ff_cold, extracted
    * - RF input, high gain, two tones
-     - -19.8 dBm a tone at tt, -17.8 dBm at ss_hot (peak Vce reaches 1.6 V)
-     - make tone-sweep, extracted, before the input mute (not rerun)
+     - -19.6 dBm a tone at tt, -17.4 dBm at ss_hot (peak Vce reaches 1.6 V)
+     - make tone-sweep, extracted
    * - RF input, low gain, two tones
-     - -6.8 dBm a tone at tt; above -5 dBm at ss_hot (1.56 V there)
-     - make tone-sweep, extracted, before the input mute (not rerun)
+     - -6.6 dBm a tone at tt; above -5 dBm at ss_hot (1.56 V there)
+     - make tone-sweep, extracted
    * - Temperature
      - -40 to 85 C
      - every bench
@@ -108,9 +108,9 @@ first. Q1's peak reverse base-emitter voltage at the same level is given too.
      - Q1 reverse Vbe there
    * - Disabled, LG low or high
      - 2.6 GHz
-     - +12.0 dBm
+     - +11.5 dBm
      - ss_hot
-     - 0.85 V
+     - 0.77 V
    * - Disabled, LG low or high
      - 3.5 GHz
      - +12.0 dBm
@@ -123,17 +123,17 @@ first. Q1's peak reverse base-emitter voltage at the same level is given too.
      - 1.07 V
    * - High gain
      - 2.6 GHz
-     - -11.5 dBm
+     - -12.0 dBm
      - ff_cold
      - never reversed
    * - High gain
      - 3.5 GHz
-     - -15.0 dBm
+     - -15.5 dBm
      - ff_cold
      - never reversed
    * - High gain
      - 5.0 GHz
-     - -8.0 dBm
+     - -8.5 dBm
      - ff_cold
      - never reversed
    * - Low gain
@@ -143,12 +143,12 @@ first. Q1's peak reverse base-emitter voltage at the same level is given too.
      - never reversed
    * - Low gain
      - 3.5 GHz
-     - -1.5 dBm
+     - -2.0 dBm
      - ff_cold
      - never reversed
    * - Low gain
      - 5.0 GHz
-     - +2.0 dBm
+     - +1.5 dBm
      - ff_cold
      - never reversed
    * - Unpowered (VCC at 0 V, EN low)
@@ -255,10 +255,10 @@ unless stated.
      - iip3_lg, extracted
    * - 1 dB compression, two tones
      - high gain / low gain, per tone
-     - -16.4 dBm / above -5 dBm
-     - -16.3 dBm / -6.5 dBm (ss_hot)
+     - -16.0 dBm / above -5 dBm
+     - -16.0 dBm (tt and ss_hot) / -6.3 dBm (ss_hot)
      -
-     - make tone-sweep (tt, ss_hot), extracted, before the input mute (not rerun)
+     - make tone-sweep (tt, ss_hot), extracted
    * - Wake-up, high gain
      - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
      - 29.6 ns
@@ -323,12 +323,12 @@ grey band is 3.3 to 3.8 GHz and the dotted lines are the specification's limits.
 .. image:: sparam.png
 
 S21 from 1 to 10 GHz in both modes at the five corners (curves_s21_wide, extracted), with the band
-and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.5 dB at
-2.6 GHz and 7.3 dB at 5.0 GHz, which is 4.9 and 7.0 dB under its band minimum of 14.4 dB. At
-ff_cold, the worst corner at 5.0 GHz, S21 is 10.4 dB at 2.6 GHz and 10.2 dB at 5.0 GHz, 4.7 and
-4.9 dB under its band minimum of 15.1 dB. The least rejection at 2.6 GHz is at ss_cold, 4.1 dB
-under its band minimum. In low gain S21 is within 0.4 dB of its band minimum at 2.6 GHz and 1.8 to
-2.2 dB under it at 5.0 GHz.
+and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.7 dB at
+2.6 GHz and 7.5 dB at 5.0 GHz, which is 5.0 and 7.2 dB under its band minimum of 14.7 dB on this
+curve's frequency grid. At ff_cold, the worst corner at 5.0 GHz, S21 is 10.5 dB at 2.6 GHz and
+10.4 dB at 5.0 GHz, 4.8 and 4.9 dB under its band minimum of 15.3 dB. The least rejection at
+2.6 GHz is at ss_cold, 4.3 dB under its band minimum. In low gain S21 is within 0.5 dB of its band
+minimum at 2.6 GHz and 1.7 to 2.1 dB under it at 5.0 GHz.
 
 .. image:: s21_wide.png
 
@@ -338,15 +338,14 @@ extracted).
 .. image:: nf.png
 
 Gain and IIP3 against input power, two tones 20 MHz apart about 3.5 GHz, in both modes with the
-auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted, run on the
-core before the input mute and the contacted rings and not rerun since). In high
-gain the intercept holds within 0.4 dB up to -25 dBm a tone. Above that the cascode runs out of Vce
+auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted). In high
+gain the intercept holds within 0.2 dB up to -25 dBm a tone (0.3 dB at ss_hot). Above that the cascode runs out of Vce
 and the intercept read from the products is no longer meaningful.
 
 .. image:: tone_sweep.png
 
 Gain at 3.5 GHz against time after EN rises, -30 dBm input, at the five corners (wake and wake_lg,
-extracted, plotted from the run before the input mute and not redrawn since). Before EN the output
+extracted, make curves). Before EN the output
 now sits about 46 dB under the input (43 dB at ss_hot, wake). The low-gain envelope overshoots
 by up to 2 dB at the slow corners before it settles.
 

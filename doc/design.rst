@@ -77,10 +77,14 @@ times the replica, because its drain sits at cn (0.66 V) while the replica's sit
 0.45 V at ss_cold and 0.74 to 0.86 V at the fast corners (op, every corner). The whole amplifier
 draws 7.8 mA, 11.7 mW at typical (op and wake, tt).
 
-The mirror's units are repeated instances (ten 5/0.5 um units in the diode, 66 for the main
-replica, 17 for the auxiliary one), so each unit takes its own mismatch draw. The kit already
-scales the threshold and mobility mismatch of an m-fold device by one over the square root of m,
-but its 3 nm width and length terms are drawn once per instance, which is 0.6 % of a 0.5 um length.
+The mirror is built of 5/0.5 um units (ten in the diode, 66 for the main replica, 17 for the
+auxiliary one), which the layout will place as separate devices. In the schematic each group is
+one instance with m units. The kit scales the threshold and mobility mismatch of an m-fold device
+by one over the square root of m, so one draw stands for the group's average, but its width and
+length terms (4 and 2 nm) are drawn once per instance and not averaged. The 2 nm on a 0.5 um
+length is a 0.4 % current error for the whole group instead of 0.05 %, so the mismatch samples
+are somewhat pessimistic on the auxiliary-to-main ratio. The 93 separate units had doubled the
+time of every transient bench (wake at tt, 183 s against 94 s).
 At ss_cold the main copy has 0.45 V across it against 0.88 V on the diode, and it still copies
 within 2.6 % (0.6 % at typical, 1.1 % at ff_hot). The auxiliary copy, whose drain sits near the
 diode's, is within 1.1 %, so the auxiliary-to-main ratio moves by 0.6 % over those corners (op with
@@ -1044,7 +1048,7 @@ code with their own tests. Each drawn leaf has a bench of its own (lna_main, lna
 lna_tap) for its own configuration. Three planted faults are patches applied to a copy of the
 project by the sign-off run. In the circuit, M_lg_en's gate is wired to enable instead of
 enable_bar, so the gain switch no longer follows LG, and sparam's s21_hg must fail. Also in the
-circuit, the main replica's mirror bus is drawn 33 units wide instead of 66, so Q1 runs near 3 mA,
+circuit, the main replica's mirror has 33 units instead of 66, so Q1 runs near 3 mA,
 and the model's own band minimum (project row model_s21_hg) must fall under 12 dB. It does at
 ss_hot (10.4 dB, model, with the fault). In the layout, lna_tap's C2 top-plate tabs are drawn on
 Metal5, the bottom-plate layer, and LVS must fail.

@@ -91,9 +91,10 @@ simulations use the real-number model `model/lna.sv` with one of the parameter f
 The bypass mode that the specification leaves for later is planned and reviewed in the design
 description, but not built: with the kit's hv NMOS as the switch no placement found keeps the
 high-gain margins and loses under 3 dB in bypass (Bypass mode, and the design failures). It stands
-in `signoff/pending` with three model rows that are missed: two checks of the model against runs it
-was not fitted on (IM3 at -20 dBm a tone, and the wake-up in a second EN slot at ss_hot) and the
-wake-up fit residual at ss_hot.
+in `signoff/pending` with two checks of the model against runs it was not fitted on that are
+missed: IM3 at -20 dBm a tone, where the memoryless cubic misses the cascode running out of Vce,
+and IM3 at -40 dBm a tone at ff_hot, where the transistors' product lies only 20 dB over the run's
+floor.
 
 The IP has no synthesisable logic. EN and LG are decoded by transistor gates in `lna_bias`, so the
 sign-off check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic
@@ -131,7 +132,7 @@ idle machine is faster.
 | `make typical` | netlists and layouts, then every bench at the typical corner, one run a core, and one results table in the form above; it fails when a row is missed at typical | 3 min 15 s (the longest bench, wake) |
 | `make test` | what CI runs: netlists, layouts, the measurement tests, the model's testbench, `signoff run` on every configuration in `signoff/`, and the open items | see CI below |
 | `make model-test` | the model's testbench in Icarus and Verilator with each corner's committed parameters | 19 s |
-| `make model-params` | characterises the model at the five corners and writes `model/params/` | 8 min |
+| `make model-params` | characterises the model at the five corners and writes `model/params/`, also when a model row misses | 4 min 44 s with LNA_MODEL_JOBS=2 |
 | `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 12 min with 3 runs at a time |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
