@@ -94,8 +94,12 @@ def main():
 
     base = load(BASE)
     config = write_config(base["corner"])
-    benches = [bench["name"] for bench in base["bench"]]
-    decks = {bench["name"]: bench["deck"] for bench in base["bench"]}
+    # the model's command benches characterise at the five sign-off corners only
+    benches = [bench["name"] for bench in base["bench"] if "deck" in bench]
+    decks = {bench["name"]: bench["deck"] for bench in base["bench"] if "deck" in bench}
+    skipped = [bench["name"] for bench in base["bench"] if "deck" not in bench]
+    if skipped:
+        print("not run at the crossings (command benches): " + ", ".join(skipped), flush=True)
     rows = [row for row in base["spec"]
             if row["figure"].split(".")[0] in benches and not row.get("samples")]
 

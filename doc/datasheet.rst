@@ -2,13 +2,13 @@ LNA for 3.3 to 3.8 GHz, IHP SG13G2
 ==================================
 
 A low-noise amplifier for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode with
-inductive emitter degeneration gives 14.4 dB of gain and a 3.2 dB noise figure at typical. An sg13_lv
-NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain IIP3 of
-+3.0 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and the
-amplifier is usable 18 to 30 ns after EN. It draws 7.8 mA from 1.5 V and about 1 uA while disabled.
-While disabled its input is shorted on chip, so it takes +10 dBm from its own transmitter in a
-transmit slot.
-The three coils are off the core, as lumped parts with a Q of 10.
+inductive emitter degeneration gives 14.7 dB of gain and a 3.1 dB noise figure at typical. An
+sg13_lv NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain
+IIP3 of +3.0 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and
+the amplifier is usable 17 to 31 ns after EN (36 ns at ss_cold with VCC at 1.65 V). It draws 7.8 mA
+from 1.5 V and about 1 uA while disabled. While disabled its input is shorted on chip, so it takes
++10 dBm from its own transmitter in a transmit slot. The three coils are off the core, as lumped
+parts with a Q of 10.
 
 .. code-block:: text
 
@@ -207,20 +207,20 @@ unless stated.
      - Run
    * - Gain (S21), high gain
      - band minimum
-     - 14.4 dB
-     - 13.0 dB (ss_hot, 3.8 GHz)
+     - 14.7 dB
+     - 13.4 dB (ss_hot, 3.8 GHz)
      - at least 12 dB
      - sparam, extracted
    * - Gain step, high to low
      - at 3.3 to 3.8 GHz in 0.1 GHz steps
-     - 11.2 to 12.3 dB
-     - 10.4 dB (ff_hot), 12.9 dB (ff_cold)
+     - 11.4 to 12.5 dB
+     - 10.6 dB (ff_hot), 13.2 dB (ff_cold)
      - 10 to 14 dB
      - sparam, extracted
    * - Noise figure, high gain
      - band maximum, source at 290 K
-     - 3.2 dB
-     - 4.1 dB (ss_hot, 3.8 GHz)
+     - 3.1 dB
+     - 4.05 dB (ss_hot, 3.8 GHz)
      - at most 5.0 dB
      - noise, extracted
    * - Input match S11, high gain
@@ -231,14 +231,14 @@ unless stated.
      - sparam, extracted
    * - Input match S11, low gain
      - band maximum
-     - -9.3 dB
-     - -8.4 dB (ss_cold)
+     - -9.2 dB
+     - -8.3 dB (ss_cold)
      - at most -7 dB
      - sparam, extracted
    * - IIP3, high gain
      - tones at 3.49 and 3.51 GHz, -30 dBm each
      - +3.0 dBm
-     - +0.7 dBm (ss_cold)
+     - +0.6 dBm (ss_cold)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, high gain, mismatch
@@ -249,7 +249,7 @@ unless stated.
      - iip3_hg, extracted
    * - IIP3, low gain
      - tones at 3.49 and 3.51 GHz, -20 dBm each
-     - +9.9 dBm
+     - +10.0 dBm
      - +7.5 dBm (ss_hot)
      - at least 0 dBm
      - iip3_lg, extracted
@@ -261,20 +261,20 @@ unless stated.
      - make tone-sweep (tt, ss_hot), extracted
    * - Wake-up, high gain
      - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
-     - 29.6 ns
-     - 29.6 ns (tt)
+     - 30.5 ns
+     - 30.5 ns (tt)
      - at most 200 ns
      - wake, extracted
    * - Wake-up after a transmit burst
      - +10 dBm CW at 3.5 GHz into RFIN for 50 ns with EN low, EN 4 ns after it ends
-     - 29.6 ns
-     - 29.6 ns (tt)
+     - 30.6 ns
+     - 30.6 ns (tt)
      - at most 200 ns
      - off_cw, extracted
    * - Wake-up, low gain
      - as above
-     - 18.1 ns
-     - 30.2 ns (ss_hot)
+     - 17.9 ns
+     - 30.1 ns (ss_hot)
      - at most 200 ns
      - wake_lg, extracted
    * - Supply power, high gain
@@ -285,7 +285,7 @@ unless stated.
      - wake, extracted
    * - Supply current, disabled
      - 85 C
-     - 0.58 uA
+     - 0.60 uA
      - 1.13 uA (ff_cold and ff_hot)
      - at most 2 uA (stretch)
      - off, extracted
@@ -304,7 +304,7 @@ unless stated.
    * - Model gain against transistors
      - high gain / low gain, 3.5 GHz
      - below 0.001 dB in both
-     - 0.0002 dB (ss_hot) / 0.0003 dB (ff_hot)
+     - 0.0003 dB (ff_hot) / 0.0002 dB (ff_hot)
      - at most 0.5 dB
      - model, model against extracted
    * - Off-state feedthrough
@@ -366,7 +366,7 @@ incident wave at RFIN and the wave into 50 ohm at RFOUT, about the carrier rf_fr
 for each corner are in model/params. Its S21 is composed from block runs and agrees with the whole
 amplifier's at 3.5 GHz within 0.001 dB at every corner (model, extracted). Its IIP3 and wake-up
 terms are fitted to the iip3_hg, iip3_lg, wake and wake_lg runs of each corner, so its IIP3 within
-0.03 dB of those runs is a fit residual and not a check.
+0.03 dB and its wake-up time within 1.7 % of those runs are fit residuals and not checks.
 
 The model was checked in high gain at conditions it was not fitted on, against transistor runs of
 the same corner (model_dynamics at the five corners, extracted). The worst differences are:
@@ -378,25 +378,26 @@ the same corner (model_dynamics at the five corners, extracted). The worst diffe
      - Model against transistors
      - Limit
    * - Output tones, two tones of -40 dBm
-     - 0.23 dB (tt)
+     - 0.05 dB (ff_hot)
      - 1 dB
    * - Third-order products, two tones of -40 dBm
-     - 1.43 dB (ff_hot)
+     - 0.14 to 1.27 dB, and 4.55 dB at ff_hot on the weaker sideband, only 20 dB over the run's
+       floor there, missed
      - 3 dB
    * - Output tones, two tones of -20 dBm
-     - 0.32 dB (tt)
+     - 0.16 dB (ff_hot)
      - 1 dB
    * - Third-order products, two tones of -20 dBm
-     - model 4.1 dB (ss_cold) to 19.6 dB (ff_hot) low, missed
+     - model 2.7 dB (ss_cold) to 23.4 dB (ff_hot) low, missed at four corners
      - 3 dB
    * - Wake-up time in the second slot of EN, 500 ns on and 500 ns off
-     - 0.16 to 1.9 %, and 20.7 % at ss_hot (21.0 ns against 26.5 ns), missed
+     - 1.35 % (ss_hot)
      - 15 %
 
-The model can be used for gain and for intermodulation up to about -25 dBm a tone. Above that its
-products are too low because it does not model the cascode running out of Vce, so blocker studies
-need the transistors. At ss_hot it wakes up about 5 ns early. It does not model the disabled supply
-current, the off-state feedthrough, the reflection at RFIN or the noise.
+The model can be used for gain, wake-up and intermodulation up to about -25 dBm a tone. Above that
+its products are too low because it does not model the cascode running out of Vce, so blocker
+studies need the transistors. It does not model the disabled supply current, the off-state
+feedthrough, the reflection at RFIN or the noise.
 
 What was not run
 ----------------
@@ -404,8 +405,7 @@ What was not run
 * Single-tone compression. The compression points above are two-tone figures, per tone.
 * Noise figure in low gain, and noise in any transient.
 * Output match (S22) and reverse isolation (S12) as rows; the stability bench uses both.
-* The tone sweep at corners other than tt in its last run. An earlier run at ss_hot, before the
-  gain switch's precharge switches were added, is in the design description (Large signals).
+* The tone sweep at corners other than tt and ss_hot.
 * Supplies above 1.65 V or below 1.35 V, temperatures outside -40 to 85 C, and VCC ramps faster
   than 1 us.
 * Inductance and resistance of the drawn wiring, which extraction does not give (hand estimates

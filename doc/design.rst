@@ -99,9 +99,9 @@ The real part of the input impedance is about 2 pi fT,eff Le. C_be (0.75 pF) and
 it together with rb, re and the coil losses, and C_in (0.9 pF) with Lg (3.0 nH, with M_mute's 36 fF at rf_in) tunes the
 series resonance. These four, the tap, Lc and both low-gain branches were chosen together for S11 in both
 modes, the step and high-gain S21 at all five corners (see Low gain). Le is larger than the plan's
-0.35 nH, which costs collector shot noise. The noise figure is 3.17 dB at typical and 4.11 dB at
-ss_hot and 3.8 GHz (noise, extracted), about 0.3 dB more at ss_hot than before the input mute and
-the contacted rings (Input mute). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
+0.35 nH, which costs collector shot noise. The noise figure is 3.11 dB at typical and 4.05 dB at
+ss_hot and 3.8 GHz (noise, extracted), about 0.2 dB more at ss_hot than before the input mute
+(Input mute). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
 IIP3 over the first cut comes from.
 
 Gain and output tap
@@ -112,8 +112,8 @@ the drawn tap, tap bench, extracted). With the coil's own loss this gives a load
 so a 4 % shift of the MIM capacitance costs little at the band edges. Lc was lowered from 2.3 nH
 once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low,
 then to 2.05 nH, and to 1.97 nH once C_cb had its final size (design failures). The high-gain
-S21 band minimum is 13.4 dB at ss_hot (at 3.8 GHz), 14.5 dB at typical and 15.2 dB at ff_cold
-(sparam, extracted, Lc 1.97 nH in the coil grid of the design failures).
+S21 band minimum is 13.4 dB at ss_hot (at 3.8 GHz), 14.7 dB at typical and 15.3 dB at ff_cold
+(sparam, extracted).
 
 The spread is process, not temperature. A bias whose current rose fully in proportion to absolute
 temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot up by 0.5 dB and at
@@ -347,16 +347,17 @@ single-device runs), so the width was chosen on the stress rows rather than on t
 (off_cw at ss_hot, extracted core with M_mute as a kit device at rf_in in a copy of the netlist,
 Lg 3.15 nH.) Most of M_mute's NF cost is its capacitance, which moves the noise match: an ideal
 75 fF capacitor at rf_in cost 0.44 dB at ss_hot, the 160 um device 0.52 dB. We kept 80 um, which
-holds every stress row with margin, and retuned Lg to 3.0 nH and Lc to 1.95 nH with it in place.
+holds every stress row with margin, and retuned Lg to 3.0 nH with it in place (Lc is now 1.97 nH,
+set with the final C_cb).
 
 The off_cw bench runs the +10 dBm CW for 50 ns at 10 ps steps with EN low, then EN rises 4 ns after
 the CW ends and a -30 dBm tone measures the wake-up. Its rows hold peak Vce at 1.6 V, Q1's reverse
 base-emitter voltage at 1.0 V, every sg13_lv terminal at 1.2 V and the RF path's hv NMOS at 3.3 V,
 and the wake-up at 200 ns. The bench also prints the drift of vb_casc and the base over the burst,
 because a transmit slot lasts milliseconds and a slow node that charged during the burst would
-keep moving. Over the 50 ns vb_casc moves 0.01 mV or less at four corners and 5.1 mV at ss_hot,
-where Q1 still conducts a little on the peaks (off_cw, extracted). That is about 0.5 uA into the
-divider's 0.74 Mohm, so over a long slot vb_casc could sink by about 0.4 V and Q2's Vce rise toward
+keep moving. Over the 50 ns vb_casc moves 0.004 mV or less at four corners and 1.8 mV at ss_hot,
+where Q1 still conducts a little on the peaks (off_cw, extracted). On vb_casc's 14.6 pF that is
+about 0.5 uA into the divider's 0.74 Mohm, so over a long slot vb_casc could sink by about 0.4 V and Q2's Vce rise toward
 VCC, 1.35 V at that corner, still under 1.6 V. The base moves 13 to 29 mV, its rectified swing on
 the 1 kohm feed from a held vb_main, which settles in nanoseconds.
 
@@ -368,15 +369,15 @@ Large signals
 -------------
 
 make tone-sweep runs the two-tone benches from -40 to -15 dBm a tone in high gain and from -30 to
--5 dBm in low gain, with M_aux biased and with vb_aux grounded, at tt and ss_hot (extracted core).
-It ran before the gain switch's precharge switches were added. Four of its points run again on the
-final core agree within 0.12 dB.
-In high gain IIP3 holds within 0.4 dB from -40 to -25 dBm (+2.9 to +3.3 dBm at tt, +0.5 to +0.8 dBm
-at ss_hot). Above that the cascode runs out of Vce. At -20 dBm a tone the peak Vce reaches 1.58 V
-at tt, the gain is 0.28 dB down and IIP3 reads -4.4 dBm, so intercepts quoted from tones above
-about -25 dBm are not meaningful. In low gain the third-order products do not rise at a clean 3:1 slope. IIP3 climbs from +8.7 dBm
-at -30 dBm to +11.9 dBm at -10 dBm (tt) before it falls, so the row's -20 dBm figure is the
-conservative side. The tones stay more than 49 dB over every other line up to the largest levels,
+-5 dBm in low gain, with M_aux biased and with vb_aux grounded, at tt and ss_hot (extracted core,
+lna_bias as a schematic). In high gain IIP3 holds within 0.2 dB from -40 to -25 dBm at tt (+2.9 to
++3.0 dBm) and within 0.3 dB at ss_hot (+0.5 to +0.8 dBm). Above that the cascode runs out of Vce.
+At -20 dBm a tone the peak Vce reaches 1.56 V at tt, the gain is 0.22 dB down and IIP3 reads
+-3.3 dBm, so intercepts quoted from tones above about -25 dBm are not meaningful. M_aux's share at
+-30 dBm is 1.1 dB at tt (+3.0 against +1.9 dBm with vb_aux grounded) and 0.6 dB at ss_hot. In low
+gain the third-order products do not rise at a clean 3:1 slope. IIP3 climbs from +9.5 dBm at
+-30 dBm to +13.0 dBm at -10 dBm (tt) before it falls, so the row's -20 dBm figure is the
+conservative side. The tones stay more than 51 dB over every other line up to the largest levels,
 where the lines that remain are products above ninth order, not an oscillation.
 
 .. list-table::
@@ -391,51 +392,51 @@ where the lines that remain are products above ninth order, not an oscillation.
    * - high gain
      - biased
      - tt
-     - 15.8
-     - -16.4
-     - -19.8
+     - 15.5
+     - -16.0
+     - -19.6
    * - high gain
      - biased
      - ss_hot
-     - 14.6
-     - -16.3
-     - -17.8
+     - 14.3
+     - -16.0
+     - -17.4
    * - high gain
      - grounded
      - tt
-     - 16.8
-     - -16.7
-     - -20.6
+     - 16.4
+     - -16.2
+     - -20.2
    * - high gain
      - grounded
      - ss_hot
-     - 15.6
-     - -16.8
-     - -18.6
+     - 15.3
+     - -16.5
+     - -18.3
    * - low gain
      - biased
      - tt
-     - 3.4
-     - above -5 (0.62 dB down at -5)
-     - -6.8
+     - 3.2
+     - above -5 (0.55 dB down at -5)
+     - -6.6
    * - low gain
      - biased
      - ss_hot
-     - 3.0
-     - -6.5
+     - 2.8
+     - -6.3
      - above -5 (1.56 V at -5)
    * - low gain
      - grounded
      - tt
-     - 3.9
-     - above -5 (0.68 dB down at -5)
-     - -6.7
+     - 3.7
+     - above -5 (0.60 dB down at -5)
+     - -6.5
    * - low gain
      - grounded
      - ss_hot
-     - 3.7
-     - -6.7
-     - above -5 (1.53 V at -5)
+     - 3.5
+     - -6.5
+     - above -5 (1.54 V at -5)
 
 The compression point is read from the fundamental of the two-tone run, so it is per tone. For a
 pure cubic the single-tone point would lie 4.8 dB higher, but here the bend comes from the cascode
@@ -449,8 +450,10 @@ Crossings
 make crossings runs every bench of the sign-off configuration once, outside CI, at the corners the
 specification's ranges allow beyond the five of the sign-off: slow models at 1.65 V and fast models
 at 1.35 V at both temperatures, slow transistors with best-case passives and fast transistors with
-worst-case passives at both temperatures, and vlogic at 1.08 V under a 1.65 V VCC at tt and ff_hot
-(extracted core). Every row holds at every crossing. The tightest figures are below.
+worst-case passives at both temperatures (the HBTs swapped with the passives), and vlogic at 1.08 V
+under a 1.65 V VCC at tt and ff_hot (extracted core, lna_bias as a schematic). The model's command
+benches are left out, since the model is characterised at the five sign-off corners. Every row
+holds at every crossing. The tightest figures are below.
 
 .. list-table::
    :header-rows: 1
@@ -459,25 +462,28 @@ worst-case passives at both temperatures, and vlogic at 1.08 V under a 1.65 V VC
      - Worst at a crossing
      - Where
    * - High-gain S21, band minimum
-     - 13.53 dB
+     - 13.46 dB
      - ss_hot at 1.65 V
+   * - High-gain NF
+     - 4.12 dB
+     - ff_hot with worst-case passives and slow HBTs
    * - High-gain S11
-     - -7.91 dB
+     - -7.87 dB
      - ss_hot with best-case passives
    * - Low-gain S11
-     - -8.32 dB
+     - -8.30 dB
      - ss_cold at 1.65 V
    * - Gain step
-     - 10.42 to 13.04 dB
+     - 10.20 to 13.00 dB
      - ss_hot with best-case passives, ff_cold at 1.35 V
    * - High-gain IIP3
-     - +0.88 dBm
+     - +0.85 dBm
      - ss_hot at 1.65 V
    * - Low-gain IIP3
-     - +7.12 dBm
-     - ss_hot at 1.65 V
+     - +7.32 dBm
+     - ff_hot with worst-case passives and slow HBTs
    * - Lowest HBT DC Vce
-     - 0.467 V
+     - 0.466 V
      - ff_cold at 1.35 V
    * - sg13_lv with IREF open
      - 1.084 V
@@ -486,13 +492,16 @@ worst-case passives at both temperatures, and vlogic at 1.08 V under a 1.65 V VC
      - 1.139 V
      - ff_cold with worst-case passives
    * - Peak sg13_lv level at wake-up
-     - 1.022 V
+     - 0.957 V
      - ss_hot at 1.65 V
    * - Peak Vce, supply ramp
      - 1.30 V
      - ss_cold at 1.65 V
+   * - Disabled, +10 dBm CW: peak Vce / Q1 reverse Vbe
+     - 1.16 / 0.65 V
+     - ff_cold with worst-case passives / ss_hot with best-case passives
    * - Wake-up, high and low gain
-     - 33.3 and 22.9 ns
+     - 35.6 and 23.8 ns
      - ss_cold at 1.65 V, ss_hot with best-case passives
    * - Disabled current at 85 C
      - 1.13 uA
@@ -502,7 +511,8 @@ Mismatch at the other corners
 -----------------------------
 
 The locked mismatch row runs 16 fixed-seed samples of high-gain IIP3 at tt and ss_hot in CI. make
-mismatch-corners runs the same 16 samples once at the other three corners (iip3_hg, extracted).
+mismatch-corners runs the same 16 samples once at the other three corners (iip3_hg, extracted,
+lna_bias as a schematic with each mirror group as one instance of m units).
 
 .. list-table::
    :header-rows: 1
@@ -514,39 +524,39 @@ mismatch-corners runs the same 16 samples once at the other three corners (iip3_
      - Greatest, dBm
      - Sigma, dB
    * - tt (CI)
-     - +3.31
-     - +2.81
-     - +3.52
-     - +4.60
-     -
+     - +3.01
+     - +2.59
+     - +2.91
+     - +3.58
+     - 0.27
    * - ss_hot (CI)
-     - +0.71
-     - +0.55
-     - +0.75
-     - +1.04
-     -
+     - +0.68
+     - +0.54
+     - +0.63
+     - +0.76
+     - 0.07
    * - ss_cold
-     - +0.72
-     - +0.26
-     - +0.77
-     - +1.30
-     - 0.25
+     - +0.60
+     - +0.24
+     - +0.66
+     - +0.99
+     - 0.19
    * - ff_cold
-     - +4.59
-     - +4.00
-     - +4.86
-     - +6.00
-     - 0.59
+     - +4.30
+     - +3.60
+     - +4.24
+     - +5.79
+     - 0.56
    * - ff_hot
-     - +8.52
-     - +4.89
-     - +8.14
-     - +11.06
-     - 1.70
+     - +6.92
+     - +4.82
+     - +6.29
+     - +8.37
+     - 0.88
 
 The spread is widest at ff_hot, where the intermodulation is smallest and a small change in the
-auxiliary-to-main ratio moves it most, but even the worst sample there is 12.9 dB over the
-specification's -8 dBm. The least sample anywhere is +0.26 dBm at ss_cold.
+auxiliary-to-main ratio moves it most, but even the worst sample there is 12.8 dB over the
+specification's -8 dBm. The least sample anywhere is +0.24 dBm at ss_cold.
 
 Layout
 ------
@@ -771,63 +781,61 @@ and the model only warns of it.
    * - model_gain, high-gain S21 at 3.5 GHz against the transistors
      - check
      - at most 0.5 dB
-     - 0.0002 dB (ss_hot)
+     - 0.0003 dB (ff_hot)
    * - model_gain_lg, the same in low gain
      - check
      - at most 0.5 dB
-     - 0.0003 dB (ff_hot)
+     - 0.0002 dB (ff_hot)
    * - model_s21_hg, the model's own band minimum
      - the model alone
      - at least 12 dB
-     - 13.45 dB (ss_hot)
+     - 13.37 dB (ss_hot)
    * - model_step_min and model_step_max, the model's gain step
      - the model alone
      - 10 to 14 dB
-     - 10.76 dB (ss_hot) to 13.22 dB (ff_cold)
+     - 10.57 dB (ff_hot) to 13.18 dB (ff_cold)
    * - model_iip3_hg and model_iip3_lg, IIP3 from the model's two-tone run against iip3_hg and iip3_lg
      - fit residual
      - at most 0.5 dB
-     - 0.012 dB (ss_hot) and 0.023 dB (ss_cold)
+     - 0.011 dB (ss_cold) and 0.023 dB (ss_hot)
    * - model_wake_hg and model_wake_lg, wake-up time against wake and wake_lg
      - fit residual
      - at most 10 %
-     - 20.4 % (ss_hot, missed) and 2.6 % (ss_cold)
+     - 0.46 % (ss_hot) and 1.65 % (ff_hot)
    * - model_envelope_hg and model_envelope_lg, envelope from the transistors' -6 dB point on
      - fit residual
      - at most 1 dB
-     - 0.61 dB and 0.73 dB (ss_cold)
+     - 0.40 dB (ss_cold) and 0.47 dB (ss_hot)
    * - model_check_tone_m40 and model_check_im3_m40, tones and products at -40 dBm a tone
      - check
      - at most 1 dB and 3 dB
-     - 0.23 dB (tt) and 1.43 dB (ff_hot)
+     - 0.05 dB (ff_hot) and 4.55 dB (ff_hot, missed; 1.27 dB at most elsewhere)
    * - model_check_im3_m40_floor, the transistors' product over the largest other line
      - validity of the check above
      - at least 20 dB
-     - 31.0 dB (ss_hot)
+     - 20.0 dB (ff_hot)
    * - model_check_tone_m20 and model_check_im3_m20, tones and products at -20 dBm a tone
      - check
      - at most 1 dB and 3 dB
-     - 0.32 dB (tt) and 19.6 dB (ff_hot, missed at every corner)
+     - 0.16 dB (ff_hot) and 23.4 dB (ff_hot, missed at four corners)
    * - model_check_wake_slot, high-gain wake-up in the second slot
      - check
      - at most 15 %
-     - 20.7 % (ss_hot, missed), 0.16 to 1.9 % at the other corners
+     - 1.35 % (ss_hot)
 
-The gain rows and the model's own rows are from the model bench at the five corners against the
-extracted core (signoff sim, then again in CI). Every other figure is from one run of
-model_dynamics at the five corners against the extracted core (signoff sim). The model's IIP3 lies
-0.005 to 0.023 dB under its parameter because the cubic also compresses the tones a little at the
-specification's levels.
+Every figure is from the CI run of the model and model_dynamics benches at the five corners
+against the extracted core. The model's IIP3 lies 0.003 to 0.023 dB under its parameter because the
+cubic also compresses the tones a little at the specification's levels.
 
-The checks say what a chip simulation with the model can rely on. The tones agree within 0.32 dB
-at both levels, and the products within 1.5 dB at -40 dBm a tone. At -20 dBm a tone the model's
-products are 4.1 dB (ss_cold) to 19.6 dB (ff_hot) under the transistors', because the memoryless
-cubic knows nothing of the cascode running out of Vce, so blocker studies above about -25 dBm a
-tone need the transistors. The second slot wakes up like the first in the transistors (26.4 ns
-after a first EN edge and 26.5 ns in the second slot at ss_hot). The miss there comes from the
-fitted envelope, which overshoots by 0.76 dB at ss_hot where the transistors overshoot by 1.09 dB,
-so the 1 dB criterion jumps from 21.0 to 26.5 ns. It shows in the fit residual model_wake_hg of the
-same run as well. Both misses are open items in signoff/pending.
+The checks say what a chip simulation with the model can rely on. The tones agree within 0.16 dB
+at both levels. At -40 dBm a tone the products agree within 1.3 dB at four corners. At ff_hot the
+transistors' weaker sideband lies only 20 dB over the run's largest other line and 4.55 dB under
+the model's, which a memoryless model cannot follow, since it makes both sidebands alike. At
+-20 dBm a tone the model's products are 2.7 dB (ss_cold) to 23.4 dB (ff_hot) under the
+transistors', because the memoryless cubic knows nothing of the cascode running out of Vce, so
+blocker studies above about -25 dBm a tone need the transistors. Both misses are open items in
+signoff/pending. The second slot wakes up like the first in the transistors and in the model
+(24.6 and 24.8 ns at ff_hot, within 1.35 % at every corner).
 
 Bypass mode
 -----------

@@ -437,8 +437,9 @@ the kit's models.
      - A transmit slot lasts milliseconds while vb_casc's disabled node settles in microseconds, so a
        100 ns bench could miss slow charging.
      - moderate
-     - off_cw prints the drift of vb_casc and the base over the burst. vb_casc moves 0.01 mV or
-       less at four corners but 5.1 mV at ss_hot, where Q1 still conducts a little on the peaks.
+     - off_cw prints the drift of vb_casc and the base over the burst. vb_casc moves 0.004 mV or
+       less at four corners but 1.8 mV at ss_hot (on 14.6 pF), where Q1 still conducts a little on
+       the peaks.
        That is about 0.5 uA into the divider's 0.74 Mohm, which over a long slot could pull vb_casc
        down by about 0.4 V. Q2's Vce then rises toward VCC, which is 1.35 V at that corner, under
        1.6 V. A long-burst run was not made.
@@ -454,9 +455,10 @@ the kit's models.
      - LG can stay high through a transmit slot, and the disabled rows ran with LG low only.
      - minor
      - Disabled, the gain switch's gate is held low whatever LG is, so the core is the same in both.
-       make cw-limits runs the disabled state with LG high for its stress. The low-gain wake-up
-       after a burst is not run.
-     - make cw-limits, stress only (run once).
+       make cw-limits runs the disabled state with LG high for its stress. The off_cw deck run
+       once with LG held high through the burst and the wake-up (five corners, extracted) gave the
+       same peak Vce and reverse Vbe as with LG low and a low-gain wake-up of 17.2 to 29.9 ns.
+     - make cw-limits, stress only, and the off_cw deck with LG high (each run once, not a row).
 
 The reviewer found sound: ss_hot as the worst corner for the mute, M_mute's off capacitance (61 to
 73 fF for 160 um), its off-state loss (about 0.1 dB of NF), its gate's turn-off well inside the

@@ -344,3 +344,14 @@ Some points on the grid:
 Lc of 1.97 nH was kept. It leaves S21 0.08 dB and the low end of the step 0.19 dB under their
 earlier margins, and both S11 rows at them. The step's spread comes from the high-gain tilt at
 ff_hot (13.8 dB at 3.3 GHz, 15.4 dB at 3.8 GHz), which the coils alone cannot flatten.
+
+High-gain IIP3 after the larger C_cb
+------------------------------------
+
+With C_cb at 4.8 pF the high-gain gain rose and the IIP3 at ss_cold fell from +0.68 to +0.60 dBm,
+under the +0.71 dBm it had before the repairs (iip3_hg, ss_cold, extracted). More current in M_aux
+was tried first. With the auxiliary mirror at 15 to 19 units instead of 17, IIP3 moved by about
+0.03 dB a unit at ss_cold and ss_hot (+0.54 to +0.65 dBm at ss_cold, +0.62 to +0.72 dBm at ss_hot)
+and the gain fell by the same amount (iip3_hg in copies of the netlist, ss_cold and ss_hot). That
+is too little to matter, so the mirror stayed at 17 units. M_aux earns only about 1 dB of the IIP3
+today, and raising its share needs the second-harmonic termination at the emitter, not more bias.

@@ -3,9 +3,10 @@
 A low-noise amplifier IP for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode
 with inductive emitter degeneration carries the signal, an sg13_lv NMOS at the cascode node cancels
 part of its third-order intermodulation, two switched branches give a low-gain mode 12 dB down, and
-a gated current-mirror bias generator wakes the amplifier in 18 to 30 ns from EN. While EN is low an hv
-NMOS shorts the input, so the transceiver's own transmitter does not overstress the off amplifier. The three coils are
-lumped models with a Q of 10 outside the core.
+a gated current-mirror bias generator wakes the amplifier in 17 to 31 ns from EN (36 ns at ss_cold
+with VCC at 1.65 V). While EN is low an hv NMOS shorts the input, so the transceiver's own
+transmitter does not overstress the off amplifier. The three coils are lumped models with a Q of 10
+outside the core.
 
 ```
  RFIN -- Lg -- rf_in --|C_in|-- base -- Q1 -- cn -- Q2 -- coll --|C1|-- rfout -- RFOUT
@@ -43,43 +44,43 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| High-gain S21, band minimum | at least 12 dB | 13.0 dB (14.4 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
-| High-gain NF, band maximum | at most 5.0 dB | 4.11 dB (3.17 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
+| High-gain S21, band minimum | at least 12 dB | 13.37 dB (14.71 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
+| High-gain NF, band maximum | at most 5.0 dB | 4.05 dB (3.11 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
 | High-gain S11, band maximum | at most -7 dB | -7.99 dB | ff_hot | sparam | extracted |
-| Low-gain S11, band maximum | at most -7 dB | -8.40 dB | ss_cold | sparam | extracted |
-| Gain step, six frequencies | 10 to 14 dB | 10.41 to 12.88 dB (11.2 to 12.3 dB at tt) | ff_hot and ff_cold | sparam | extracted |
-| High-gain IIP3 | at least -8 dBm | +0.68 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
+| Low-gain S11, band maximum | at most -7 dB | -8.31 dB | ss_cold | sparam | extracted |
+| Gain step, six frequencies | 10 to 14 dB | 10.57 to 13.18 dB (11.4 to 12.5 dB at tt) | ff_hot and ff_cold | sparam | extracted |
+| High-gain IIP3 | at least -8 dBm | +0.60 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
 | High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.54 dBm | ss_hot | iip3_hg | extracted |
 | Low-gain IIP3 | at least 0 dBm | +7.5 dBm | ss_hot | iip3_lg | extracted |
-| HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.871 V | ss_cold | op | extracted |
+| HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.873 V | ss_cold | op | extracted |
 | sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off | extracted |
 | HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off | extracted |
-| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.11 / 1.04 V | ff_cold / ss_cold | iip3_hg, iip3_lg | extracted |
-| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.94 / 0.89 / 0.88 V | ff_hot | wake, iip3_*, en_fall | extracted |
-| Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.29 / 0.63 V | ff_cold / ff_hot | powerup | extracted |
-| Gain from a transient after EN | at least 12 dB | 13.9 dB (15.1 dB at tt) | ss_hot | wake | extracted |
-| Wake-up, high / low gain | at most 200 ns | 29.6 / 30.2 ns | tt / ss_hot | wake, wake_lg | extracted |
+| Peak Vce, two tones, high / low gain | at most 1.6 V | 1.13 / 1.04 V | ff_cold / ss_cold | iip3_hg, iip3_lg | extracted |
+| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.87 / 0.89 / 0.93 V | ff_hot | wake, iip3_*, en_fall | extracted |
+| Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.29 / 0.62 V | ff_cold / ff_hot | powerup | extracted |
+| Gain from a transient after EN | at least 12 dB | 14.3 dB (15.4 dB at tt) | ss_hot | wake | extracted |
+| Wake-up, high / low gain | at most 200 ns | 30.5 / 30.1 ns | tt / ss_hot | wake, wake_lg | extracted |
 | Power, high gain | at most 16 mW at tt | 11.7 mW | tt | wake | extracted |
-| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.0 dB | ss_cold, low gain | iip3_*, wake* | extracted |
-| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_hot | off | extracted |
+| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.1 dB | ss_cold, low gain | iip3_*, wake* | extracted |
+| Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
 | High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.0 dBm | tt | iip3_hg | extracted |
 | Stability factor mu, 10 MHz to 50 GHz, both modes | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
 | Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm) | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
 | Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
 | Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.46 V | ff_hot / ss_hot | off_cw | extracted |
-| Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.6 ns | tt | off_cw | extracted |
-| Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ss_hot | model | model against extracted |
-| Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
-| Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.012 / 0.023 dB | ss_hot / ss_cold | model_dynamics | model against extracted |
-| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 20.4 % (missed) / 2.6 % | ss_hot / ss_cold | model_dynamics | model against extracted |
-| Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.61 / 0.73 dB | ss_cold | model_dynamics | model against extracted |
-| Model's own S21 band minimum and gain step | as the rows above | 13.45 dB; 10.76 to 13.22 dB | ss_hot, ff_cold | model | model |
-| Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.23 dB | tt | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 5.50 dB at ff_hot, missed, open item (at most 1.4 dB at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 17.8 dB at ff_hot, missed, open item (31 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
-| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.32 dB | tt | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 19.6 dB, missed at every corner (4.1 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 20.7 %, missed (0.16 to 1.9 % at the other corners), open item | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
+| Same: wake-up 4 ns after the CW ends | at most 200 ns | 30.6 ns | tt | off_cw | extracted |
+| Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
+| Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ff_hot | model | model against extracted |
+| Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.011 / 0.023 dB | ss_cold / ss_hot | model_dynamics | model against extracted |
+| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 0.46 / 1.65 % | ss_hot / ff_hot | model_dynamics | model against extracted |
+| Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.40 / 0.47 dB | ss_cold / ss_hot | model_dynamics | model against extracted |
+| Model's own S21 band minimum and gain step | as the rows above | 13.37 dB; 10.57 to 13.18 dB | ss_hot, ff_hot, ff_cold | model | model |
+| Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.05 dB | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 4.55 dB at ff_hot, missed, open item (1.27 dB at most at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 20.0 dB (29 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
+| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.16 dB | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 23.4 dB, missed at four corners (2.7 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 1.35 % | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
 
 Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
 DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
@@ -129,24 +130,25 @@ idle machine is faster.
 | Command | What it does | Time |
 |---|---|---|
 | `make layouts` | draws the four core leaves from their Magic scripts into `build/layout` | 14 s |
-| `make typical` | netlists and layouts, then every bench at the typical corner, one run a core, and one results table in the form above; it fails when a row is missed at typical | 3 min 15 s (the longest bench, wake) |
+| `make typical` | netlists and layouts, then every bench at the typical corner, one run a core, and one results table in the form above; it fails when a row is missed at typical | 2 min 14 s |
 | `make test` | what CI runs: netlists, layouts, the measurement tests, the model's testbench, `signoff run` on every configuration in `signoff/`, and the open items | see CI below |
 | `make model-test` | the model's testbench in Icarus and Verilator with each corner's committed parameters | 19 s |
 | `make model-params` | characterises the model at the five corners and writes `model/params/`, also when a model row misses | 4 min 44 s with LNA_MODEL_JOBS=2 |
-| `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 12 min with 3 runs at a time |
+| `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 6 min 37 s with 3 runs at a time |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
-| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 53 min with 5 runs at a time; 17 min for tt alone with 3 |
-| `make cw-limits` | largest CW at RFIN for a peak HBT Vce of 1.6 V, disabled with LG low and high, in both gain modes and unpowered, at 2.6, 3.5 and 5.0 GHz and at tt, ss_hot and ff_cold; writes `build/cw_limits/table.md` | 65 min with 4 runs at a time (382 runs) |
-| `make crossings` | every bench at the supply, logic-level and passive crossings | 26 min with 5 runs at a time |
-| `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 15 min with 5 runs at a time |
+| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 13 min with 5 runs at a time |
+| `make cw-limits` | largest CW at RFIN for a peak HBT Vce of 1.6 V, disabled with LG low and high, in both gain modes and unpowered, at 2.6, 3.5 and 5.0 GHz and at tt, ss_hot and ff_cold; writes `build/cw_limits/table.md` | 22 min with 5 runs at a time (`-j 5`, 382 runs) |
+| `make crossings` | every circuit bench at the supply, logic-level and passive crossings (the model's benches stay at the five corners) | 12 min 13 s with 8 runs at a time (`python3 analysis/crossings.py -j 8`) |
+| `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 5 min 31 s with 8 runs at a time (`python3 analysis/mismatch_corners.py -j 8`) |
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
-CI (`.ci/run`, which installs the Python packages and calls `make test`) took 35 min 16 s on 8 cores in
-a fresh clone with an empty HOME, while two other simulation jobs shared the machine, and used
-221 CPU-minutes. That run ended SIGNOFF FAIL on two model checks at ff_hot that were then listed as
-open items; it was not repeated.
+CI (`.ci/run`, which installs the Python packages and calls `make test`) took 13 min 19 s on 8 cores
+in a fresh clone with an empty HOME, with no other jobs on the machine, and used 95 CPU-minutes. It
+ended with lna at SIGNOFF OPEN (55 of 57 rows met, the two misses being the open model checks
+below) and the four leaves at SIGNOFF PASS. The mirror groups of lna_bias as single instances with
+m units halved the time of every transient (design description, Operating point).
 
 ## Layout of the repository
 
