@@ -95,8 +95,8 @@ def main():
     base = load(BASE)
     config = write_config(base["corner"])
     # the model's command benches characterise at the five sign-off corners only
-    benches = [bench["name"] for bench in base["bench"] if "deck" in bench]
     decks = {bench["name"]: bench["deck"] for bench in base["bench"] if "deck" in bench}
+    benches = list(decks)
     skipped = [bench["name"] for bench in base["bench"] if "deck" not in bench]
     if skipped:
         print("not run at the crossings (command benches): " + ", ".join(skipped), flush=True)

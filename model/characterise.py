@@ -215,12 +215,12 @@ def fit_wake(time, amplitude):
         for rise in np.geomspace(0.1, 10.0, 40):
             shape = rise_shape(x, rise)
             residual = measured - shape
-            fast = shape * bump(x[None, :], bump_times[:, None])
+            bumps = shape * bump(x[None, :], bump_times[:, None])
             slow = shape * np.exp(-x[None, :] / slow_times[:, None])
-            a11 = np.sum(fast * fast, axis=1)[:, None]
+            a11 = np.sum(bumps * bumps, axis=1)[:, None]
             a22 = np.sum(slow * slow, axis=1)[None, :]
-            a12 = fast @ slow.T
-            b1 = (fast @ residual)[:, None]
+            a12 = bumps @ slow.T
+            b1 = (bumps @ residual)[:, None]
             b2 = (slow @ residual)[None, :]
             det = a11 * a22 - a12 * a12
             with np.errstate(divide="ignore", invalid="ignore"):

@@ -108,39 +108,52 @@ module lna_tb;
     return $sqrt(sum_re * sum_re + sum_im * sum_im) / TONE_SAMPLES;
   endfunction
 
-  // EN rises with a -30 dBm carrier applied; wake-up is the last time the gain is more than
-  // 1 dB from its value at 400 ns, and +envelope=PREFIX writes the envelope for the characterisation
-  task automatic wake_up(input bit mode, input string suffix, output real wake_ns, output real gain_db);
-    real final_gain;
-    int  file;
-
+  // EN low in the given mode for 10 ns with a -30 dBm carrier at the band centre
+  task automatic carrier_disabled(input bit mode);
     en = 0;
     lg = mode;
     rf_freq = CARRIER;
     rf_in_re = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (-30.0 / 10.0));
     rf_in_im = 0.0;
     #(10e3);
+  endtask
+
+  // gain in dB every WAKE_STEP into envelope[0 .. samples - 1]
+  task automatic record_envelope(input int samples);
+    for (int n = 0; n < samples; n++) begin
+      envelope[n] = magnitude() > 0 ? 20.0 * $log10(magnitude() / rf_in_re) : -200.0;
+      #(WAKE_STEP);
+    end
+  endtask
+
+  // the recorded envelope to PREFIX plus suffix, only under +envelope=PREFIX
+  task automatic write_envelope(input string suffix, input int samples);
+    int file;
+    if (envelope_prefix.len() == 0) return;
+    file = $fopen({envelope_prefix, suffix}, "w");
+    for (int n = 0; n < samples; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
+    $fclose(file);
+  endtask
+
+  // EN rises with a -30 dBm carrier applied; wake-up is the last time the gain is more than
+  // 1 dB from its value at 400 ns, and +envelope=PREFIX writes the envelope for the characterisation
+  task automatic wake_up(input bit mode, input string suffix, output real wake_ns, output real gain_db);
+    real final_gain;
+
+    carrier_disabled(mode);
     check(magnitude() == 0.0 && active === 0, "no output before EN");
 
     en = 1;
     #1;
     check(active === 1, "active follows EN");
-    for (int n = 0; n < WAKE_SAMPLES; n++) begin
-      envelope[n] = magnitude() > 0 ? 20.0 * $log10(magnitude() / rf_in_re) : -200.0;
-      #(WAKE_STEP);
-    end
+    record_envelope(WAKE_SAMPLES);
     final_gain = envelope[WAKE_SAMPLES - 1];
 
     wake_ns = 0.0;
     for (int n = 0; n < WAKE_SAMPLES; n++)
       if (envelope[n] < final_gain - 1.0 || envelope[n] > final_gain + 1.0) wake_ns = n * WAKE_STEP * 1e-3;
     gain_db = final_gain;
-
-    if (envelope_prefix.len() > 0) begin
-      file = $fopen({envelope_prefix, suffix}, "w");
-      for (int n = 0; n < WAKE_SAMPLES; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
-      $fclose(file);
-    end
+    write_envelope(suffix, WAKE_SAMPLES);
   endtask
 
   // tone and IM3 lines in dBm at one level, named by it (m40 for -40 dBm)
@@ -158,14 +171,7 @@ module lna_tb;
   // EN 500 ns on and 500 ns off with a -30 dBm carrier, then the envelope of the second slot,
   // written for the characterisation under +envelope=PREFIX
   task automatic second_slot(input bit mode, input string suffix);
-    int file;
-
-    en = 0;
-    lg = mode;
-    rf_freq = CARRIER;
-    rf_in_re = $sqrt(2.0 * Z0 * 1e-3 * 10.0 ** (-30.0 / 10.0));
-    rf_in_im = 0.0;
-    #(10e3);
+    carrier_disabled(mode);
     en = 1;
     #(500e3);
     en = 0;
@@ -175,16 +181,8 @@ module lna_tb;
     en = 1;
     #1;
     check(active === 1, "active follows EN in the second slot");
-    for (int n = 0; n < SLOT_SAMPLES; n++) begin
-      envelope[n] = magnitude() > 0 ? 20.0 * $log10(magnitude() / rf_in_re) : -200.0;
-      #(WAKE_STEP);
-    end
-
-    if (envelope_prefix.len() > 0) begin
-      file = $fopen({envelope_prefix, suffix}, "w");
-      for (int n = 0; n < SLOT_SAMPLES; n++) $fdisplay(file, "%.4f %.6f", n * WAKE_STEP * 1e-3, envelope[n]);
-      $fclose(file);
-    end
+    record_envelope(SLOT_SAMPLES);
+    write_envelope(suffix, SLOT_SAMPLES);
   endtask
 
   initial begin
