@@ -13,6 +13,7 @@ Rs tone RFIN 50
 Rl RFOUT 0 50
 
 .save v(RFOUT) v(EN) v(VCC) i(vcc) v(xdut.xcore.base) v(xdut.xcore.cn) v(xdut.xcore.xaux.gate) v(xdut.vb_aux)
++ v(xdut.emit) v(xdut.coll)
 
 .control
 define vmax(a, b) (a + b + abs(a - b))/2
@@ -31,10 +32,12 @@ meas tran base_final avg v(xdut.xcore.base) from=300n to=400n
 let base_err = abs(base_200 - base_final)*1e3
 echo "base_error_200ns_mv = $&base_err"
 
-* uniform samples for the envelope
-linearize v(RFOUT) v(EN)
+* uniform samples for the envelope and the HBTs' headroom after it
+let vce_q1 = v(xdut.xcore.cn) - v(xdut.emit)
+let vce_q2 = v(xdut.coll) - v(xdut.xcore.cn)
+linearize v(RFOUT) v(EN) vce_q1 vce_q2
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-wrdata tran.txt v(RFOUT) v(EN)
+wrdata tran.txt v(RFOUT) v(EN) vce_q1 vce_q2
 .endc

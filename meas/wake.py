@@ -65,7 +65,15 @@ def final_gain(time, step, centre, gain, final, tol):
     return value
 
 
-def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
+def least_after(time, columns, start):
+    """Lowest value of any column from start to the end of the data."""
+    after = time >= start
+    if not after.any():
+        raise MeasError(f"no data after {start:g} s")
+    return min(column[after].min() for column in columns)
+
+
+def measure(path, node, en, f0, pin, final, tol, load, prefix="", vce=()):
     table, time, output, step, centre, gain = envelope(path, node, f0, pin, load)
     final_value = final_gain(time, step, centre, gain, final, tol)
     t_en = enable_edge(time, table.real(en), step, *final, en)
@@ -82,8 +90,14 @@ def measure(path, node, en, f0, pin, final, tol, load, prefix=""):
     count = inside.sum()
     spectrum = np.fft.rfft(output[inside]) * 2 / count
     rejection, spur = spur_rejection(spectrum, 1 / (count * step), (f0,))
-    return {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_value,
-            f"{prefix}spur_rejection_db": rejection, f"{prefix}spur_ghz": spur * 1e-9}
+    figures = {f"{prefix}wake_ns": (settle - t_en) * 1e9, f"{prefix}gain_db": final_value,
+               f"{prefix}spur_rejection_db": rejection, f"{prefix}spur_ghz": spur * 1e-9}
+
+    # headroom once the gain is usable: from the 1 dB time to the end of the run
+    if vce:
+        figures[f"{prefix}vce_least_v"] = least_after(time, [table.real(name) for name in vce],
+                                                      settle)
+    return figures
 
 
 def main(argv=None):
@@ -97,11 +111,14 @@ def main(argv=None):
     parser.add_argument("--tol", type=float, default=1.0, help="dB")
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--vce", action="append", default=[], metavar="COLUMN",
+                        help="a collector-emitter voltage whose least value after the wake-up time "
+                             "is printed as vce_least_v; repeat for each device")
     a = parser.parse_args(argv)
     if not re.fullmatch(r"\w*", a.prefix):
         parser.error(f"'{a.prefix}' is not a name prefix")
     return run(parser.prog, lambda: measure(a.file, a.node, a.en, a.f0, a.pin, a.final,
-                                            a.tol, a.load, a.prefix))
+                                            a.tol, a.load, a.prefix, a.vce))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ ARGS = ["--node", "v(out)", "--en", "v(en)", "--f0", "3.5e9", "--pin", "-30",
         "--final", "300e-9", "400e-9", "--tol", "1", "--load", "50"]
 
 
-def write_wake(path, envelope, enable=True, lines=()):
+def write_wake(path, envelope, enable=True, lines=(), vce=()):
     time = np.arange(40001) * STEP
     en = 1.2 * np.clip((time - 10e-9) / 10e-9, 0, 1) if enable else np.full_like(time, 1.2)
     after = np.maximum(time - T_EN, 0) * 1e9
@@ -23,8 +23,9 @@ def write_wake(path, envelope, enable=True, lines=()):
     out = 0.8 + amplitude * np.sin(2 * np.pi * F0 * time + 0.3)
     for frequency, dbc in lines:
         out += amplitude * 10 ** (dbc / 20) * np.cos(2 * np.pi * frequency * time)
-    np.savetxt(path, np.column_stack([time, out, en]), fmt="% .8e",
-               header="time v(out) v(en)", comments="")
+    columns = [time, out, en] + [shape(time * 1e9) for shape in vce]
+    names = ["time", "v(out)", "v(en)"] + [f"vce{k + 1}" for k in range(len(vce))]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e", header=" ".join(names), comments="")
     return path
 
 
@@ -84,3 +85,36 @@ def test_failures(tmp_path, capsys):
         assert wake.main(ARGS + case) == 1, case
         out, err = capsys.readouterr()
         assert out == "" and err.startswith("meas.wake: "), case
+
+
+def dip(depth, at_ns):
+    """0.6 V with a narrow dip of the given depth at the given time"""
+    return lambda ns: 0.6 - depth * np.exp(-(ns - at_ns) ** 2 / 2)
+
+
+@pytest.mark.parametrize("first, second", [(dip(0.1, 100), dip(0.25, 200)),
+                                           (dip(0.25, 200), dip(0.1, 100))])
+def test_vce_least_after_wake(tmp_path, first, second):
+    # a deeper dip before the 1 dB time (44.3 ns after EN) does not count
+    early = lambda ns: first(ns) - 0.4 * np.exp(-(ns - 30) ** 2 / 2)
+    path = write_wake(tmp_path / "wake.txt", exponential, vce=(early, second))
+    figures = wake.measure(str(path), "v(out)", "v(en)", F0, -30, (300e-9, 400e-9), 1, 50,
+                           vce=("vce1", "vce2"))
+    assert figures["vce_least_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_vce_least_counts_from_the_wake_time(tmp_path):
+    # a dip 5 ns after the 1 dB time counts, one 5 ns before it does not
+    settle_ns = 15 + 44.3
+    path = write_wake(tmp_path / "wake.txt", exponential,
+                      vce=(dip(0.2, settle_ns + 5), dip(0.3, settle_ns - 5)))
+    figures = wake.measure(str(path), "v(out)", "v(en)", F0, -30, (300e-9, 400e-9), 1, 50,
+                           vce=("vce1", "vce2"))
+    assert figures["vce_least_v"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_vce_missing_column(tmp_path, capsys):
+    path = str(write_wake(tmp_path / "wake.txt", exponential, vce=(dip(0.1, 100),)))
+    assert wake.main(ARGS + ["--file", path, "--vce", "vce1", "--vce", "vce2"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "no column 'vce2'" in err

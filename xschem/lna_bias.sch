@@ -444,6 +444,28 @@ C {lab_pin.sym} 5620 -370 0 0 {name=l232 lab=precharge}
 C {lab_pin.sym} 5580 -340 0 0 {name=l233 lab=timer}
 C {lab_pin.sym} 5620 -310 0 0 {name=l234 lab=GND}
 C {lab_pin.sym} 5620 -340 0 0 {name=l235 lab=GND}
+T {Cascode base precharge} 4940 -220 0 0 0.3 0.3 {}
+T {vb_casc waits at 0.65 VCC while disabled and has 14.6 pF on it, which R_casc alone charges} 4940 -190 0 0 0.2 0.2 {}
+T {in 60 to 75 ns. During the pulse a wide switch lifts it straight to VCC.} 4940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -100 0 0 {name=M_pre_bar_p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -130 0 0 {name=l300 lab=VCC}
+C {lab_pin.sym} 4980 -100 0 0 {name=l301 lab=precharge}
+C {lab_pin.sym} 5020 -70 0 0 {name=l302 lab=precharge_bar}
+C {lab_pin.sym} 5020 -100 0 0 {name=l303 lab=VCC}
+T {8 um: drives the 80 um switch} 5150 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 -100 0 0 {name=M_pre_bar_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 -130 0 0 {name=l304 lab=precharge_bar}
+C {lab_pin.sym} 5580 -100 0 0 {name=l305 lab=precharge}
+C {lab_pin.sym} 5620 -70 0 0 {name=l306 lab=GND}
+C {lab_pin.sym} 5620 -100 0 0 {name=l307 lab=GND}
+T {4 um} 5750 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 40 0 0 {name=M_casc_pre l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 10 0 0 {name=l308 lab=VCC}
+C {lab_pin.sym} 4980 40 0 0 {name=l309 lab=precharge_bar}
+C {lab_pin.sym} 5020 70 0 0 {name=l310 lab=vb_casc}
+C {lab_pin.sym} 5020 40 0 0 {name=l311 lab=VCC}
+T {80 um: vb_casc within 6 mV of its final level} 5150 10 0 0 0.2 0.2 {}
+T {when the pulse ends (ss_cold, tt, ff_hot)} 5150 30 0 0 0.2 0.2 {}
 T {Input mute drive} -1400 -1280 0 0 0.3 0.3 {}
 T {mute is high while disabled, so M_mute in lna_main shorts rf_in} -1400 -1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1340 -1160 0 0 {name=M_mute_p l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
