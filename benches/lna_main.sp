@@ -17,7 +17,7 @@ Rs rf_in 0 50
 Re emit 0 0.2
 
 * mute at 0 V: the input shunt switch stays off
-Xdut rf_in base emit cn coll vb_main vb_casc en_bleed 0 0 lna_main
+Xdut rf_in base emit cn coll vb_main vb_casc en_bleed 0 0 0 0 lna_main
 
 .save i(vcoll)
 

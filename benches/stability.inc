@@ -1,7 +1,11 @@
-* LNA stability, both modes, 10 MHz to 50 GHz
+* LNA stability, both modes; the deck may move the sweep's ends and density
 .include spice/lna.sp
 
 .param lg_on=0
+.param sweep_start=10e6 sweep_stop=50e9 sweep_points=50
+.csparam sweep_start={sweep_start}
+.csparam sweep_stop={sweep_stop}
+.csparam sweep_points={sweep_points}
 Vcc VCC 0 {vdd}
 Iref 0 IREF 50u
 Ven en_src 0 {vlogic}
@@ -16,10 +20,10 @@ V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-sp dec 50 10e6 50e9
+sp dec $&sweep_points $&sweep_start $&sweep_stop
 wrdata sp_hg.txt s_1_1 s_1_2 s_2_1 s_2_2
 alterparam lg_on=1
 reset
-sp dec 50 10e6 50e9
+sp dec $&sweep_points $&sweep_start $&sweep_stop
 wrdata sp_lg.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc

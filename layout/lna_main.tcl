@@ -20,6 +20,10 @@ set ccb_w 46
 set ccb_l 70
 set rfeed_w 2
 set rfeed_l 0.5
+set rsn_w 2
+set rsn_l 2.6
+set csn_w 14
+set csn_l 14
 
 set cell lna_main
 file delete -force $cell.mag $cell.gds
@@ -50,6 +54,7 @@ kit_pcell npn13G2 ${cell}_npn Nx=$npn_nx contact_ring
 kit_pcell rppd ${cell}_rb w=${rb_w}u,l=${rb_l}u,b=0
 kit_pcell rhigh ${cell}_rbl w=${rbl_w}u,l=${rbl_l}u,b=0
 kit_pcell rppd ${cell}_rfeed w=${rfeed_w}u,l=${rfeed_l}u,b=0
+kit_pcell rsil ${cell}_rsn w=${rsn_w}u,l=${rsn_l}u,b=0
 
 load $cell
 
@@ -57,6 +62,7 @@ magic_device sg13g2::cap_cmim ${cell}_cin w $cin_w l $cin_l
 magic_device sg13g2::cap_cmim ${cell}_cbe w $cbe_w l $cbe_l
 # the generator stops at 30 um unless told otherwise; the kit's MIM.g allows 75 x 75 um
 magic_device sg13g2::cap_cmim ${cell}_ccb w $ccb_w l $ccb_l wmax $ccb_w lmax $ccb_l
+magic_device sg13g2::cap_cmim ${cell}_csn w $csn_w l $csn_l
 # botc 1 and viagate 0 keep the hv gate contact clean in the kit deck
 magic_device sg13g2::sg13_hv_nmos ${cell}_mbl w $mbl_w l $mbl_l nf 1 topc 0 botc 1 viagate 0 guard 0
 magic_device sg13g2::sg13_hv_nmos ${cell}_mute w $mute_w l $mute_l nf $mute_nf topc 0 botc 1 \
@@ -87,7 +93,7 @@ place ${cell}_npn -$ox $yq2 h
 place ${cell}_npn $ox $yq2
 
 # GND on Metal1: the four rings joined across the axis and between the rows, and a bar along
-# the top of Q2 that carries the ground up to C_cb's bottom plate
+# the top of Q2
 set y_gnd 12.3
 rect metal1 -$ring_in $ring_bot $ring_in [expr {$yq2 + $ring_top}]
 rect metal1 -$ring_out [expr {$ring_top - 0.5}] $ring_out [expr {$yq2 + $ring_bot + 0.5}]
@@ -162,26 +168,69 @@ rect metal3 -$xe_out [expr {$yq2 + 1.02}] $xe_out $y_coll
 mpaint via1 [expr {$xe_in + 0.1}] [expr {$yq2 + 1.1}] [expr {$xe_out - 0.1}] [expr {$y_coll - 0.1}]
 rect via2 [expr {-$xe_out + 0.1}] [expr {$yq2 + 1.1}] [expr {$xe_out - 0.1}] [expr {$y_coll - 0.1}]
 
-# GND bar over the top of Q2, Metal1 to Metal5: via1 and via3 on one band, via2 and via4 on
-# the next
+# GND bar over the top of Q2, Metal1 to Metal4: via1 and via3 on one band, via2 on the next
 set y_gnd0 [expr {$y_coll + 0.35}]
 foreach layer {metal2 metal3 metal4} {
     rect $layer -$ring_out $y_gnd0 $ring_out $y_gnd
 }
-rect metal5 -$ring_out 10.4 $ring_out $y_gnd
 foreach via {via1 via3} {
     rect $via [expr {-$ring_out + 0.2}] [expr {$y_gnd0 + 0.1}] [expr {$ring_out - 0.2}] 11.2
 }
-foreach via {via2 via4} {
-    rect $via [expr {-$ring_out + 0.2}] 11.5 [expr {$ring_out - 0.2}] [expr {$y_gnd - 0.1}]
-}
+rect via2 [expr {-$ring_out + 0.2}] 11.5 [expr {$ring_out - 0.2}] [expr {$y_gnd - 0.1}]
 
-# C_cb above Q2: bottom plate (GND) on the bar's Metal5, top plate (casc_base) reached by the
-# TopMetal1 lead from the hub
+# Snubbers, one each side of the lead just above the GND bar: the lead's tab drops to an rsil
+# (13 ohm), whose far head rises to a 0.3 pF MIM's bottom plate; the MIM's top plate goes up to
+# a TopMetal2 strap across both (gnd_sn). Vias that share a metal sit on separate spots.
+set y_sn0 12.9
+set x_pad0 3.6
+set x_pad1 [expr {$x_pad0 + $rsn_w}]
+set y_rsn [expr {$y_sn0 + 1.7}]
+set y_pad1 [expr {$y_rsn - 0.07}]
+set y_pad2 [expr {$y_rsn + $rsn_l + 0.07}]
+set y_pad3 [expr {$y_pad2 + 1.7}]
+place ${cell}_rsn $x_pad0 $y_rsn
+place ${cell}_rsn [expr {-$x_pad1}] $y_rsn
+mpaint metal6 $x_lead $y_sn0 $x_pad1 [expr {$y_sn0 + 1.7}]
+foreach layer {metal1 metal2 metal3 metal4 metal5} {
+    mpaint $layer $x_pad0 $y_sn0 $x_pad1 $y_pad1
+    mpaint $layer $x_pad0 $y_pad2 $x_pad1 $y_pad3
+}
+foreach via {via1 via3 via5} {
+    mpaint $via [expr {$x_pad0 + 0.1}] [expr {$y_sn0 + 0.1}] [expr {$x_pad0 + 0.9}] [expr {$y_pad1 - 0.1}]
+}
+foreach via {via2 via4} {
+    mpaint $via [expr {$x_pad0 + 1.1}] [expr {$y_sn0 + 0.1}] [expr {$x_pad1 - 0.1}] [expr {$y_pad1 - 0.1}]
+}
+foreach via {via1 via3} {
+    mpaint $via [expr {$x_pad0 + 0.1}] [expr {$y_pad2 + 0.1}] [expr {$x_pad0 + 0.9}] [expr {$y_pad3 - 0.1}]
+}
+foreach via {via2 via4} {
+    mpaint $via [expr {$x_pad0 + 1.1}] [expr {$y_pad2 + 0.1}] [expr {$x_pad1 - 0.1}] [expr {$y_pad3 - 0.1}]
+}
+set csn_half [expr {$csn_w / 2.0 + 0.6}]
+set x_csn [expr {$x_pad1 + 1.0 + $csn_half}]
+set y_csn [expr {$y_sn0 + $csn_half}]
+place ${cell}_csn $x_csn $y_csn
+place ${cell}_csn [expr {-$x_csn}] $y_csn
+mpaint metal5 $x_pad1 $y_pad2 [expr {$x_csn - $csn_half + 0.5}] $y_pad3
+foreach x [list $x_csn [expr {-$x_csn}]] {
+    rect via6 [expr {$x - 1.5}] [expr {$y_csn - 1.5}] [expr {$x + 1.5}] [expr {$y_csn + 1.5}]
+}
+set x_strap [expr {$x_csn + 2.5}]
+rect metal7 -$x_strap [expr {$y_csn - 2.5}] $x_strap [expr {$y_csn + 2.5}]
+
+# C_cb above the snubbers, top plate (casc_base) reached by the TopMetal1 lead from the hub.
+# Its bottom plate is a net of its own (gnd_cb), out on two Metal5 tabs at the lead's end of
+# the plate, so the macro grounds it right there. Through the leaf's GND the return ran 60 um
+# round the rings.
+set ccb_half_x [expr {$ccb_w / 2.0 + 0.6}]
 set ccb_half_y [expr {$ccb_l / 2.0 + 0.6}]
-set y_ccb [expr {$y_gnd - 0.3 + $ccb_half_y}]
+set y_ccb [expr {$y_sn0 + 2 * $csn_half + 0.8 + $ccb_half_y}]
 place ${cell}_ccb 0 $y_ccb
 rect metal6 -$x_lead 6.0 $x_lead [expr {$y_ccb - $ccb_l / 2.0 + 1.5}]
+set y_tab0 [expr {$y_ccb - $ccb_half_y}]
+set y_tab1 [expr {$y_tab0 + 12.0}]
+mpaint metal5 [expr {$ccb_half_x - 0.5}] $y_tab0 [expr {$ccb_half_x + 6.0}] $y_tab1
 
 # R_feed left of Q2a: its top head rises to Metal4 (via1 and via3 on one spot, via2 above)
 # and meets the hub's lead; the bottom head is vb_casc
@@ -326,6 +375,8 @@ port_box vb_casc metal1 7 [expr {$x_rf + 0.02}] [expr {$y_rf - 1.4}] [expr {$x_r
 port_box en_bleed metal1 8 [expr {$xm - 0.205}] [expr {$ym - 1.8}] [expr {$xm + 0.205}] [expr {$ym - 0.545}]
 port_box mute metal1 9 [expr {$mx2 + 0.4}] [expr {$y_gate0 - 0.3}] [expr {$mx2 + 1.4}] $y_gate1
 port_box GND metal1 10 $gx1 [expr {$y_mute - 1.0}] $gx2 [expr {$y_mute + 1.0}]
+port_box gnd_sn metal7 12 -2.0 [expr {$y_csn - 2.0}] 2.0 [expr {$y_csn + 2.0}]
+port_box gnd_cb metal5 11 [expr {$ccb_half_x + 1.0}] [expr {$y_tab0 + 1.0}] [expr {$ccb_half_x + 5.0}] [expr {$y_tab1 - 1.0}]
 
 select top cell
 puts "lna_main bbox (um): [box values]"

@@ -3,7 +3,7 @@
 .include lna_core.sp
 
 * coils off the drawn core, also used by the model's block benches
-.param l_in=3.0n l_degen=0.36n l_tank=1.97n
+.param l_in=3.0n l_degen=0.36n l_tank=1.98n
 
 * length of the vb_casc route from lna_bias to the core
 .param casc_length=150u

@@ -15,6 +15,8 @@ C {iopin.sym} -560 -260 0 0 {name=p7 lab=vb_casc}
 C {iopin.sym} -560 -230 0 0 {name=p8 lab=en_bleed}
 C {iopin.sym} -560 -200 0 0 {name=p9 lab=mute}
 C {iopin.sym} -560 -170 0 0 {name=p10 lab=GND}
+C {iopin.sym} -560 -140 0 0 {name=p11 lab=gnd_cb}
+C {iopin.sym} -560 -110 0 0 {name=p12 lab=gnd_sn}
 
 T {Input coupling} -400 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -360 -340 0 0 {name=C_in model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
@@ -77,7 +79,7 @@ C {lab_pin.sym} 40 110 0 0 {name=l28 lab=GND}
 T {Cascode base RF ground} 400 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 440 -400 0 0 {name=C_cb model=cap_cmim w=46e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 -430 0 0 {name=l29 lab=casc_base}
-C {lab_pin.sym} 440 -370 0 0 {name=l30 lab=GND}
+C {lab_pin.sym} 440 -370 0 0 {name=l30 lab=gnd_cb}
 T {4.8 pF, 9 ohm at 3.5 GHz. A capacitive base shows} 460 -410 0 0 0.2 0.2 {}
 T {at cn as about 1/(2 pi fT C), which steals signal} 460 -390 0 0 0.2 0.2 {}
 T {from Q2 into cn's capacitance: 1.45 pF cost 0.4 dB} 460 -370 0 0 0.2 0.2 {}
@@ -95,3 +97,21 @@ C {lab_pin.sym} 440 -30 0 0 {name=l35 lab=GND}
 C {lab_pin.sym} 440 -60 0 0 {name=l36 lab=GND}
 T {8 fingers of 10 um: +10 dBm at RFIN leaves Q1 under 0.65 V} 460 -70 0 0 0.2 0.2 {}
 T {either way; off, 40 fF costs 0.2 dB of NF at ss_hot} 460 -50 0 0 0.2 0.2 {}
+
+T {Cascode base snubbers} 800 -520 0 0 0.3 0.3 {}
+T {C_cb and its ground loop ring with Q2 near 90 GHz. Each side of the lead an rsil and a MIM} 800 -490 0 0 0.2 0.2 {}
+T {damp it from a ground of their own, which the macro ties next to them.} 800 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 840 -400 0 0 {name=R_sn_left w=2e-6 l=2.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -430 0 0 {name=l37 lab=casc_base}
+C {lab_pin.sym} 840 -370 0 0 {name=l38 lab=snub_left}
+C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_sn_left model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -330 0 0 {name=l39 lab=gnd_sn}
+C {lab_pin.sym} 840 -270 0 0 {name=l40 lab=snub_left}
+C {sg13g2_pr/rsil.sym} 1040 -400 0 0 {name=R_sn_right w=2e-6 l=2.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -430 0 0 {name=l41 lab=casc_base}
+C {lab_pin.sym} 1040 -370 0 0 {name=l42 lab=snub_right}
+C {sg13g2_pr/cap_cmim.sym} 1040 -300 0 0 {name=C_sn_right model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -330 0 0 {name=l43 lab=gnd_sn}
+C {lab_pin.sym} 1040 -270 0 0 {name=l44 lab=snub_right}
+T {13 ohm and 0.3 pF each, 7 ohm and 0.6 pF together:} 800 -220 0 0 0.2 0.2 {}
+T {150 ohm at 3.5 GHz, so no cost in band} 800 -200 0 0 0.2 0.2 {}

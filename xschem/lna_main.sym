@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -110 60 -110 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -110 -60 140 {}
-L 4 60 -110 60 140 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -110 -60 200 {}
+L 4 60 -110 60 200 {}
 B 5 -82.5 -92.5 -77.5 -87.5 {name=rf_in dir=inout}
 L 4 -80 -90 -60 -90 {}
 T {rf_in} -55 -95 0 0 0.15 0.15 {}
@@ -41,5 +41,11 @@ T {mute} -55 85 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=GND dir=inout}
 L 4 -80 120 -60 120 {}
 T {GND} -55 115 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=gnd_cb dir=inout}
+L 4 -80 150 -60 150 {}
+T {gnd_cb} -55 145 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=gnd_sn dir=inout}
+L 4 -80 180 -60 180 {}
+T {gnd_sn} -55 175 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} -60 -125 0 0 0.2 0.2 {}
