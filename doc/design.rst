@@ -69,8 +69,11 @@ Cells
 Operating point
 ---------------
 
-Q1 runs at 6 mA from a one-emitter replica fed 0.33 mA by the PMOS mirror. The replica's base
-resistor is 20 times R_b, so both see the same base-current drop and the 20:1 area ratio holds.
+Q1 runs from a one-emitter replica fed 0.33 mA by the PMOS mirror. The replica's base resistor
+is 20 times R_b, so both see the same base-current drop. The replica's emitter is on ground while
+Q1's returns through Le, whose series resistance drops about 5 mV, so Q1 draws 5.73 mA at typical
+rather than 20 times the replica (5.36 to 6.08 mA over the corners, emitter current through Le,
+op study, extracted).
 M_aux is biased by a one-finger replica fed 85 uA. It draws about 1.55 mA at typical, more than 16
 times the replica, because its drain sits at cn (0.66 V) while the replica's sits at its gate
 (0.49 V). The cascode base is VCC through an hv PMOS and a 470 ohm filter, so Vce1 is VCC - Vbe2,
@@ -79,12 +82,15 @@ draws 7.8 mA, 11.7 mW at typical (op and wake, tt).
 
 The mirror is built of 5/0.5 um units (ten in the diode, 66 for the main replica, 17 for the
 auxiliary one), which the layout will place as separate devices. In the schematic each group is
-one instance with m units. The kit scales the threshold and mobility mismatch of an m-fold device
-by one over the square root of m, so one draw stands for the group's average, but its width and
-length terms (4 and 2 nm) are drawn once per instance and not averaged. The 2 nm on a 0.5 um
-length is a 0.4 % current error for the whole group instead of 0.05 %, so the mismatch samples
-are somewhat pessimistic on the auxiliary-to-main ratio. The 93 separate units had doubled the
-time of every transient bench (wake at tt, 183 s against 94 s).
+one instance with m units. The kit's hv PMOS mismatch draws a threshold shift of 4.5 mV and a
+mobility factor of 0.4 % over the square root of the gate area in um^2 times m, so one draw stands
+for the group's average there. Its width and length terms (3 nm each) are drawn once per instance
+and are not averaged. On a 0.5 um length the 3 nm is a 0.6 % current error for the whole group,
+where 66 or 17 separate units would average it to 0.07 % and 0.15 %. The two groups' draws are
+independent, so the auxiliary-to-main ratio carries about 0.85 % from the length term in our
+samples against 0.16 % with separate units, and the mismatch samples are pessimistic on that ratio.
+The 93 separate units had doubled the time of every transient bench (wake at tt, 183 s against
+94 s).
 At ss_cold the main copy has 0.45 V across it against 0.88 V on the diode, and it still copies
 within 2.6 % (0.6 % at typical, 1.1 % at ff_hot). The auxiliary copy, whose drain sits near the
 diode's, is within 1.1 %, so the auxiliary-to-main ratio moves by 0.6 % over those corners (op with
@@ -230,7 +236,22 @@ read by a NOR with enable_bar). The main replica clamps vb_main while it lasts, 
 most 28 mV over its final level (ss_cold) and is back within 2 mV 10 ns after the pulse. vb_aux
 charges more slowly through its 2 pF and reaches its final level, within 3 mV, about 35 ns after
 EN at ss_cold, without overshoot (wake, ss_cold and ff_hot, extracted, with the inner nodes
-saved). vb_casc reaches VCC through 470 ohm in 2.4 ns and needs no precharge.
+saved).
+
+vb_casc has the longest way to go. While disabled it waits at 0.65 VCC, and with C_cb, C_casc and
+the split's 9.5 pF to VCC it carries 14.6 pF, which R_casc (470 ohm) alone charged with a time
+constant of 11.5 ns at tt and 14 ns at ss_cold. At ss_cold cn followed it down, and Q1's Vce was
+0.33 V 30 ns after EN, so Q1 ran in soft saturation for about 15 ns after the gain was already
+within 1 dB. The same pulse therefore turns on M_casc_pre, an 80 um hv PMOS from VCC straight to
+vb_casc, through an inverter (precharge_bar). vb_casc is then within 6 mV of its final level when
+the pulse ends, 5.9 mV above it at ss_cold (pulse end 30 ns after the start of the EN edge),
+5.2 mV at tt and 2.9 mV at ff_hot (17 ns), and it settles down by that much through R_casc as Q2
+draws its base current (a copy of the wake deck with the cascode nodes saved, extracted). The rows vce_after_wake_hg and vce_after_wake_lg hold the least Vce of
+Q1 and Q2 from the 1 dB wake-up time to the end of the wake benches at 0.4 V. They read 0.434 V in
+high gain and 0.439 V in low gain, both at ss_cold, where Q1's DC Vce is 0.445 V and the -30 dBm
+tone swings it by a few mV (wake, wake_lg, extracted). Because vb_casc now rises early, cn
+overshoots a little at the fast corners, and the peak sg13_lv level in the wake-up is 0.96 V at
+ff_hot against 0.87 V before (wake).
 
 The same pulse leaves lna_bias on the precharge port and turns on two minimum hv NMOS in
 lna_gainsw, M_pd and M_ps, which hold both ends of the feedback channel at 0 V. When the base rises
@@ -263,8 +284,8 @@ Cascode base
 ------------
 
 Q2's bases are held at RF ground inside lna_main by C_cb, a 46 x 70 um MIM (4.8 pF, 9 ohm at
-3.5 GHz) drawn right above Q2 and reached from the middle of the two base buses by a 6 um
-TopMetal1 lead. Before it was added the only AC ground of the bases was the decoupling in lna_bias,
+3.5 GHz) drawn above Q2 and its snubbers and reached from the middle of the two base buses by a
+25 um TopMetal1 lead. Before it was added the only AC ground of the bases was the decoupling in lna_bias,
 at the far end of the route between the blocks, and an inductive cascode base is a classic source
 of negative resistance at the collector. With 0.5 nH in that feed mu fell to 0.965 at 26 GHz
 (stability, ff_cold, high gain, extracted core without C_cb). The route comes in through R_feed,
@@ -286,20 +307,38 @@ estimate, and stability_feed a 500 um route (0.5 nH, 18 ohm). mu never falls bel
 mode at any corner. Its minimum sits at 10 MHz, where the two ports are nearly lossless and mu
 exceeds 1 by about 2e-6, so no margin can be quoted there.
 
-Above 50 GHz the answer depends on inductance that extraction does not give. A study with an
-inductance in series with C_cb's ground (stability swept to 100 GHz, ff_cold, high gain, C_cb as a
-kit MIM at the leaf's vb_casc port) gave mu of 0.997 at 100 GHz with 20 pH and an oscillation near
-87 GHz with 40 pH. A 50 ohm base stopper between C_cb and the bases cured it up to about 40 pH, but
-its noise took 9.3 % of the output noise power (0.4 dB of NF at tt), so it was not kept. The
-larger C_cb changes little there. With C_cb in the extracted netlist swept to 150 GHz (stability,
-ff_cold), 40 pH in its loop gave mu of 0.995 at 72 GHz (0.996 at 76 GHz with 1.45 pF) and 80 pH
-gave 0.984 at 58 GHz (0.986 at 60 GHz). A snubber of 10 ohm and 0.3 pF from the base hub to ground
-kept mu at 1 or above up to 150 GHz with 80 pH in C_cb's loop, and changed neither S21 nor NF in
-band (ss_hot), but only while its own loop stayed near 20 pH; with 50 pH it made things worse
-(0.965 at 100 GHz). It is not drawn. The drawn C_cb loop is a 6 um lead of 4.8 um TopMetal1 and a
-70 um plate over a ground bar, which we put at 10 to 20 pH by hand. The kit's HBT model is not
-fitted this far out, so the figures above 50 GHz are a warning rather than a result, and they are
-listed in the design review.
+Above 50 GHz the answer depends on inductance that extraction does not give, so lna_core carries
+the cascode base's ground loops as inductors. C_cb's bottom plate is a net of its own (gnd_cb),
+brought out on two Metal5 tabs at the end of the plate where the lead from the base hub arrives,
+so that the macro grounds it right beside the lead. Before, its return ran through about 60 um of
+Metal1 round the HBT rings to the leaf's one GND port, about 35 pH by hand on top of the lead. The
+lead is now 25 um long, because the snubbers below sit between Q2 and C_cb, and we put the lead,
+plate and tabs at 20 pH by hand and simulate 40 pH (cb_loop).
+
+A short ground alone does not hold. With C_cb's loop as the only inductance, mu fell under 1
+between 85 and 150 GHz for any loop from 5 pH up (0.9988 at 150 GHz with 5 pH, 0.967 at 122 GHz
+with 10 pH at ff_hot, 0.9895 at 86 GHz with 20 pH at tt; stability_150 on a copy of the core with
+no damper, five corners). A resistor in series with C_cb's ground damped it (12 ohm held mu at 1
+with 20 pH at every corner), but its noise cost 0.11 dB of NF at ss_hot (noise, copy of the core).
+A snubber across the loop costs nothing in band, because its capacitor is 150 ohm at 3.5 GHz
+against C_cb's 9 ohm. We drew two, one on each side of the lead just above Q2's ground bar: an
+rsil of about 13 ohm from the lead, through a via stack, to the bottom plate of a 0.3 pF MIM
+(14 um square), whose top plate rises to a TopMetal2 strap across both. The strap is the snubbers'
+own ground (gnd_sn) and is tied to the macro's ground right there. Their loop is about 10 pH each
+by hand, 5 pH for the pair, and the core carries 10 pH (snub_loop).
+
+The snubbers' own loop is the sensitive part. With ideal snubber elements of 7 ohm and 0.6 pF in a
+copy of the core, mu held at 1 at the five corners for C_cb loops of 20 to 60 pH while the
+snubbers' loop stayed at 10 pH, and fell to 0.9993 at 15 pH and to 0.994 at 30 pH (ff_cold, near
+100 GHz). A 50 ohm base stopper between C_cb and the bases, tried earlier, cured the loop up to
+about 40 pH but took 9.3 % of the output noise power (0.4 dB of NF at tt).
+
+The bench stability_150 sweeps 15 MHz to 150 GHz at 100 points a decade in both modes with both
+loops in the core, and its rows hold mu at 1. Above 10 GHz the least mu is 1.0002 at 111 GHz at
+ff_cold and 1.0008 to 1.0012 at the other corners (stability_150, extracted). In band the
+snubbers changed S21 by +0.02 dB and NF by -0.001 dB (sparam, noise, ss_hot, copy of the core with
+ideal snubber elements). The kit's HBT model is not fitted this far out, so these figures guard a
+margin rather than prove one.
 
 Input mute
 ----------
@@ -356,10 +395,18 @@ base-emitter voltage at 1.0 V, every sg13_lv terminal at 1.2 V and the RF path's
 and the wake-up at 200 ns. The bench also prints the drift of vb_casc and the base over the burst,
 because a transmit slot lasts milliseconds and a slow node that charged during the burst would
 keep moving. Over the 50 ns vb_casc moves 0.004 mV or less at four corners and 1.8 mV at ss_hot,
-where Q1 still conducts a little on the peaks (off_cw, extracted). On vb_casc's 14.6 pF that is
-about 0.5 uA into the divider's 0.74 Mohm, so over a long slot vb_casc could sink by about 0.4 V and Q2's Vce rise toward
-VCC, 1.35 V at that corner, still under 1.6 V. The base moves 13 to 29 mV, its rectified swing on
-the 1 kohm feed from a held vb_main, which settles in nanoseconds.
+where Q1 still conducts a little on the peaks (off_cw, extracted). The base moves 13 to 29 mV, its
+rectified swing on the 1 kohm feed from a held vb_main, which settles in nanoseconds.
+
+vb_casc's end value in a slot of milliseconds was found by holding it. In a copy of the off_cw
+deck an ideal source behind a switch held vb_casc through the burst at ss_hot. The current that
+the source sank, averaged over the last 30 ns of the burst, was 106 nA at 0.65 V, 5 nA at 0.72 V
+and -104 nA at 0.80 V, so vb_casc settles at 0.724 V, against 0.88 V without the burst. The same
+line puts the drain at the undisturbed level near 0.2 uA, and with the divider's 0.74 Mohm and
+14.6 pF the node gets to its end value with a time constant near 11 us. Held at 0.724 V through the burst, Q2's peak Vce is 1.27 V
+(1.6 V allowed). Released 2 ns before EN, the amplifier wakes in 22.5 ns, to 14.1 dB
+(off_cw copy with the hold, ss_hot, extracted), because the precharge switch lifts vb_casc from
+wherever it waits.
 
 M_mute protects only once VCC is up. With VCC at 0 its gate is at 0 and the input is unprotected,
 so RFIN must see no transmitter power until VCC has reached 1.35 V. make cw-limits gives the largest

@@ -423,10 +423,9 @@ the kit's models.
        The suggested base stopper cost 0.4 dB of NF with 50 ohm, so C_cb stays directly on the
        bases with the shortest lead we could draw (10 to 20 pH by hand). The 4.8 pF C_cb behaves
        alike (0.995 at 72 GHz with 40 pH). A 10 ohm, 0.3 pF snubber at the base hub held mu at 1
-       to 150 GHz with 80 pH at no cost in band, but only with its own loop near 20 pH, and is not
-       drawn. Open above 50 GHz.
-     - stability to 50 GHz at every corner (run). Above 50 GHz only the study (design description,
-       Cascode base). Not covered by a row.
+       to 150 GHz with 80 pH at no cost in band, but only with its own loop near 20 pH. Closed by
+       DR-44: C_cb's own ground, two drawn snubbers and the loops in the core.
+     - stability to 50 GHz and stability_150 to 150 GHz at every corner (run).
    * - DR-39
      - With VCC at 0 M_mute's gate is at 0, and +10 dBm drives Q1's base-emitter junction to its
        1.0 V reverse rating.
@@ -442,8 +441,8 @@ the kit's models.
        the peaks.
        That is about 0.5 uA into the divider's 0.74 Mohm, which over a long slot could pull vb_casc
        down by about 0.4 V. Q2's Vce then rises toward VCC, which is 1.35 V at that corner, under
-       1.6 V. A long-burst run was not made.
-     - off_cw, figures casc_drift_mv and base_drift_mv (run).
+       1.6 V. Superseded by DR-48: held at its end value, vb_casc settles at 0.724 V at ss_hot.
+     - off_cw, figures casc_drift_mv and base_drift_mv (run); the hold study of DR-48 (run once).
    * - DR-41
      - C_cb to GND upset the vb_casc capacitor ratio that lets vb_casc follow a VCC ramp.
      - minor
@@ -463,3 +462,81 @@ the kit's models.
 The reviewer found sound: ss_hot as the worst corner for the mute, M_mute's off capacitance (61 to
 73 fF for 160 um), its off-state loss (about 0.1 dB of NF), its gate's turn-off well inside the
 wake-up budget, the unchanged disabled current, and R_feed's damping of the route (Q near 0.2).
+
+Review of the landed core
+-------------------------
+
+The landed amplifier (extracted core leaves, lna_bias as a schematic) was reviewed by running it as a
+new user would and then at cases its benches did not cover: ratings at corners they were not run
+at, long transmit slots, the ground loop of C_cb, the wake-up of the cascode base, the coils' DC
+resistance and the model off its grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-43
+     - The datasheet's input ratings came from tt and ss_hot (two tones) or tt, ss_hot and ff_cold
+       (CW) and from peak Vce alone. Two tones at the rated -19.6 dBm give 1.76 V of Vce at ff_cold,
+       and the disabled 5.0 GHz rating reversed Q1's base-emitter junction by 1.07 V after 20 ns and
+       further in a longer burst.
+     - serious
+     - Every rating is now the lowest over the five corners and is set by whichever limit comes
+       first (peak Vce 1.6 V, Q1's reverse Vbe 1.0 V, sg13_lv 1.2 V, the RF path's hv NMOS 3.3 V);
+       the datasheet names it. RATINGS_FIX
+     - RATINGS_RUN
+   * - DR-44
+     - C_cb's bottom plate reached the leaf's one GND port through about 60 um of Metal1, about
+       35 pH on top of its lead, and 20 to 80 pH in that loop gave mu of 0.996 to 0.988 between 74
+       and 117 GHz.
+     - serious
+     - C_cb's plate is a net of its own (gnd_cb) on tabs beside the lead, grounded by the macro there.
+       That alone failed from 5 pH up, and a series resistor cost 0.11 dB of NF, so two rsil/MIM
+       snubbers (7 ohm, 0.6 pF together) sit at the base hub with their own ground (gnd_sn). The
+       core carries 40 pH for C_cb's loop and 10 pH for the snubbers', twice the hand estimates.
+     - stability_150 rows (15 MHz to 150 GHz, both modes, every corner, extracted): least mu above
+       10 GHz 1.0002 at ff_cold. The 50 GHz rows are unchanged and met.
+   * - DR-45
+     - vb_casc, at 0.65 VCC while disabled and on 14.6 pF, charged through 470 ohm with an 11.5 to
+       14 ns time constant, and at ss_cold Q1's Vce was 0.33 V 30 ns after EN, after the gain was
+       already within 1 dB.
+     - serious
+     - An 80 um hv PMOS lifts vb_casc to VCC for the length of the precharge pulse; the split that
+       holds the VCC ramp is kept. vb_casc is within 6 mV of its final level when the pulse ends.
+     - rows vce_after_wake_hg and vce_after_wake_lg (least Vce of Q1 and Q2 from the 1 dB time to
+       the end of wake and wake_lg, at least 0.4 V): 0.434 and 0.439 V at ss_cold. powerup and
+       lv_peak_wake still met (1.33 V, 0.96 V).
+   * - DR-46
+     - The coil model put all of a coil's 3.5 GHz loss into a series resistor, so Le's 0.79 ohm
+       set Q1 at 5.73 mA at tt, and a real coil with little DC resistance would run it near 6.3 mA.
+     - moderate
+     - COIL_FIX
+     - COIL_RUN
+   * - DR-47
+     - The model clamped the carrier to its 3.0 to 4.0 GHz grid, so at 2.6 and 5.0 GHz it was up to
+       7 dB too high without a warning, and with EN low and LG undriven its outputs were NaN.
+     - moderate
+     - MODEL_FIX
+     - MODEL_RUN
+   * - DR-48
+     - Text that the runs did not show: the kit's hv PMOS width and length mismatch (3 nm each, not
+       4 and 2 nm), vb_casc reaching VCC in 2.4 ns, Q1 at 6.0 mA, and DR-40's 0.4 V estimate for a
+       long transmit slot.
+     - minor
+     - Corrected in the design description (Operating point, Bias, wake-up and turn-off, Input mute).
+       vb_casc held at its end value settles at 0.724 V at ss_hot (the hold method), where Q2's peak
+       Vce is 1.27 V, and the amplifier wakes from there in 22.5 ns.
+     - op study of Q1's emitter current (five corners), the hold study on a copy of off_cw (ss_hot),
+       both run once.
+   * - DR-49
+     - The datasheet gave no output match or reverse isolation. A receiver designer places the
+       filter behind the amplifier on S22, which is near -3 dB in low gain.
+     - moderate
+     - S22_FIX
+     - S22_RUN
+

@@ -355,3 +355,43 @@ was tried first. With the auxiliary mirror at 15 to 19 units instead of 17, IIP3
 and the gain fell by the same amount (iip3_hg in copies of the netlist, ss_cold and ss_hot). That
 is too little to matter, so the mirror stayed at 17 units. M_aux earns only about 1 dB of the IIP3
 today, and raising its share needs the second-harmonic termination at the emitter, not more bias.
+
+Cascode base slow at wake-up
+----------------------------
+
+vb_casc waits at 0.65 VCC while disabled and carries 14.6 pF once C_cb grew and the decoupling was
+split to VCC. Through R_casc alone it settled with an 11.5 ns time constant at tt and 14 ns at
+ss_cold, and at ss_cold cn followed it down until Q1's Vce was 0.33 V 30 ns after EN, after the
+gain was already within 1 dB (copy of the wake deck with the cascode nodes saved, extracted). The
+fix was a wide hv PMOS from VCC to vb_casc, on for the precharge pulse. With 40 um vb_casc was still
+20 to 30 mV short when the pulse ended at ff_hot, so it is 80 um, with an 8/4 um inverter to drive
+it. The least Vce after the 1 dB time is now 0.434 V (wake, ss_cold).
+
+Q2 unstable near 100 GHz with a short ground for C_cb
+-----------------------------------------------------
+
+With C_cb on a ground of its own beside its lead and the loop in the core, mu fell under 1 between
+85 and 150 GHz for any loop inductance from 5 pH up, 0.9895 at 86 GHz with 20 pH at tt (stability_150
+on a copy of the core, five corners). No ground we could draw is that short, so the loop needs
+damping.
+
+The first damper was a resistor in series with C_cb's ground. 8 ohm left mu at 0.9995 at ff_cold
+with 20 pH, 12 ohm held it at 1, but the resistor's noise cost 0.08 and 0.11 dB of NF at ss_hot
+(noise, copy of the core), past the margin NF had. The second was a snubber from the base hub to a
+ground of its own, with ideal elements in a copy of the core. 7 ohm and 0.6 pF held mu at 1 at
+every corner for C_cb loops of 20 to 60 pH as long as the snubber's own loop stayed at 10 pH, and
+cost nothing in band. We drew it as two halves, an rsil and a 0.3 pF MIM on each side of the lead,
+which halves the loop that matters. The drawn pair passes stability_150 at every corner, with the
+least mu above 10 GHz at 1.0002 (ff_cold).
+
+Margins after the cascode base's ground loops
+---------------------------------------------
+
+With 40 pH in C_cb's loop the base's reactance at 3.5 GHz fell a little and the high-gain gain rose
+by about 0.02 dB, which moved the other binding rows by hundredths of a dB: high-gain S11 to
+-7.98 dB and low-gain S11 to -8.30 dB at Lc 1.97 nH, against -7.99 and -8.31 dB before. A grid of
+60 coil settings (Lg 2.99 to 3.01 nH, Lc 1.965 to 1.985 nH, Le 0.361 to 0.364 nH, sparam at the five
+corners) found none that kept every earlier figure at once; the closest missed by 0.008 dB. We took
+Lc 1.98 nH, which holds S21, NF and both S11 rows at or past their earlier figures and raises the
+low end of the gain step from 10.57 to 10.64 dB. The high end rose from 13.18 to 13.21 dB at
+ff_cold and the high-gain IIP3 at ss_cold fell from +0.60 to +0.58 dBm (sparam, iip3_hg, extracted).

@@ -129,7 +129,7 @@ C {lab_pin.sym} 470 -720 0 0 {name=l62 lab=pmos_gate}
 C {lab_pin.sym} 510 -690 0 0 {name=l63 lab=vb_main}
 C {lab_pin.sym} 510 -720 0 0 {name=l64 lab=VCC}
 T {66 units: 0.33 mA, so Q1} 660 -750 0 0 0.2 0.2 {}
-T {runs at 6.0 mA at tt} 660 -730 0 0 0.2 0.2 {}
+T {runs at 5.7 mA at tt} 660 -730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -90 -580 0 0 {name=M_paux l=0.5u w=5u ng=1 m=17 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -70 -610 0 0 {name=l65 lab=VCC}
 C {lab_pin.sym} -110 -580 0 0 {name=l66 lab=pmos_gate}
@@ -137,9 +137,9 @@ C {lab_pin.sym} -70 -550 0 0 {name=l67 lab=vb_aux}
 C {lab_pin.sym} -70 -580 0 0 {name=l68 lab=VCC}
 T {17 units: 85 uA, M_aux at} 80 -610 0 0 0.2 0.2 {}
 T {1.55 mA at tt} 80 -590 0 0 0.2 0.2 {}
-T {Each group is one instance with m units. The kit scales Vt and mobility} -150 -520 0 0 0.2 0.2 {}
-T {mismatch by 1/sqrt(m), so one draw stands for the group's average, at a} -150 -500 0 0 0.2 0.2 {}
-T {half the transient time of 93 separate units.} -150 -480 0 0 0.2 0.2 {}
+T {Each group is one instance with m units, at half the transient time of 93 separate units. The kit} -150 -520 0 0 0.2 0.2 {}
+T {scales Vt and mobility mismatch with 1/sqrt(m), but draws its 3 nm width and length terms once per} -150 -500 0 0 0.2 0.2 {}
+T {instance, so the samples overstate the aux-to-main ratio error (0.85 % against 0.16 %).} -150 -480 0 0 0.2 0.2 {}
 
 T {Main replica} 1100 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1160 -1000 0 0 {name=Q_rep model=npn13G2 spiceprefix=X Nx=1}

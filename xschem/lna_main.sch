@@ -48,7 +48,7 @@ C {lab_pin.sym} 220 -430 0 0 {name=l11 lab=cn}
 C {lab_pin.sym} 180 -400 0 0 {name=l12 lab=base}
 C {lab_pin.sym} 220 -370 0 0 {name=l13 lab=emit}
 C {lab_pin.sym} 220 -400 0 0 {name=l14 lab=GND}
-T {20 emitters at 6 mA: rb + re near 8 ohm} 0 -340 0 0 0.2 0.2 {}
+T {20 emitters at 5.7 mA: rb + re near 8 ohm} 0 -340 0 0 0.2 0.2 {}
 
 T {Cascode} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 40 -200 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=10}
