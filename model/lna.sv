@@ -214,7 +214,8 @@ module lna #(
   real  wake, woke_at;
   bit   warned_supply, warned_mode, warned_band;
 
-  assign unknown = $isunknown({en, lg});
+  // The transistors ignore LG while disabled, so an undriven LG with EN low is not an error.
+  assign unknown = $isunknown(en) || (en === 1'b1 && $isunknown(lg));
   assign on = !unknown && en && vcc >= VCC_PRESENT && iref >= IREF_PRESENT;
 
   always begin

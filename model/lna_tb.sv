@@ -15,15 +15,20 @@ module lna_tb;
   localparam int  SLOT_SAMPLES = 1000;
 
   real  vcc, iref, rf_freq, rf_in_re, rf_in_im, rf_out_re, rf_out_im, idd;
-  logic en, lg, active, probe;
+  logic en, lg, lg_released, active, probe;
+  wire  lg_pin;
   int   failures;
   real  out_re [TONE_SAMPLES], out_im [TONE_SAMPLES], envelope [WAKE_SAMPLES];
   bit   inputs_known;
   real  supply;
   string envelope_prefix;
 
+  // The pin floats through lg_released because a variable ever assigned z becomes a tristate
+  // net in Verilator, which broke the later LG steps there
+  assign lg_pin = lg_released ? 1'bz : lg;
+
   lna dut (
-    .vcc, .iref, .en, .lg, .rf_freq, .rf_in_re, .rf_in_im,
+    .vcc, .iref, .en, .lg(lg_pin), .rf_freq, .rf_in_re, .rf_in_im,
     .rf_out_re, .rf_out_im, .idd, .active
   );
 
@@ -198,6 +203,7 @@ module lna_tb;
     iref = 0.0;
     en = 0;
     lg = 0;
+    lg_released = 0;
     rf_freq = CARRIER;
     rf_in_re = 0.0;
     rf_in_im = 0.0;
@@ -277,18 +283,34 @@ module lna_tb;
     gain_at(CARRIER, gain);
     check(gain > gain_hg - 0.01 && gain < gain_hg + 0.01, "awake again after the reference returns");
 
-    // unknown EN is flagged, not hidden; a two-state simulator (Verilator) cannot drive it
+    // LG undriven or unknown is ignored while EN is low, like the transistors do; unknown EN, or
+    // unknown LG with EN high, is flagged and not hidden. A two-state simulator (Verilator)
+    // cannot drive either.
     probe = 1'bx;
     if ($isunknown(probe)) begin
+      en = 0;
+      rf_in_re = SMALL;
+      lg_released = 1;
+      #1;
+      check(lg_pin === 1'bz, "LG released");
+      check(active === 0 && magnitude() == 0.0 && idd == 0.0, "off and finite with EN low and LG at z");
+      lg_released = 0;
+      lg = 1'bx;
+      #1;
+      check(active === 0 && magnitude() == 0.0 && idd == 0.0, "off and finite with EN low and LG at x");
       inputs_known = 0;
+      en = 1;
+      #1;
+      check($isunknown(active) && rf_out_re != rf_out_re, "unknown LG with EN high gives unknown outputs");
       en = 1'bx;
+      lg = 0;
       #1;
       check($isunknown(active) && rf_out_re != rf_out_re, "unknown EN gives unknown outputs");
       en = 0;
       #1;
       inputs_known = 1;
     end else begin
-      $display("note: two-state simulator, unknown EN not tried");
+      $display("note: two-state simulator, unknown EN and LG not tried");
     end
 
     // low-gain wake-up, then high gain in the second slot of an EN pattern
