@@ -90,7 +90,8 @@ crossings: netlists layouts
 mismatch-corners: netlists layouts
 	python3 analysis/mismatch_corners.py
 
-# the model's testbench in Icarus and Verilator with the committed parameters of each corner
+# the model's testbench in Icarus and Verilator with the committed parameters of each corner, then
+# a carrier off the grid with EN low and high, where the run must stop on the model's own error
 model-test:
 	@mkdir -p build/model_test
 	iverilog -g2012 -o build/model_test/lna_tb.vvp model/lna.sv model/lna_tb.sv
@@ -99,18 +100,30 @@ model-test:
 	@for corner in $(CORNERS); do \
 	  case $$corner in ss_*) vcc=1.35;; ff_*) vcc=1.65;; *) vcc=1.5;; esac; \
 	  for sim in "vvp -n build/model_test/lna_tb.vvp" build/model_test/obj_dir/lna_tb; do \
-	    $$sim +lna_params=model/params/$$corner.params +vcc=$$vcc > build/model_test/$$corner.log 2>&1 \
-	      && grep -q '^checks_failed = 0$$' build/model_test/$$corner.log \
-	      || { cat build/model_test/$$corner.log; echo "model testbench failed: $$sim at $$corner"; exit 1; }; \
+	    log=build/model_test/$$corner.log; \
+	    $$sim +lna_params=model/params/$$corner.params +vcc=$$vcc > $$log 2>&1 \
+	      && grep -q '^checks_failed = 0$$' $$log \
+	      || { cat $$log; echo "model testbench failed: $$sim at $$corner"; exit 1; }; \
 	    echo "model testbench passed: $${sim##* } at $$corner"; \
+	    for outside in before after; do \
+	      log=build/model_test/$$corner.outside_$$outside.log; \
+	      if $$sim +lna_params=model/params/$$corner.params +vcc=$$vcc +outside=$$outside > $$log 2>&1; then \
+	        cat $$log; echo "model testbench failed: $$sim at $$corner ran on with the carrier off the grid"; exit 1; \
+	      fi; \
+	      grep -q 'lna: carrier .* outside the characterised' $$log && ! grep -q '^FAIL' $$log \
+	        || { cat $$log; echo "model testbench failed: $$sim at $$corner stopped, but not on the model's error"; exit 1; }; \
+	    done; \
+	    echo "model stopped on a carrier off the grid, EN low and high: $${sim##* } at $$corner"; \
 	  done; \
 	done
 
 # the committed model parameters, one file a corner, written by model/characterise.py
 # A missed model row still leaves parameters worth committing, so the copy does not wait on the
-# rows' verdict; a corner without its file stops it.
+# rows' verdict; a corner without its file stops it. On a shared machine keep MODEL_PARAMS_JOBS
+# times LNA_MODEL_JOBS (ngspice runs within a corner) to the runs you may have.
+MODEL_PARAMS_JOBS ?= 5
 model-params: netlists layouts
-	-signoff sim signoff/lna.toml model_dynamics --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 \
+	-signoff sim signoff/lna.toml model_dynamics --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(MODEL_PARAMS_JOBS) \
 	  --out build/model_params
 	@for corner in $(CORNERS); do \
 	  cp build/model_params/spec/model_dynamics/$$corner/full.params model/params/$$corner.params || exit 1; \

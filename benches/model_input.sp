@@ -28,7 +28,7 @@ V2 base_port 0 dc 0 ac 0 portnum 2 z0 50
 V3 coll_port 0 dc 0 ac 0 portnum 3 z0 50
 
 .control
-sp lin 21 3e9 4e9
+sp lin 181 1e9 10e9
 set wr_vecnames
 set wr_singlescale
 set numdgt=12

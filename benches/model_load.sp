@@ -10,7 +10,7 @@ V1 coll_port 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-sp lin 21 3e9 4e9
+sp lin 181 1e9 10e9
 set wr_vecnames
 set wr_singlescale
 set numdgt=12

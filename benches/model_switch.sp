@@ -13,11 +13,11 @@ V2 b_port 0 dc 0 ac 0 portnum 2 z0 50
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-sp lin 21 3e9 4e9
+sp lin 181 1e9 10e9
 wrdata switch_hg.txt s_1_1 s_1_2 s_2_1 s_2_2
 alterparam lg_on=1
 reset
-sp lin 21 3e9 4e9
+sp lin 181 1e9 10e9
 wrdata switch_lg.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

@@ -19,9 +19,13 @@ from meas.wrdata import MeasError, Table, uniform_step
 
 ROOT = Path(__file__).resolve().parent.parent
 Z0 = 50.0
-FREQS = np.linspace(3.0e9, 4.0e9, 21)
+FREQS = np.linspace(1.0e9, 10.0e9, 181)
+LNA_FREQS = np.linspace(3.0e9, 4.0e9, 21)
 CARRIER = 10
 BAND = slice(6, 17)
+WIDE_DECK = "benches/curves_s21_wide.sp"
+WIDE_FREQS = np.linspace(1.0e9, 10.0e9, 91)
+WIDE_CHECKS = {"2p6": 2.6e9, "5p0": 5.0e9}
 WAKE_FINAL = (300e-9, 400e-9)
 TONES = (3.49e9, 3.51e9)
 TONE_WINDOW = (50e-9, 100e-9)
@@ -134,10 +138,36 @@ def transistor_s21(folder):
     s21 = {}
     for mode in ("hg", "lg"):
         data = np.loadtxt(run / f"lna_{mode}.txt", skiprows=1, ndmin=2)
-        if data.shape != (len(FREQS), 5) or not np.allclose(data[:, 0], FREQS):
-            raise Failed(f"lna_{mode}.txt: not S21 and S11 on the model's grid")
+        if data.shape != (len(LNA_FREQS), 5) or not np.allclose(data[:, 0], LNA_FREQS):
+            raise Failed(f"lna_{mode}.txt: not S21 and S11 from 3 to 4 GHz")
         s21[mode] = 20 * np.log10(np.abs(data[:, 1] + 1j * data[:, 2]))
     return s21
+
+
+# gain from 1 to 10 GHz
+
+def read_sweep(path):
+    """High- and low-gain S21 in dB from a file of a title line and rows of frequency, high, low."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise Failed(f"{path}: {error}") from None
+    if data.shape != (len(WIDE_FREQS), 3) or not np.allclose(data[:, 0], WIDE_FREQS, rtol=0, atol=1e3):
+        raise Failed(f"{path}: not S21 from 1 to 10 GHz in 100 MHz steps")
+    if not np.isfinite(data).all():
+        raise Failed(f"{path}: S21 is not finite")
+    return {"hg": data[:, 1], "lg": data[:, 2]}
+
+
+def sweep_errors(model, lna):
+    """Absolute dB differences at the check frequencies and the largest over the sweep, each mode."""
+    errors = {}
+    for mode in ("hg", "lg"):
+        difference = np.abs(model[mode] - lna[mode])
+        for label, freq in WIDE_CHECKS.items():
+            errors[f"{mode}_{label}"] = float(difference[np.argmin(np.abs(WIDE_FREQS - freq))])
+        errors[f"{mode}_wide"] = float(difference.max())
+    return errors
 
 
 # distortion and wake-up parameters from the whole amplifier's transient benches
@@ -328,7 +358,7 @@ def write_params(path, params, kind):
     path.write_text("\n".join(lines) + "\n")
 
 
-def icarus(folder, params_file, envelope=""):
+def icarus(folder, params_file, envelope="", sweep=""):
     build = folder / "lna_tb.vvp"
     compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model/lna.sv"),
                                str(ROOT / "model/lna_tb.sv")], capture_output=True, text=True)
@@ -337,6 +367,8 @@ def icarus(folder, params_file, envelope=""):
     args = ["vvp", "-n", str(build), f"+lna_params={params_file}", f"+vcc={os.environ['SIGNOFF_VDD']}"]
     if envelope:
         args.append(f"+envelope={envelope}")
+    if sweep:
+        args.append(f"+sweep={sweep}")
     result = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "icarus.log").write_text(log)
@@ -350,12 +382,23 @@ def icarus(folder, params_file, envelope=""):
 def gain(folder):
     params = block_parameters(folder)
     write_params(folder / "gain.params", params, "gain")
-    log = icarus(folder, folder / "gain.params")
+    log = icarus(folder, folder / "gain.params", sweep=folder / "sweep.txt")
     s21 = transistor_s21(folder)
+    run, _ = simulate("s21_wide", WIDE_DECK, folder)
+    model_wide, lna_wide = read_sweep(folder / "sweep.txt"), read_sweep(run / "s21_wide.txt")
+    wide = sweep_errors(model_wide, lna_wide)
 
     model = {name: figure(log, name, "the model's testbench")
              for name in ("gain_hg_db", "gain_lg_db", "s21_hg_min_db", "gain_step_min_db", "gain_step_max_db")}
     lna_step = s21["hg"][BAND] - s21["lg"][BAND]
+    checks = {}
+    for mode in ("hg", "lg"):
+        for label, freq in WIDE_CHECKS.items():
+            point = np.argmin(np.abs(WIDE_FREQS - freq))
+            checks[f"model_gain_{mode}_{label}_db"] = model_wide[mode][point]
+            checks[f"lna_gain_{mode}_{label}_db"] = lna_wide[mode][point]
+            checks[f"check_gain_{mode}_{label}_error_db"] = wide[f"{mode}_{label}"]
+        checks[f"wide_{mode}_error_db"] = wide[f"{mode}_wide"]
     return {
         "gain_error_db": abs(model["gain_hg_db"] - s21["hg"][CARRIER]),
         "gain_lg_error_db": abs(model["gain_lg_db"] - s21["lg"][CARRIER]),
@@ -369,6 +412,7 @@ def gain(folder):
         "model_step_max_db": model["gain_step_max_db"],
         "lna_step_min_db": lna_step.min(),
         "lna_step_max_db": lna_step.max(),
+        **checks,
     }
 
 

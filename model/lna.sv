@@ -4,8 +4,9 @@
 // are complex envelopes (peak volts) about the carrier rf_freq: rf_in is the wave incident from a
 // 50 ohm source at RFIN and rf_out the wave into a 50 ohm load at RFOUT, so rf_out = S21 rf_in for
 // small signals. S21 is composed at the carrier from the block parameters of a characterisation
-// run (input stage, tank and tap, gain switch), a cubic term gives each mode's IIP3, and a delay,
-// a rise, an overshoot and a settling after EN give the wake-up.
+// run (input stage, tank and tap, gain switch) on a grid from 1 to 10 GHz, a cubic term gives each
+// mode's IIP3, and a delay, a rise, an overshoot and a settling after EN give the wake-up. A
+// carrier off the grid stops the simulation, and LG counts only while EN is high.
 module lna #(
   parameter PARAMS = "model/params/tt.params"
 ) (
@@ -22,7 +23,7 @@ module lna #(
   output logic active
 );
 
-  localparam int  FREQS = 21;
+  localparam int  FREQS = 181;
   localparam real Z0 = 50.0;
   localparam real VCC_PRESENT = 1.0;
   localparam real IREF_PRESENT = 25e-6;
@@ -169,8 +170,24 @@ module lna #(
       $fatal(1, "lna: %s holds %0d values, not a whole parameter set", path, seen);
     if (!dynamics_known)
       $warning("lna: %s has the gain only; no distortion and an immediate wake-up", path);
+
+    // a carrier given at time 0 or in its declaration can come before the parameters; 0 Hz is unset
+    if (rf_freq != 0.0 && !on_grid(rf_freq)) off_grid();
     ready = 1;
   end
+
+  function automatic real f_stop();
+    return f_start + (FREQS - 1) * f_step;
+  endfunction
+
+  // a millionth of a step of slack, so that the grid's own end points pass
+  function automatic bit on_grid(input real freq);
+    return freq >= f_start - 1e-6 * f_step && freq <= f_stop() + 1e-6 * f_step;
+  endfunction
+
+  function automatic void off_grid();
+    $fatal(1, "lna: carrier %g Hz outside the characterised %g to %g Hz", rf_freq, f_start, f_stop());
+  endfunction
 
   // S21 at the carrier: Kirchhoff at base and coll with the gain switch across them,
   // the tank and tap at coll, and the tap's transfer to RFOUT
@@ -180,9 +197,10 @@ module lna #(
     complex_t base_node, coll_node, forward, reverse, v_coll;
 
     position = (freq - f_start) / f_step;
-    k = position < 0 ? 0 : position > FREQS - 2 ? FREQS - 2 : $rtoi(position);
+    position = position < 0 ? 0 : position > FREQS - 1 ? FREQS - 1 : position;
+    k = $rtoi(position);
+    k = k > FREQS - 2 ? FREQS - 2 : k;
     t = position - k;
-    t = t < 0 ? 0 : t > 1 ? 1 : t;
 
     base_node = cadd(lerp(y_bb[k], y_bb[k + 1], t), lerp(sw_bb[mode][k], sw_bb[mode][k + 1], t));
     coll_node = cadd(cadd(lerp(y_cc[k], y_cc[k + 1], t), lerp(sw_cc[mode][k], sw_cc[mode][k + 1], t)),
@@ -212,7 +230,7 @@ module lna #(
   // enable, supply and reference
   logic on, unknown;
   real  wake, woke_at;
-  bit   warned_supply, warned_mode, warned_band;
+  bit   warned_supply, warned_mode;
 
   // The transistors ignore LG while disabled, so an undriven LG with EN low is not an error.
   assign unknown = $isunknown(en) || (en === 1'b1 && $isunknown(lg));
@@ -244,11 +262,9 @@ module lna #(
     warned_supply = 1;
   end
 
-  always @(rf_freq) if (on && !warned_band && (rf_freq < f_start || rf_freq > f_start + (FREQS - 1) * f_step)) begin
-    $warning("lna: carrier %g Hz outside the characterised %g to %g Hz; edge values used",
-             rf_freq, f_start, f_start + (FREQS - 1) * f_step);
-    warned_band = 1;
-  end
+  // Carrier off the grid, enabled or not. 0 Hz is no carrier, which stops the model only when
+  // enabled, since Verilator runs this block once at time 0 with the carrier still unset.
+  always @(rf_freq) if (ready && rf_freq != 0.0 && !on_grid(rf_freq)) off_grid();
 
   // output wave: linear gain, cubic compression up to its peak, wake-up factor
   always @* begin
@@ -266,6 +282,8 @@ module lna #(
       idd = 0.0;
       active = 0;
     end else begin
+      // also a carrier never set
+      if (!on_grid(rf_freq)) off_grid();
       gain = s21(rf_freq, lg);
 
       // c = 1 / (2 Z0 P_IIP3) in 1/V^2 of incident wave, so two tones of A volts give IM3 of c A^3

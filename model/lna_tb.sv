@@ -2,6 +2,8 @@
 
 // Self-checking testbench of the LNA model: sequences of EN, LG, supply and reference, then the
 // figures that the characterisation compares with the transistors, printed as "name = value".
+// +outside=before or +outside=after sets a carrier off the grid with EN low or high instead, and
+// passes only by the model stopping the run.
 module lna_tb;
 
   localparam real Z0 = 50.0;
@@ -13,15 +15,19 @@ module lna_tb;
   localparam real WAKE_STEP = 100.0;
   localparam int  WAKE_SAMPLES = 4000;
   localparam int  SLOT_SAMPLES = 1000;
+  localparam real SWEEP_START = 1e9;
+  localparam real SWEEP_STEP = 0.1e9;
+  localparam int  SWEEP_POINTS = 91;
 
   real  vcc, iref, rf_freq, rf_in_re, rf_in_im, rf_out_re, rf_out_im, idd;
   logic en, lg, lg_released, active, probe;
   wire  lg_pin;
   int   failures;
   real  out_re [TONE_SAMPLES], out_im [TONE_SAMPLES], envelope [WAKE_SAMPLES];
+  real  sweep_hg [SWEEP_POINTS], sweep_lg [SWEEP_POINTS];
   bit   inputs_known;
   real  supply;
-  string envelope_prefix;
+  string envelope_prefix, sweep_path, outside;
 
   // The pin floats through lg_released because a variable ever assigned z becomes a tristate
   // net in Verilator, which broke the later LG steps there
@@ -173,6 +179,48 @@ module lna_tb;
     $display("im3_%s_upper_dbm = %.6f", level, dbm(upper_im3));
   endtask
 
+  // settled gain in both modes from 1 to 10 GHz, 100 MHz apart, written under +sweep=PATH;
+  // 3.5 GHz is point 25, which must repeat the gains taken there before
+  task automatic wide_sweep(input real gain_hg, input real gain_lg);
+    int  file;
+    real gain;
+
+    // an array element as the output argument crashes Icarus, so each gain goes through gain
+    for (int k = 0; k < SWEEP_POINTS; k++) begin
+      lg = 0;
+      gain_at(SWEEP_START + k * SWEEP_STEP, gain);
+      sweep_hg[k] = gain;
+      lg = 1;
+      gain_at(SWEEP_START + k * SWEEP_STEP, gain);
+      sweep_lg[k] = gain;
+    end
+    lg = 0;
+    check(sweep_hg[25] == gain_hg && sweep_lg[25] == gain_lg, "sweep repeats the gains at 3.5 GHz");
+    if (sweep_path.len() == 0) return;
+    file = $fopen(sweep_path, "w");
+    $fdisplay(file, "frequency gain_hg_db gain_lg_db");
+    for (int k = 0; k < SWEEP_POINTS; k++)
+      $fdisplay(file, "%.6e %.6f %.6f", SWEEP_START + k * SWEEP_STEP, sweep_hg[k], sweep_lg[k]);
+    $fclose(file);
+  endtask
+
+  // a carrier off the grid with EN low (before) or settled high (after); the model must stop
+  task automatic carrier_off_grid();
+    if (outside == "after") begin
+      en = 1;
+      #(1e6);
+      check(active === 1, "enabled before the carrier moves");
+      rf_freq = 10.5e9;
+    end else if (outside == "before") begin
+      rf_freq = 0.9e9;
+    end else begin
+      $fatal(1, "lna_tb: +outside=%s, not before or after", outside);
+    end
+    #1;
+    $display("FAIL at %0t ps: carrier %g Hz off the grid accepted", $time, rf_freq);
+    $fatal(1, "lna_tb: the model did not stop");
+  endtask
+
   // EN 500 ns on and 500 ns off with a -30 dBm carrier, then the envelope of the second slot,
   // written for the characterisation under +envelope=PREFIX
   task automatic second_slot(input bit mode, input string suffix);
@@ -197,6 +245,7 @@ module lna_tb;
     failures = 0;
     if (!$value$plusargs("envelope=%s", envelope_prefix)) envelope_prefix = "";
     if (!$value$plusargs("vcc=%g", supply)) supply = 1.5;
+    if (!$value$plusargs("sweep=%s", sweep_path)) sweep_path = "";
 
     // disabled, then supplied but EN low
     vcc = 0.0;
@@ -214,6 +263,7 @@ module lna_tb;
     iref = 50e-6;
     #1;
     check(active === 0 && idd == 0.0, "off with EN low");
+    if ($value$plusargs("outside=%s", outside)) carrier_off_grid();
 
     // high-gain wake-up, then the settled gain over the band
     wake_up(0, "_hg.txt", wake_hg, wake_gain_hg);
@@ -245,6 +295,9 @@ module lna_tb;
     lg = 0;
     gain_at(CARRIER, gain);
     check(gain == gain_hg, "high gain restored after a mode change");
+    wide_sweep(gain_hg, gain_lg);
+    gain_at(CARRIER, gain);
+    check(gain == gain_hg, "high gain at the carrier after the sweep");
 
     // distortion in both modes at the specification's tone levels
     two_tone(-30.0, iip3_hg, tone_gain_hg);

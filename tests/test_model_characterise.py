@@ -141,3 +141,61 @@ def test_slot_wake_measures_from_the_second_edge(tmp_path):
     write_table(tmp_path / "tran.txt", time, **{"v(rfout)": amplitude * np.sin(2 * np.pi * 3.5e9 * time),
                                                "v(en)": enable})
     assert characterise.slot_wake(tmp_path / "tran.txt") == pytest.approx(10 * np.log(0.9 / (1 - 10**-0.05)), abs=0.1)
+
+
+# gain from 1 to 10 GHz
+
+def write_sweep(path, freqs, high, low):
+    rows = np.column_stack([freqs, high, low])
+    np.savetxt(path, rows, header="frequency s21_hg s21_lg", comments="", fmt="%.9e")
+
+
+def test_read_sweep_keeps_the_modes_apart(tmp_path):
+    freqs = characterise.WIDE_FREQS
+    write_sweep(tmp_path / "sweep.txt", freqs, freqs / 1e9, -freqs / 1e9)
+    sweep = characterise.read_sweep(tmp_path / "sweep.txt")
+    assert sweep["hg"][16] == pytest.approx(2.6)
+    assert sweep["lg"][40] == pytest.approx(-5.0)
+
+
+def test_read_sweep_refuses_other_grids_and_bad_files(tmp_path):
+    freqs = characterise.WIDE_FREQS
+    write_sweep(tmp_path / "band.txt", np.linspace(3e9, 4e9, 91), freqs * 0, freqs * 0)
+    write_sweep(tmp_path / "short.txt", freqs[:-1], freqs[:-1] * 0, freqs[:-1] * 0)
+    write_sweep(tmp_path / "nan.txt", freqs, np.where(freqs == 5e9, np.nan, 1.0), freqs * 0)
+    (tmp_path / "garbled.txt").write_text("frequency s21_hg s21_lg\n1e9 3.0 x\n")
+    for name in ("band.txt", "short.txt", "nan.txt", "garbled.txt", "missing.txt"):
+        with pytest.raises(characterise.Failed):
+            characterise.read_sweep(tmp_path / name)
+
+
+def test_sweep_errors_at_the_check_frequencies_and_over_the_sweep():
+    freqs = characterise.WIDE_FREQS
+    lna = {"hg": np.full(freqs.size, 10.0), "lg": np.full(freqs.size, 0.0)}
+    model = {"hg": lna["hg"] + 0.1, "lg": lna["lg"] - 0.05}
+    model["hg"][freqs == 2.6e9] += 0.2
+    model["hg"][freqs == 5.0e9] -= 0.8
+    model["lg"][freqs == 2.6e9] -= 0.35
+    model["lg"][freqs == 7.0e9] += 1.25
+    for first, second in ((model, lna), (lna, model)):
+        errors = characterise.sweep_errors(first, second)
+        assert errors["hg_2p6"] == pytest.approx(0.3)
+        assert errors["hg_5p0"] == pytest.approx(0.7)
+        assert errors["hg_wide"] == pytest.approx(0.7)
+        assert errors["lg_2p6"] == pytest.approx(0.4)
+        assert errors["lg_5p0"] == pytest.approx(0.05)
+        assert errors["lg_wide"] == pytest.approx(1.2)
+
+
+def test_read_s_wants_the_model_grid(tmp_path):
+    freqs = characterise.FREQS
+    columns = [freqs] + [np.full(freqs.size, 0.1 * k) for k in range(8)]
+    np.savetxt(tmp_path / "good.txt", np.column_stack(columns), header="frequency s", comments="")
+    s = characterise.read_s(tmp_path / "good.txt", 2)
+    assert s.shape == (freqs.size, 2, 2)
+    assert s[0, 1, 0] == pytest.approx(0.4 + 0.5j)
+    band = np.linspace(3e9, 4e9, 21)
+    np.savetxt(tmp_path / "band.txt", np.column_stack([band] + [c[:21] for c in columns[1:]]),
+               header="frequency s", comments="")
+    with pytest.raises(characterise.Failed):
+        characterise.read_s(tmp_path / "band.txt", 2)
