@@ -363,13 +363,16 @@ Model
 
 The chip's simulations use model/lna.sv, a real-number model with complex-envelope RF ports (the
 incident wave at RFIN and the wave into 50 ohm at RFOUT, about the carrier rf_freq). Its parameters
-for each corner are in model/params. Its S21 is composed from block runs and agrees with the whole
-amplifier's at 3.5 GHz within 0.001 dB at every corner (model, extracted). Its IIP3 and wake-up
-terms are fitted to the iip3_hg, iip3_lg, wake and wake_lg runs of each corner, so its IIP3 within
-0.03 dB and its wake-up time within 1.7 % of those runs are fit residuals and not checks.
+for each corner are in model/params. Its S21 is composed from block runs from 1 to 10 GHz, and
+agrees with the whole amplifier's S21 (curves_s21_wide, 100 MHz steps) within 0.0004 dB in both
+modes at every corner (model, extracted). A carrier outside 1 to 10 GHz stops the simulation with an
+error. While EN is low the model ignores LG, which may then be undriven or unknown. Its IIP3 and
+wake-up terms are fitted to the iip3_hg, iip3_lg, wake and wake_lg runs of each corner, so its IIP3
+within 0.03 dB and its wake-up time within 1.7 % of those runs are fit residuals and not checks.
 
-The model was checked in high gain at conditions it was not fitted on, against transistor runs of
-the same corner (model_dynamics at the five corners, extracted). The worst differences are:
+The model was checked at conditions it was not fitted on, against transistor runs of the same
+corner (the gain off the band in both modes from model, the rest in high gain from model_dynamics,
+at the five corners, extracted). The worst differences are:
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +380,9 @@ the same corner (model_dynamics at the five corners, extracted). The worst diffe
    * - Condition
      - Model against transistors
      - Limit
+   * - Small-signal S21 at 2.6 and 5.0 GHz, high and low gain
+     - 0.0002 dB (low gain at 5.0 GHz, ff_hot)
+     - 1 dB
    * - Output tones, two tones of -40 dBm
      - 0.05 dB (ff_hot)
      - 1 dB
@@ -394,10 +400,13 @@ the same corner (model_dynamics at the five corners, extracted). The worst diffe
      - 1.35 % (ss_hot)
      - 15 %
 
-The model can be used for gain, wake-up and intermodulation up to about -25 dBm a tone. Above that
-its products are too low because it does not model the cascode running out of Vce, so blocker
-studies need the transistors. It does not model the disabled supply current, the off-state
-feedthrough, the reflection at RFIN or the noise.
+The model can be used for small-signal gain from 1 to 10 GHz, and for wake-up and intermodulation
+in the band up to about -25 dBm a tone. Above that its products are too low because it does not
+model the cascode running out of Vce. Its cubic and wake-up terms come from runs at 3.5 GHz and
+were not checked at other carriers. A blocker study can therefore take a blocker's small-signal
+gain from the model, but needs the transistors for compression and intermodulation. The model does
+not cover the disabled supply current, the off-state feedthrough, the reflection at RFIN or the
+noise.
 
 What was not run
 ----------------

@@ -634,8 +634,12 @@ model/lna.sv is a real-number SystemVerilog model of the amplifier for the recei
 simulations. Its RF ports carry complex envelopes about the carrier rf_freq. rf_in is the wave
 incident on RFIN from a 50 ohm source and rf_out the wave delivered into a 50 ohm load at RFOUT,
 both in peak volts, so for small signals rf_out is S21 times rf_in. The amplifier is off while EN
-is low, and also while VCC is below 1.0 V or IREF below 25 uA. An unknown EN or LG makes the RF
-outputs and idd NaN and active unknown, so a chip simulation cannot miss it.
+is low, and also while VCC is below 1.0 V or IREF below 25 uA. LG is ignored while EN is low, as in
+the transistors (the off bench gives the same figures with LG low and high), so it may float or be
+unknown then. An unknown EN, or an unknown LG while EN is high, makes the RF outputs and idd NaN and
+active unknown, so a chip simulation cannot miss it. A carrier outside 1 to 10 GHz stops the
+simulation with an error whenever it is set, with EN high or low. 0 Hz counts as no carrier, and
+stops it only when the model is enabled.
 
 .. list-table::
    :header-rows: 1
@@ -651,7 +655,7 @@ outputs and idd NaN and active unknown, so a chip simulation cannot miss it.
      - EN and LG
    * - rf_freq
      - real input
-     - carrier in Hz, 3.0 to 4.0 GHz characterised
+     - carrier in Hz, 1 to 10 GHz, or 0 while disabled
    * - rf_in_re, rf_in_im
      - real input
      - incident wave at RFIN, complex envelope in peak V
@@ -696,11 +700,25 @@ switch across them, then gives the model's S21:
     (y_cb + sw_cb) v_b + (y_cc + sw_cc + y_load) v_c = j_c
     S21 = 2 tap v_c
 
-The parameters are tabulated from 3.0 to 4.0 GHz in 50 MHz steps and interpolated linearly. The
-block joins are exact in a linear network, so the only approximation is that interpolation, and the
-model agrees with the whole amplifier's S21 within 0.001 dB at 3.5 GHz in both modes at all five
-corners (model, extracted). That is a check, because the whole amplifier's run (model_lna) gives
-the model nothing. A missing block, a wrong sign or swapped ports moves it by decibels.
+The parameters are tabulated from 1 to 10 GHz in 50 MHz steps (181 points) and interpolated
+linearly. The block joins are exact in a linear network, so the only approximation is that
+interpolation. The model bench compares the result with two runs of the whole amplifier that give
+the model nothing. Against model_lna (3 to 4 GHz) the model agrees within 0.001 dB at 3.5 GHz in
+both modes at all five corners. Against curves_s21_wide, the datasheet's deck for S21 from 1 to
+10 GHz, which the model bench runs unchanged at its own corner, the model agrees within 0.0004 dB
+at all 91 points (100 MHz apart) in both modes at all five corners (model, extracted). A missing
+block, a wrong sign or swapped ports moves either comparison by decibels.
+
+The points of curves_s21_wide lie on the model's grid, so they test the composition and not the
+interpolation. We compared the interpolation once at tt on copies of the block decks and model_lna
+run at 25 MHz steps (extracted). Halfway between the model's points it adds at most 0.007 dB, at
+1.025 GHz, and 0.002 dB in the band. The wide grid costs little. The three block decks take about
+a second at each corner, and the whole model bench 3 to 5 s.
+
+The grid used to cover only 3.0 to 4.0 GHz, and the model held the edge values beyond it with a
+warning only for a carrier changed while enabled. At tt a blocker at 2.4, 2.6, 5.0 or 5.5 GHz then
+came out 4.7, 3.1, 6.8 and 9.8 dB stronger than in the transistors (the old model and parameters
+against curves_s21_wide).
 
 Distortion is a memoryless cubic on the incident wave,
 ``rf_out = S21 (1 - cubic |rf_in|^2) rf_in`` with ``cubic = 1 / (2 Z0 P_IIP3)``. Two tones of
@@ -709,7 +727,9 @@ P_IIP3. Above ``|rf_in|^2 = 1 / (3 cubic)`` the output is held at its peak. P_II
 (iip3_hg_dbm, iip3_lg_dbm) is the iip3_hg or iip3_lg figure of the same corner, so the model's
 IIP3 at those benches' levels (-30 dBm a tone in high gain, -20 dBm in low gain) matches them by
 construction. The model knows nothing of the cascode running out of Vce, so in high gain it is
-optimistic above about -25 dBm a tone (Large signals).
+optimistic above about -25 dBm a tone (Large signals). The cubic and the wake-up terms below come
+from runs at 3.5 GHz and are applied unchanged at any carrier. Away from the band only the
+small-signal gain has been checked.
 
 After EN the gain follows
 
@@ -737,15 +757,25 @@ since the specification makes LG static.
 
 The model's testbench (model/lna_tb.sv) runs the EN, LG, supply and reference sequences (off,
 wake-up in each mode, mode change while enabled both ways, EN falling, VCC and IREF lost while
-enabled, an unknown EN, and EN 500 ns on and 500 ns off), fails on any NaN or unknown output, and
+enabled, EN low with LG floating and then unknown, an unknown LG with EN high, an unknown EN, and
+EN 500 ns on and 500 ns off). It fails on any NaN or unknown output while the inputs are known, and
 prints the model's gain, IIP3 from its own two-tone run over one 100 ns envelope period, the tones
-and third-order products in high gain at -40 and -20 dBm a tone, and wake-up times. It also fails
-when that IIP3 is more than 0.1 dB from the parameter it was built from or when the tones come out
-above the small-signal gain, which catches a factor of 2 or a wrong sign in the cubic (both tried by
-hand on a copy of the model). characterise.py runs it in Icarus at every corner and compares its
-figures with the transistors. make model-test runs it in Icarus and Verilator with the committed
-parameter files (model/params, written by make model-params). Verilator is a two-state simulator and
-cannot drive an unknown EN, so that one step runs in Icarus only.
+and third-order products in high gain at -40 and -20 dBm a tone, and wake-up times. It also sweeps
+the gain in both modes from 1 to 10 GHz in 100 MHz steps, which the model bench compares with
+curves_s21_wide point by point. The testbench fails when that IIP3 is more than 0.1 dB from the
+parameter it was built from or when the tones come out above the small-signal gain, which catches
+a factor of 2 or a wrong sign in the cubic. It also fails when the sweep's 3.5 GHz point differs
+from the gains taken there before, which catches swapped modes. characterise.py runs it in Icarus
+at every corner and compares its figures with the transistors.
+
+make model-test runs the testbench in Icarus and Verilator with the committed parameter files
+(model/params, written by make model-params). It then runs it twice more at each corner in each
+simulator, with +outside=before (0.9 GHz with EN low) and +outside=after (10.5 GHz with EN high).
+These runs pass only when the model stops them with its own error. Verilator is a two-state
+simulator and cannot drive an unknown or floating input, so those steps run in Icarus only.
+Each new step was tried by hand on a copy. With the old rule that any unknown LG gives NaN, the
+floating and unknown LG steps failed. A warning in place of the stop failed both off-grid runs,
+and a sweep that copied the high-gain column into the low-gain one failed its 3.5 GHz check.
 
 The rows on the model fall into three groups. The gain rows are checks against a run that gave
 the model nothing. The IIP3 and wake-up rows against iip3_hg, iip3_lg, wake and wake_lg are fit
@@ -786,6 +816,11 @@ and the model only warns of it.
      - check
      - at most 0.5 dB
      - 0.0002 dB (ff_hot)
+   * - model_check_gain_hg_2p6, model_check_gain_hg_5p0, model_check_gain_lg_2p6 and
+       model_check_gain_lg_5p0, S21 at 2.6 and 5.0 GHz in each mode against curves_s21_wide
+     - check
+     - at most 1 dB
+     - 0.0002 dB (low gain at 5.0 GHz, ff_hot)
    * - model_s21_hg, the model's own band minimum
      - the model alone
      - at least 12 dB
@@ -823,8 +858,10 @@ and the model only warns of it.
      - at most 15 %
      - 1.35 % (ss_hot)
 
-Every figure is from the CI run of the model and model_dynamics benches at the five corners
-against the extracted core. The model's IIP3 lies 0.003 to 0.023 dB under its parameter because the
+Every figure is from the model and model_dynamics benches at the five corners against the
+extracted core. The figures for the gain are from signoff sim of the model bench with the grid of
+1 to 10 GHz, and the others from the CI run. make model-params with that grid reproduced the
+model_dynamics figures of the CI run. The model's IIP3 lies 0.003 to 0.023 dB under its parameter because the
 cubic also compresses the tones a little at the specification's levels.
 
 The checks say what a chip simulation with the model can rely on. The tones agree within 0.16 dB
