@@ -22,7 +22,9 @@ Vcc VCC 0 {{vdd}}
 Iref 0 IREF 50u
 Ven en 0 {{(1-byp)*vlogic}}
 Xbias VCC 0 IREF en 0 vb_main vb_casc vb_aux sw_gate en_bleed precharge mute lna_bias
-Xmain {rf_core} base emit cn coll vb_main vb_casc en_bleed 0 0 lna_main
+Xmain {rf_core} base emit cn coll vb_main vb_casc en_bleed 0 0 gnd_cb gnd_sn lna_main
+Lcb_loop gnd_cb 0 {{cb_loop}}
+Lsnub_loop gnd_sn 0 {{snub_loop}}
 Xaux cn vb_aux 0 lna_aux
 Xgainsw coll base sw_gate precharge 0 lna_gainsw
 Xtap coll {tap} 0 lna_tap

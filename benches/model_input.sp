@@ -12,7 +12,9 @@ Xroute_casc bias_casc vb_casc 0 casc_route length={casc_length}
 Xroute_aux bias_aux vb_aux 0 bias_route
 Xroute_en_bleed bias_en_bleed en_bleed 0 bias_route
 Xroute_mute bias_mute mute 0 bias_route
-Xmain rf_in base emit cn coll vb_main vb_casc en_bleed mute 0 lna_main
+Xmain rf_in base emit cn coll vb_main vb_casc en_bleed mute 0 gnd_cb gnd_sn lna_main
+Lcb_loop gnd_cb 0 {cb_loop}
+Lsnub_loop gnd_sn 0 {snub_loop}
 Xaux cn vb_aux 0 lna_aux
 Xwiring rf_in base emit cn 0 0 0 lna_wiring
 Xlg RFIN rf_in coil L={l_in}
