@@ -21,7 +21,7 @@ set ccb_l 70
 set rfeed_w 2
 set rfeed_l 0.5
 set rsn_w 2
-set rsn_l 2.6
+set rsn_l 1.6
 set csn_w 14
 set csn_l 14
 
@@ -179,8 +179,9 @@ foreach via {via1 via3} {
 rect via2 [expr {-$ring_out + 0.2}] 11.5 [expr {$ring_out - 0.2}] [expr {$y_gnd - 0.1}]
 
 # Snubbers, one each side of the lead just above the GND bar: the lead's tab drops to an rsil
-# (13 ohm), whose far head rises to a 0.3 pF MIM's bottom plate; the MIM's top plate goes up to
-# a TopMetal2 strap across both (gnd_sn). Vias that share a metal sit on separate spots.
+# (10 ohm), whose far head rises to a 0.3 pF MIM's bottom plate at its inner edge. A TopMetal2
+# sheet over both MIMs (gnd_sn) takes the return back to the inner edge, beside the lead, so the
+# two currents run opposite ways. Vias that share a metal sit on separate spots.
 set y_sn0 12.9
 set x_pad0 3.6
 set x_pad1 [expr {$x_pad0 + $rsn_w}]
@@ -213,11 +214,12 @@ set y_csn [expr {$y_sn0 + $csn_half}]
 place ${cell}_csn $x_csn $y_csn
 place ${cell}_csn [expr {-$x_csn}] $y_csn
 mpaint metal5 $x_pad1 $y_pad2 [expr {$x_csn - $csn_half + 0.5}] $y_pad3
+set csn_via [expr {$csn_w / 2.0 - 1.2}]
 foreach x [list $x_csn [expr {-$x_csn}]] {
-    rect via6 [expr {$x - 1.5}] [expr {$y_csn - 1.5}] [expr {$x + 1.5}] [expr {$y_csn + 1.5}]
+    rect via6 [expr {$x - $csn_via}] [expr {$y_csn - $csn_via}] [expr {$x + $csn_via}] [expr {$y_csn + $csn_via}]
 }
-set x_strap [expr {$x_csn + 2.5}]
-rect metal7 -$x_strap [expr {$y_csn - 2.5}] $x_strap [expr {$y_csn + 2.5}]
+set x_sheet [expr {$x_csn + $csn_half - 0.6}]
+rect metal7 -$x_sheet [expr {$y_csn - $csn_half + 0.6}] $x_sheet [expr {$y_csn + $csn_half - 0.6}]
 
 # C_cb above the snubbers, top plate (casc_base) reached by the TopMetal1 lead from the hub.
 # Its bottom plate is a net of its own (gnd_cb), out on two Metal5 tabs at the lead's end of
@@ -375,7 +377,7 @@ port_box vb_casc metal1 7 [expr {$x_rf + 0.02}] [expr {$y_rf - 1.4}] [expr {$x_r
 port_box en_bleed metal1 8 [expr {$xm - 0.205}] [expr {$ym - 1.8}] [expr {$xm + 0.205}] [expr {$ym - 0.545}]
 port_box mute metal1 9 [expr {$mx2 + 0.4}] [expr {$y_gate0 - 0.3}] [expr {$mx2 + 1.4}] $y_gate1
 port_box GND metal1 10 $gx1 [expr {$y_mute - 1.0}] $gx2 [expr {$y_mute + 1.0}]
-port_box gnd_sn metal7 12 -2.0 [expr {$y_csn - 2.0}] 2.0 [expr {$y_csn + 2.0}]
+port_box gnd_sn metal7 12 [expr {$x_pad0 - 0.6}] [expr {$y_csn - 3.0}] [expr {$x_pad1 + 0.6}] [expr {$y_csn + 3.0}]
 port_box gnd_cb metal5 11 [expr {$ccb_half_x + 1.0}] [expr {$y_tab0 + 1.0}] [expr {$ccb_half_x + 5.0}] [expr {$y_tab1 - 1.0}]
 
 select top cell

@@ -1,9 +1,9 @@
 * LNA core: the four drawn leaves and the wiring between them
 
 * ground returns of the cascode base, each to the macro's ground beside it, by hand and counted
-* twice: C_cb's 25 um TopMetal1 lead, plate and tabs 20 pH; the snubbers' taps, rsil, MIM and
-* TopMetal2 strap 10 pH each, 5 pH for the pair
-.param cb_loop=40p snub_loop=10p
+* twice: C_cb's 25 um TopMetal1 lead, plate and tabs 20 pH; the snubbers' taps, rsil, MIM and the
+* TopMetal2 sheet back over it 5 pH each, 2.5 pH for the pair
+.param cb_loop=40p snub_loop=5p
 
 .subckt lna_core rf_in emit coll rfout vb_main vb_casc vb_aux sw_gate precharge en_bleed mute GND
 Xmain rf_in base emit cn coll vb_main vb_casc en_bleed mute GND gnd_cb gnd_sn lna_main

@@ -101,17 +101,17 @@ T {either way; off, 40 fF costs 0.2 dB of NF at ss_hot} 460 -50 0 0 0.2 0.2 {}
 T {Cascode base snubbers} 800 -520 0 0 0.3 0.3 {}
 T {C_cb and its ground loop ring with Q2 near 90 GHz. Each side of the lead an rsil and a MIM} 800 -490 0 0 0.2 0.2 {}
 T {damp it from a ground of their own, which the macro ties next to them.} 800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 840 -400 0 0 {name=R_sn_left w=2e-6 l=2.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 840 -400 0 0 {name=R_sn_left w=2e-6 l=1.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -430 0 0 {name=l37 lab=casc_base}
 C {lab_pin.sym} 840 -370 0 0 {name=l38 lab=snub_left}
 C {sg13g2_pr/cap_cmim.sym} 840 -300 0 0 {name=C_sn_left model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -330 0 0 {name=l39 lab=gnd_sn}
 C {lab_pin.sym} 840 -270 0 0 {name=l40 lab=snub_left}
-C {sg13g2_pr/rsil.sym} 1040 -400 0 0 {name=R_sn_right w=2e-6 l=2.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1040 -400 0 0 {name=R_sn_right w=2e-6 l=1.6e-6 model=rsil body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -430 0 0 {name=l41 lab=casc_base}
 C {lab_pin.sym} 1040 -370 0 0 {name=l42 lab=snub_right}
 C {sg13g2_pr/cap_cmim.sym} 1040 -300 0 0 {name=C_sn_right model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -330 0 0 {name=l43 lab=gnd_sn}
 C {lab_pin.sym} 1040 -270 0 0 {name=l44 lab=snub_right}
-T {13 ohm and 0.3 pF each, 7 ohm and 0.6 pF together:} 800 -220 0 0 0.2 0.2 {}
+T {10 ohm and 0.3 pF each, 5 ohm and 0.6 pF together:} 800 -220 0 0 0.2 0.2 {}
 T {150 ohm at 3.5 GHz, so no cost in band} 800 -200 0 0 0.2 0.2 {}
