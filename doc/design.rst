@@ -321,17 +321,22 @@ with 10 pH at ff_hot, 0.9895 at 86 GHz with 20 pH at tt; stability_150 on a copy
 no damper, five corners). A resistor in series with C_cb's ground damped it (12 ohm held mu at 1
 with 20 pH at every corner), but its noise cost 0.11 dB of NF at ss_hot (noise, copy of the core).
 A snubber across the loop costs nothing in band, because its capacitor is 150 ohm at 3.5 GHz
-against C_cb's 9 ohm. We drew two, one on each side of the lead just above Q2's ground bar: an
-rsil of about 13 ohm from the lead, through a via stack, to the bottom plate of a 0.3 pF MIM
-(14 um square), whose top plate rises to a TopMetal2 strap across both. The strap is the snubbers'
-own ground (gnd_sn) and is tied to the macro's ground right there. Their loop is about 10 pH each
-by hand, 5 pH for the pair, and the core carries 10 pH (snub_loop).
+against C_cb's 9 ohm. We drew two, one on each side of the lead just above Q2's ground bar. The
+lead's tab drops through a via stack to an rsil of about 10 ohm, whose far head rises to the inner
+edge of a 0.3 pF MIM (14 um square). A TopMetal2 sheet over both MIMs, with TopVia2 over the whole
+top plates, is the snubbers' own ground (gnd_sn), and its port sits beside the lead at the MIMs'
+inner edge. The return current thus runs back over the bottom plate's current, and the pair's loop
+is about 2.5 pH by hand. The core carries 5 pH (snub_loop), and the macro must tie its ground to the
+sheet there.
 
-The snubbers' own loop is the sensitive part. With ideal snubber elements of 7 ohm and 0.6 pF in a
-copy of the core, mu held at 1 at the five corners for C_cb loops of 20 to 60 pH while the
-snubbers' loop stayed at 10 pH, and fell to 0.9993 at 15 pH and to 0.994 at 30 pH (ff_cold, near
-100 GHz). A 50 ohm base stopper between C_cb and the bases, tried earlier, cured the loop up to
-about 40 pH but took 9.3 % of the output noise power (0.4 dB of NF at tt).
+The snubbers' own loop is the sensitive part. In a copy of the core with ideal snubber elements
+(ff_cold and the other corners, C_cb loops of 10 to 80 pH), 7 ohm and 0.6 pF with 10 pH in the
+snubbers' return left mu under 1 for the shorter C_cb loops, and only about 5 pH with 4 to 6 ohm
+held every case. The drawn pair (5 ohm, 0.6 pF) keeps the least mu above 10 GHz at 1.0001 or more
+at every corner for C_cb loops of 10 to 80 pH with 5 or 7.5 pH in its return. With 10 pH it falls
+to 0.9995 (10 pH in C_cb's loop, ff_cold, 150 GHz). A 50 ohm base stopper between C_cb and the
+bases, tried earlier, cured the loop up to about 40 pH but took 9.3 % of the output noise power
+(0.4 dB of NF at tt).
 
 The bench stability_150 sweeps 15 MHz to 150 GHz at 100 points a decade in both modes with both
 loops in the core, and its rows hold mu at 1. Above 10 GHz the least mu is 1.0002 at 111 GHz at

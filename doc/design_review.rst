@@ -497,10 +497,12 @@ resistance and the model off its grid.
      - serious
      - C_cb's plate is a net of its own (gnd_cb) on tabs beside the lead, grounded by the macro there.
        That alone failed from 5 pH up, and a series resistor cost 0.11 dB of NF, so two rsil/MIM
-       snubbers (7 ohm, 0.6 pF together) sit at the base hub with their own ground (gnd_sn). The
-       core carries 40 pH for C_cb's loop and 10 pH for the snubbers', twice the hand estimates.
-     - stability_150 rows (15 MHz to 150 GHz, both modes, every corner, extracted): least mu above
-       10 GHz 1.0002 at ff_cold. The 50 GHz rows are unchanged and met.
+       snubbers (5 ohm, 0.6 pF together) sit at the base hub with their own TopMetal2 return
+       (gnd_sn). The core carries 40 pH for C_cb's loop and 5 pH for the snubbers', twice the hand
+       estimates.
+     - stability_150 rows (15 MHz to 150 GHz, both modes, every corner, extracted). The 50 GHz rows
+       are unchanged and met. C_cb loops of 10 to 80 pH and snubber returns of 5 and 7.5 pH, each
+       run once.
    * - DR-45
      - vb_casc, at 0.65 VCC while disabled and on 14.6 pF, charged through 470 ohm with an 11.5 to
        14 ns time constant, and at ss_cold Q1's Vce was 0.33 V 30 ns after EN, after the gain was
@@ -539,4 +541,48 @@ resistance and the model off its grid.
      - moderate
      - S22_FIX
      - S22_RUN
+
+Review of the repairs
+---------------------
+
+The two circuit changes of the repairs above (C_cb's own ground with the snubbers, and the vb_casc
+precharge switch) were reviewed by one reviewer who had no part in them and saw the specification
+and a description of the changes, with runs on a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-50
+     - The first snubbers (13 ohm each, 10 pH return) were tuned to the assumed 40 pH in C_cb's
+       loop. A better ground, 10 or 20 pH, gave mu of 0.9998 and 0.99997 at ff_cold near 120 to
+       143 GHz. Above 20 GHz both ports are nearly lossless, so mu sits within 1e-3 of 1 and says
+       little about the base loop itself.
+     - moderate
+     - Snubbers at 10 ohm each with a return of about 2.5 pH for the pair (5 pH in the core),
+       checked over C_cb loops of 10 to 80 pH. A driving-point or time-domain check at casc_base,
+       which the reviewer suggested, was not built.
+     - stability_150 at the five corners with cb_loop 10, 20, 40 and 80 pH and snub_loop 5 and
+       7.5 pH (run once): least mu above 10 GHz 1.0001.
+   * - DR-51
+     - The snubbers' return had no margin (15 pH gave 0.999 at ff_cold), and its port sat on a
+       TopMetal2 strap right over the casc_base lead, where the macro could not bring a ground
+       down to it.
+     - moderate
+     - A TopMetal2 sheet over both MIMs carries the return back over the bottom plate's current to
+       a port beside the lead. With 10 pH in the return mu still falls to 0.9995, so the macro
+       must tie its ground to the sheet there; the design description says so.
+     - stability_150 with snub_loop 10 pH (run once, the miss recorded); the macro's layout, not
+       drawn yet.
+
+The reviewer found sound: the sweep's density (100 points a decade against 501 linear points from
+100 to 125 GHz), the C_cb loop estimate (25 to 40 pH by the reviewer's hand), and the precharge
+switch through EN toggled inside and just after the pulse, a 2 ns EN dip, a VCC ramp with EN high,
+and the slow corner at 1.65 V (cn at most 1.006 V, Q1's Vce at least 0.425 V before the bias came
+up).
 

@@ -380,9 +380,18 @@ with 20 pH, 12 ohm held it at 1, but the resistor's noise cost 0.08 and 0.11 dB 
 (noise, copy of the core), past the margin NF had. The second was a snubber from the base hub to a
 ground of its own, with ideal elements in a copy of the core. 7 ohm and 0.6 pF held mu at 1 at
 every corner for C_cb loops of 20 to 60 pH as long as the snubber's own loop stayed at 10 pH, and
-cost nothing in band. We drew it as two halves, an rsil and a 0.3 pF MIM on each side of the lead,
-which halves the loop that matters. The drawn pair passes stability_150 at every corner, with the
-least mu above 10 GHz at 1.0002 (ff_cold).
+cost nothing in band. We drew it as two halves, an rsil of 13 ohm and a 0.3 pF MIM on each side of
+the lead, returned through a TopMetal2 strap from the MIMs' centres to a port over the lead, and
+put 10 pH in the core for that return. It passed stability_150 at every corner, but with only
+1.0002 above 10 GHz at ff_cold, and a review of the repair showed that it was tuned to the assumed
+C_cb loop: 10 or 20 pH in C_cb's loop instead of 40 pH gave 0.9998 and 0.99997 at ff_cold, and
+15 pH in the snubbers' return gave 0.999. The strap's port also sat over the lead, where the macro
+could not drop a ground into it. A sweep with ideal snubber elements over C_cb loops of 10 to
+80 pH found that only a return near 5 pH with 4 to 6 ohm held every case. The snubbers are now
+10 ohm each, and a TopMetal2 sheet over both MIMs brings the return back to a port beside the lead
+at the MIMs' inner edge, over the bottom plate's current. With 5 or 7.5 pH in that return the least
+mu above 10 GHz is 1.0001 or more for C_cb loops of 10 to 80 pH at every corner (stability_150,
+extracted).
 
 Margins after the cascode base's ground loops
 ---------------------------------------------
