@@ -5,6 +5,10 @@
 * coils off the drawn core, also used by the model's block benches
 .param l_in=3.0n l_degen=0.36n l_tank=1.97n
 
+* coils' DC resistance as a fraction of their 3.5 GHz loss; 1 is the sign-off end, real 0402 and
+* 0603 wire-wound parts sit near 0.05 (make coil-dc)
+.param coil_dc_fraction=1
+
 * length of the vb_casc route from lna_bias to the core
 .param casc_length=150u
 
