@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners model-test model-params curves bypass-study cw-limits
+	mismatch-corners model-test model-params curves bypass-study cw-limits coil-dc
 all: netlists layouts
 
 netlists: $(NETLISTS)
@@ -85,6 +85,11 @@ cw-limits: netlists layouts
 # every bench at the supply, logic-level and passive crossings
 crossings: netlists layouts
 	python3 analysis/crossings.py
+
+# rows and figures at the five corners with the coils' DC resistance at 5 % of their loss, against
+# the sign-off end; two runs at a time
+coil-dc: netlists layouts
+	python3 analysis/coil_dc.py
 
 # high-gain IIP3 over mismatch at ss_cold, ff_cold and ff_hot
 mismatch-corners: netlists layouts
