@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
 .PHONY: all netlists layouts typical test pytest signoff aux-off volterra clean tone-sweep crossings \
-	mismatch-corners model-test model-params curves bypass-study cw-limits coil-dc
+	mismatch-corners model-test model-params curves bypass-study cw-limits coil-dc \
+	output-match
 all: netlists layouts
 
 netlists: $(NETLISTS)
@@ -90,6 +91,11 @@ crossings: netlists layouts
 # the sign-off end; two runs at a time
 coil-dc: netlists layouts
 	python3 analysis/coil_dc.py
+
+# output match study: the low-gain branches, the tap and a shunt across Lc moved on schematic copies
+# of lna_gainsw and lna_tap, sparam and noise at the five corners
+output-match: netlists layouts
+	python3 analysis/output_match.py
 
 # high-gain IIP3 over mismatch at ss_cold, ff_cold and ff_hot
 mismatch-corners: netlists layouts
