@@ -18,24 +18,27 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 DECKS = {"sparam": "benches/sparam.sp", "noise": "benches/noise.sp"}
 SPARAM = ["s21_hg_min_db", "s11_hg_max_db", "s11_lg_max_db", "s22_hg_max_db", "s22_lg_max_db"]
 
-# name: what it is, changes to the copied lna_gainsw, tap ratio (1 + C2/C1, drawn 2), shunt across
-# Lc in ohm. Gain-switch changes scale a device's drawn width, length or MIM area, or hold a
-# branch's switch off in low gain.
+# name: what it is, changes to a schematic copy of lna_gainsw, tap ratio (1 + C2/C1, drawn 2) of a
+# schematic copy of lna_tap, parameters (r_shunt across Lc, l_tank). None keeps the drawn leaf. Gain-switch changes
+# scale a device's drawn width, length or MIM area, or hold a branch's switch off in low gain.
 VARIANTS = {
-    "copy": ("lna_gainsw and lna_tap as schematic copies, as drawn", {}, 2.0, None),
-    "load_only": ("feedback branch held off in low gain", {"M_sw": "off"}, 2.0, None),
-    "feedback_only": ("load branch held off in low gain", {"M_t": "off"}, 2.0, None),
-    "r_f_x2": ("R_f drawn twice as long", {"R_f": 2}, 2.0, None),
-    "r_f_x4": ("R_f drawn four times as long", {"R_f": 4}, 2.0, None),
-    "c_f1_half": ("C_f1 at half its area", {"C_f1": 0.5}, 2.0, None),
-    "r_t_x2": ("R_t drawn twice as long", {"R_t": 2}, 2.0, None),
-    "c_t_x2": ("C_t at twice its area", {"C_t": 2}, 2.0, None),
-    "c_t_half": ("C_t at half its area", {"C_t": 0.5}, 2.0, None),
-    "tap_2p5": ("tap ratio 2.5, series capacitance kept", {}, 2.5, None),
-    "tap_3": ("tap ratio 3, series capacitance kept", {}, 3.0, None),
-    "shunt_1k": ("1 kohm across Lc", {}, 2.0, 1000),
-    "shunt_500": ("500 ohm across Lc", {}, 2.0, 500),
-    "shunt_300": ("300 ohm across Lc", {}, 2.0, 300),
+    "gainsw_copy": ("lna_gainsw as a schematic copy, as drawn", {}, None, {}),
+    "load_only": ("feedback branch held off in low gain", {"M_sw": "off"}, None, {}),
+    "feedback_only": ("load branch held off in low gain", {"M_t": "off"}, None, {}),
+    "r_f_x2": ("R_f drawn twice as long", {"R_f": 2}, None, {}),
+    "r_f_x4": ("R_f drawn four times as long", {"R_f": 4}, None, {}),
+    "c_f1_half": ("C_f1 at half its area", {"C_f1": 0.5}, None, {}),
+    "r_t_x2": ("R_t drawn twice as long", {"R_t": 2}, None, {}),
+    "c_t_x2": ("C_t at twice its area", {"C_t": 2}, None, {}),
+    "c_t_half": ("C_t at half its area", {"C_t": 0.5}, None, {}),
+    "tap_copy": ("lna_tap as a schematic copy, as drawn", None, 2.0, {}),
+    "tap_1p5": ("tap ratio 1.5, series capacitance kept", None, 1.5, {}),
+    "tap_2p5": ("tap ratio 2.5, series capacitance kept", None, 2.5, {}),
+    "shunt_1k": ("1 kohm across Lc", None, None, {"r_shunt": 1000}),
+    "shunt_500": ("500 ohm across Lc", None, None, {"r_shunt": 500}),
+    "shunt_300": ("300 ohm across Lc", None, None, {"r_shunt": 300}),
+    "lc_1p9": ("Lc 1.9 nH", None, None, {"l_tank": "1.9n"}),
+    "lc_2p05": ("Lc 2.05 nH", None, None, {"l_tank": "2.05n"}),
 }
 
 # device lines of the schematic netlists, and which of their parameters a scale applies to
@@ -100,8 +103,8 @@ def tap(ratio):
     return "\n".join(lines)
 
 
-def core():
-    """lna and lna_core from the project's netlist, renamed, so the study's leaves can stand in."""
+def core(gainsw_cell, tap_cell):
+    """lna and lna_core from the project's netlist, renamed, with the given gain switch and tap."""
     texts = {}
     for cell, path in (("lna", "spice/lna.sp"), ("lna_core", "spice/lna_core.sp")):
         text = (ROOT / path).read_text()
@@ -113,8 +116,8 @@ def core():
     lna, count = re.subn(r" lna_core$", " lna_core_study", lna, flags=re.MULTILINE)
     study = texts["lna_core"].replace(".subckt lna_core ", ".subckt lna_core_study ", 1)
     study = study.replace(".ends lna_core", ".ends lna_core_study")
-    study, gainsw = re.subn(r"^(Xgainsw .*) lna_gainsw$", r"\1 gainsw_study", study, flags=re.MULTILINE)
-    study, taps = re.subn(r"^(Xtap .*) lna_tap$", r"\1 tap_study", study, flags=re.MULTILINE)
+    study, gainsw = re.subn(r"^(Xgainsw .*) lna_gainsw$", rf"\1 {gainsw_cell}", study, flags=re.MULTILINE)
+    study, taps = re.subn(r"^(Xtap .*) lna_tap$", rf"\1 {tap_cell}", study, flags=re.MULTILINE)
     lna, lc = re.subn(r"^(Xlc (\S+) (\S+) coil .*)$", r"\1\nR_shunt \2 \3 {r_shunt}", lna, flags=re.MULTILINE)
     if (count, gainsw, taps, lc) != (1, 1, 1, 1):
         raise ValueError("lna or lna_core no longer has one core, gain switch, tap and Lc line each")
@@ -122,14 +125,19 @@ def core():
 
 
 def write_deck(name, bench):
-    title, changes, ratio, shunt = VARIANTS[name]
+    title, changes, ratio, params = VARIANTS[name]
     text = (ROOT / DECKS[bench]).read_text()
     text, count = re.subn(r"^(Xdut .*) lna$", r"\1 lna_study", text, flags=re.MULTILINE)
     if count != 1:
         raise ValueError(f"{DECKS[bench]}: no single Xdut ... lna line")
     lines = text.splitlines()
+    leaves = [core("lna_gainsw" if changes is None else "gainsw_study", "lna_tap" if ratio is None else "tap_study")]
+    if changes is not None:
+        leaves.append(gain_switch(changes))
+    if ratio is not None:
+        leaves.append(tap(ratio))
     body = [f"* Output match study, {bench}: {title}", *lines[1:-1],
-            "", f".param r_shunt={shunt if shunt else 1e12:g}", core(), gain_switch(changes), tap(ratio), ".end"]
+            "", *[f".param {key}={value}" for key, value in {"r_shunt": "1e12", **params}.items()], *leaves, ".end"]
     if lines[-1].strip().lower() != ".end":
         raise ValueError(f"{DECKS[bench]}: does not end with .end")
     path = HOME / "decks" / f"{name}_{bench}.sp"
@@ -149,10 +157,10 @@ def write_config():
     return path
 
 
-def figures(out, bench, corner):
+def figures(out, bench, corner, kind):
     """The study's figures of one run: the S-parameter maxima, S21 and the step, or NF."""
     log = ROOT / out / "spec" / bench / corner / "run.log"
-    if bench.endswith("_noise"):
+    if kind == "noise":
         return printed(log, ["nf_hg_max_db"])
     found = printed(log, SPARAM)
     steps = [float(value) for value in re.findall(r"^gain_step_db = (\S+)$", log.read_text(), re.MULTILINE)]
@@ -201,7 +209,8 @@ def main():
     for name, (sparam, noise) in [("drawn", ("sparam", "noise"))] + [(name, (f"{name}_sparam", f"{name}_noise"))
                                                                     for name in VARIANTS]:
         try:
-            values = [{**figures(out, sparam, corner), **figures(out, noise, corner)} for corner in CORNERS]
+            values = [{**figures(out, sparam, corner, "sparam"), **figures(out, noise, corner, "noise")}
+                      for corner in CORNERS]
         except (OSError, ValueError) as error:
             print(f"output_match: {error}", file=sys.stderr)
             lines.append(f"| {name} | missing |" + " |" * (len(COLUMNS) - 1))

@@ -80,7 +80,7 @@ def test_figures(tmp_path, monkeypatch):
     folder = tmp_path / "out" / "spec" / "copy_sparam" / "tt"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(SPARAM_LOG)
-    found = output_match.figures("out", "copy_sparam", "tt")
+    found = output_match.figures("out", "copy_sparam", "tt", "sparam")
     assert (found["step_min_db"], found["step_max_db"]) == (11.4, 12.5)
     assert found["s22_lg_max_db"] == -2.9
 
@@ -94,4 +94,13 @@ def test_figures_refuses(tmp_path, monkeypatch, text):
     if text is not None:
         (folder / "run.log").write_text(text)
     with pytest.raises((OSError, ValueError)):
-        output_match.figures("out", "copy_sparam", "tt")
+        output_match.figures("out", "copy_sparam", "tt", "sparam")
+
+
+def test_core_swaps_only_the_named_leaves():
+    text = output_match.core("gainsw_study", "lna_tap")
+    assert ".subckt lna_study " in text and ".subckt lna_core_study " in text
+    assert any(row.startswith("Xgainsw ") and row.endswith(" gainsw_study") for row in text.splitlines())
+    assert any(row.startswith("Xtap ") and row.endswith(" lna_tap") for row in text.splitlines())
+    assert any(row.startswith("Xcore ") and row.endswith(" lna_core_study") for row in text.splitlines())
+    assert "R_shunt VCC coll {r_shunt}" in text.splitlines()
