@@ -92,6 +92,82 @@ a current probe in each copy, schematic). We did not lengthen the mirror, becaus
 channel slows the mirror gate at wake-up, and this ratio error is small next to the spread of
 M_aux's own current with cn.
 
+Coil DC resistance
+~~~~~~~~~~~~~~~~~~
+
+The replica in lna_bias has its emitter on ground, so the DC drop across Le comes off Q1's Vbe
+and sets part of its current, and the drop across Lc comes off the cascode's headroom. A real
+coil's DC resistance is far below its loss at 3.5 GHz, so the coil model keeps the two apart. Its
+series resistor is coil_dc_fraction times the 3.5 GHz loss (2 pi f L / 10), a resistor across the
+winding carries the rest, and the winding is raised so that each coil has exactly its inductance
+and a Q of 10 at 3.5 GHz. The loss across the winding grows with the square of frequency. With a
+fraction of 0.05, Q is 10.5 at 3.3 GHz and 9.3 at 3.8 GHz, against 9.4 and 10.9 with the whole
+loss in series, and the inductance stays within 0.2 % over the band.
+
+The sign-off runs at a fraction of 1, the whole loss in series (0.79 ohm in Le, 4.3 ohm in Lc), and
+every other figure in this description is from that end. The other end is 0.05. Wire-wound 0402
+and 0603 coils of 0.8 to 3.3 nH have 25 to 45 mohm at most (Coilcraft, 0402DC (1005) Ceramic Chip
+Inductors and Chip Inductors 0603CS (1608), electrical specifications). That is under 1 % of the
+3.5 GHz loss of Lg and Lc, and 3 to 6 % for a part near Le's 0.36 nH. Le is the coil that sets Q1's
+current, and below 5 % its drop at 6 mA is under 0.25 mV, so a lower fraction changes nothing
+that matters. Any deck bench takes the other end with ``--at coil_dc_fraction=0.05``, because
+signoff sim appends the setting after the deck's own parameters. The model's command benches keep
+the value in the netlist.
+
+make coil-dc runs sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners at both ends,
+with a settled transient for Q1's emitter current and the 3.5 GHz points of the datasheet curves
+(extracted, lna_bias as a schematic, 23 and 24 CPU minutes for the two ends). Every row holds at
+0.05. The figures that move are below, worst over the corners unless a range is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fraction 1 (sign-off)
+     - Fraction 0.05
+   * - Q1 emitter current
+     - 5.36 to 6.08 mA (5.73 mA at tt)
+     - 5.91 to 6.72 mA (6.31 mA at tt)
+   * - DC drop across Lc
+     - 28 to 35 mV
+     - 1.5 to 1.9 mV
+   * - Power, high gain, tt (wake)
+     - 11.7 mW
+     - 12.5 mW
+   * - High-gain S21, band minimum
+     - 13.37 dB (ss_hot)
+     - 13.16 dB (ss_hot)
+   * - High-gain S21 at 3.5 GHz
+     - 14.32 to 16.31 dB
+     - 14.55 to 16.70 dB
+   * - High-gain NF, band maximum
+     - 4.05 dB (ss_hot)
+     - 4.15 dB (ss_hot)
+   * - High-gain NF at 3.5 GHz
+     - 2.22 to 3.81 dB
+     - 2.18 to 3.77 dB
+   * - High-gain S11 / low-gain S11
+     - -7.99 dB (ff_hot) / -8.31 dB (ss_cold)
+     - -8.07 dB (ff_hot) / -8.57 dB (ss_cold)
+   * - Gain step
+     - 10.57 dB (ff_hot) to 13.18 dB (ff_cold)
+     - 10.66 dB (ss_hot) to 13.05 dB (ff_cold)
+   * - High-gain IIP3
+     - +0.60 dBm (ss_cold)
+     - +0.88 dBm (ss_hot)
+   * - Highest DC Vce / peak Vce, two tones
+     - 0.873 V (ss_cold) / 1.13 V (ff_cold)
+     - 0.903 V (ss_cold) / 1.17 V (ff_cold)
+
+Q1's current rises by 6 to 16 % at the small end. At 3.5 GHz, where both ends have the same coil
+impedance, this raises S21 by 0.23 to 0.39 dB and lowers NF by 0.03 to 0.06 dB. The band-edge
+figures also carry the steeper loss of the small end at 3.8 GHz, which is why S21 at ss_hot falls
+by 0.21 dB and NF rises by 0.09 dB there. A real coil's Q still rises over this band, so the small
+end is pessimistic at 3.8 GHz. The other rows move by a few mV or not at all. The tightest margins
+at 0.05 are the gain step at ss_hot (0.66 dB), NF at ss_hot (0.85 dB) and high-gain S11 at ff_hot
+(1.07 dB), against 0.58, 0.95 and 0.99 dB at the sign-off end. A replica that sees Le's drop as Q1
+does would take the coil out of the bias, but no row needs it.
+
 Input match and noise
 ---------------------
 
@@ -120,6 +196,128 @@ temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot
 ff_cold down by 0.5 dB (sparam, schematic study). The rest comes from the MIM corners moving the tank
 and the input resonance, and from the HBT corners. We therefore did not add a PTAT loop and its
 start-up hazard. The gain step is held by the branch split below instead.
+
+Output match
+~~~~~~~~~~~~
+
+The specification gives no limit on S22 or S12, so sparam prints their band maxima as figures
+without rows (extracted, five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Over the five corners
+   * - S22, high gain
+     - -6.8 dB
+     - -8.8 to -5.0 dB (worst at ff_cold and ff_hot, 3.3 GHz)
+   * - S22, low gain
+     - -2.9 dB
+     - -3.3 to -2.5 dB (worst at ff_cold)
+   * - S12, high gain
+     - -34.1 dB
+     - -35.5 to -33.0 dB (worst at ff_cold)
+   * - S12, low gain
+     - -21.7 dB
+     - -21.7 to -21.6 dB
+
+In high gain the output is the tank seen through the tap. Its S22 dip sits at 3.5 GHz at ss_hot and
+above 3.8 GHz at the fast corners, so the worst point is always a band edge and the mismatch there
+is mostly reactive. In low gain the feedback branch sets S22. It lowers the collector impedance by
+about its loop gain through Q1, and the tap turns that into a near short at RFOUT.
+
+make output-match moves one part at a time and runs sparam and noise at the five corners. The part
+that is moved is a schematic copy of lna_gainsw or lna_tap, and every other leaf stays extracted, so
+each variant compares with its own copy. The copies alone read 0.8 dB (gain switch) and 0.5 dB (tap)
+higher high-gain S22 than the drawn core, from the extracted capacitance at coll. The table gives the
+worst over the five corners, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - S21 hg
+     - Step
+     - S11 hg / lg
+     - NF
+     - S22 hg / lg
+   * - drawn core
+     - 13.37
+     - 10.57 to 13.18
+     - -7.99 / -8.31
+     - 4.05
+     - -5.02 / -2.55
+   * - gain switch copy
+     - 13.80
+     - 10.59 to 13.74
+     - -7.78 / -8.10
+     - 4.05
+     - -4.22 / -2.50
+   * - feedback branch held off in low gain
+     - 14.14
+     - 3.22 to 6.00
+     - -7.83 / -8.02
+     - 4.06
+     - -3.68 / -7.05
+   * - load branch held off in low gain
+     - 13.83
+     - 9.29 to 12.27
+     - -7.81 / -5.71
+     - 4.04
+     - -4.38 / -2.57
+   * - R_f four times as long
+     - 13.66
+     - 8.11 to 10.38
+     - -7.89 / -12.25
+     - 4.05
+     - -4.20 / -3.10
+   * - C_f1 at half its area
+     - 13.80
+     - 8.81 to 12.14
+     - -7.79 / -8.78
+     - 4.05
+     - -4.12 / -3.17
+   * - tap copy
+     - 13.60
+     - 10.32 to 13.14
+     - -7.93 / -8.24
+     - 4.05
+     - -4.49 / -2.53
+   * - tap ratio 1.5 (C2 over C1 0.5), same series capacitance
+     - 12.92
+     - 8.95 to 10.88
+     - -8.35 / -9.26
+     - 4.05
+     - -6.33 / -4.84
+   * - 300 ohm across Lc (drawn leaves)
+     - 10.61
+     - 9.15 to 11.04
+     - -8.28 / -9.15
+     - 4.13
+     - -5.92 / -2.30
+   * - Lc 2.05 nH (drawn leaves)
+     - 13.10
+     - 10.47 to 13.16
+     - -8.10 / -8.40
+     - 4.05
+     - -6.10 / -2.61
+
+With the feedback branch held off, low-gain S22 goes from -2.5 to -7.1 dB, while holding the load
+branch off leaves it at -2.6 dB. Weakening the feedback buys little. R_f four times as long gives
+-3.1 dB and takes the least step to 8.1 dB, under the specification's 10 dB, and with no feedback
+at all the step is 3 to 6 dB. The load branch's C_t and R_t move the step and hardly S22. A low-gain
+S22 of -10 dB therefore needs another way of taking the step, one that leaves the collector
+impedance alone, for example steering part of the signal current away at cn or a matched
+attenuator after the tap. That is a new low-gain design, with new rows to hold.
+
+In high gain, 300 ohm across Lc improves S22 by only 0.9 dB against the drawn core, because the
+edge mismatch is detuning, and takes S21 at ss_hot to 10.6 dB. A tap ratio of 1.5 gives -6.3 and
+-4.8 dB but costs 0.7 dB of S21 and 1.4 dB of step against its copy. A larger Lc centres the dip
+better, with -6.1 dB at the fast corners and -6.6 dB at ss_hot (3.8 GHz) for 0.27 dB of S21. Reaching
+-10 dB at every corner would need an output network with about twice the bandwidth, at a cost in
+gain that the 1.4 dB of S21 margin does not cover. The output stays as drawn, and the datasheet
+states S22 and S12.
 
 Cancellation
 ------------
