@@ -187,6 +187,13 @@ Operating conditions
      - 50 ohm
    * - Lg, Le, Lc
      - 3.0, 0.36 and 1.97 nH with a Q of at least 10 at 3.5 GHz
+   * - Coil DC resistance
+     - 5 to 100 % of the coil's loss at 3.5 GHz (Le 0.04 to 0.79 ohm, Lc 0.22 to 4.3 ohm)
+
+The characteristics below are at the top of the coil DC resistance range, with the whole loss in
+series. At 5 % Q1 runs 6 to 16 % higher (6.3 mA at tt), power at tt is 12.5 mW, and every row
+still holds. The tightest are the gain step, 10.66 dB at ss_hot, and the noise figure, 4.15 dB at
+ss_hot (make coil-dc, extracted, as described in LNA design, Coil DC resistance).
 
 Electrical characteristics
 --------------------------
@@ -234,6 +241,30 @@ unless stated.
      - -9.2 dB
      - -8.3 dB (ss_cold)
      - at most -7 dB
+     - sparam, extracted
+   * - Output match S22, high gain
+     - band maximum
+     - -6.8 dB
+     - -5.0 dB (ff_cold and ff_hot, 3.3 GHz)
+     -
+     - sparam, extracted
+   * - Output match S22, low gain
+     - band maximum
+     - -2.9 dB
+     - -2.5 dB (ff_cold)
+     -
+     - sparam, extracted
+   * - Reverse isolation S12, high gain
+     - band maximum
+     - -34.1 dB
+     - -33.0 dB (ff_cold)
+     -
+     - sparam, extracted
+   * - Reverse isolation S12, low gain
+     - band maximum
+     - -21.7 dB
+     - -21.6 dB (ss_cold)
+     -
      - sparam, extracted
    * - IIP3, high gain
      - tones at 3.49 and 3.51 GHz, -30 dBm each
@@ -404,7 +435,6 @@ What was not run
 
 * Single-tone compression. The compression points above are two-tone figures, per tone.
 * Noise figure in low gain, and noise in any transient.
-* Output match (S22) and reverse isolation (S12) as rows; the stability bench uses both.
 * The tone sweep at corners other than tt and ss_hot.
 * Supplies above 1.65 V or below 1.35 V, temperatures outside -40 to 85 C, and VCC ramps faster
   than 1 us.
