@@ -23,8 +23,8 @@ SIGNOFF_FRACTION = 1.0
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BENCHES = ["sparam", "noise", "iip3_hg", "op", "wake", "off", "off_cw"]
 
-# At 3.5 GHz both coil models have the same impedance, so these figures move with the DC
-# resistance alone. Elsewhere in the band they also carry the models' different loss slopes.
+# The curves benches give the 3.5 GHz points, where both ends have the same coil impedance and
+# only the DC resistance moves a figure. The band edges also carry the two ends' loss slopes.
 OWN_BENCHES = {"bias_point": str(HOME / "bias_point.sp"), "curves_sparam": "benches/curves_sparam.sp",
                "curves_noise": "benches/curves_noise.sp"}
 
@@ -42,7 +42,7 @@ FIGURES = [
     ("sparam", "s12_lg_max_db", "low-gain S12, band maximum", "dB"),
 ]
 
-# Q1's emitter current is Le's inductor current; the coil's R2 carries no DC
+# Q1's emitter current is read in Le's winding, since the coil's R2 carries no DC
 BIAS_DECK = """\
 * Q1 emitter current and DC drop across Lc, high gain, settled
 .include spice/lna.sp
