@@ -16,7 +16,7 @@ HEAD = """\
 * Bypass study: {title}
 .include spice/coil.sp
 .include spice/lna_core.sp
-.param l_in=3.15n l_degen=0.36n l_tank=2.05n
+.param l_in=3.15n l_degen=0.36n l_tank=2.05n coil_dc_fraction=1
 .param byp=0
 Vcc VCC 0 {{vdd}}
 Iref 0 IREF 50u

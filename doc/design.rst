@@ -63,7 +63,7 @@ Cells
      - VCC GND IREF EN LG vb_main vb_casc vb_aux sw_gate en_bleed precharge
    * - coil
      - SPICE
-     - ideal L with R = 2 pi 3.5 GHz L / 10
+     - L and Q of 10 at 3.5 GHz, its DC resistance a set fraction of that loss (Coil DC resistance)
      - a b, parameter L
 
 Operating point
@@ -1300,22 +1300,27 @@ with 1 ns edges, VCC from vdd and IREF from its own 50 uA source.
    * - sparam
      - .sp, 3.3 to 3.8 GHz, both modes
      - s21_hg_min_db, s11_hg_max_db, s11_lg_max_db, gain_step_db at six frequencies, S21 at 3.3 and
-       3.8 GHz
+       3.8 GHz, and the band maxima of S22 and S12 in both modes (figures, no rows)
    * - noise
      - .noise, source at 290 K
      - nf_hg_max_db, share of each device at 3.8 GHz
    * - op
      - settled transient, then with IREF at 0
      - vce_min_v, vce_max_v, lv_max_v, lv_noref_max_v
-   * - stability
-     - .sp, 0.1 to 20 GHz, both modes
+   * - stability, stability_feed
+     - .sp, 10 MHz to 50 GHz, both modes; stability_feed with a 500 um vb_casc route
+     - mu_hg_min, mu_lg_min
+   * - stability_150
+     - .sp, 15 MHz to 150 GHz at 100 points a decade, both modes, with C_cb's and the snubbers'
+       ground loops in the core
      - mu_hg_min, mu_lg_min
    * - iip3_hg, iip3_lg
      - two tones at 3.49 and 3.51 GHz, 100 ns window after 50 ns, 4 ps steps
      - iip3_dbm, vce_peak_v, lv_peak_v, spur_rejection_db, and M_sw's least gate drive in low gain
    * - wake, wake_lg
      - 400 ns from EN rising, -30 dBm at 3.5 GHz, final gain from 300 to 400 ns
-     - wake_ns, gain_db, p_mw, lv_peak_v, spur_rejection_db, base error at 200 ns
+     - wake_ns, gain_db, p_mw, lv_peak_v, spur_rejection_db, base error at 200 ns, least Vce of
+       Q1 and Q2 from the 1 dB time to the end (vce_least_v)
    * - off
      - settled transient with EN low, LG low and then held at 1.08 V
      - idd_off_ua, vce_max_v, lv_max_v, iref_off_ua and the IREF pin voltage
@@ -1326,9 +1331,10 @@ with 1 ns edges, VCC from vdd and IREF from its own 50 uA source.
      - 4 us from EN falling, high gain
      - lv_peak_v (project row lv_peak_enfall), vce_peak_v, settled Vce and cn
    * - model
-     - command: the three block decks and the whole amplifier's S21 (model_lna), 3.0 to 4.0 GHz,
-       then the model's testbench in Icarus
-     - gain_error_db and gain_lg_error_db at 3.5 GHz, the model's band minimum and gain step
+     - command: the three block decks and the whole amplifier's S21 (model_lna), 1 to 10 GHz, and
+       curves_s21_wide, then the model's testbench in Icarus
+     - gain_error_db and gain_lg_error_db at 3.5 GHz, the model's band minimum and gain step, and
+       its gain at 2.6 and 5.0 GHz in both modes against curves_s21_wide
    * - model_dynamics
      - command: the block decks, iip3_hg, iip3_lg, wake and wake_lg with their own scripts, the
        wake-up fit, then the model's testbench in Icarus
