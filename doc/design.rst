@@ -537,8 +537,8 @@ bases, tried earlier, cured the loop up to about 40 pH but took 9.3 % of the out
 (0.4 dB of NF at tt).
 
 The bench stability_150 sweeps 15 MHz to 150 GHz at 100 points a decade in both modes with both
-loops in the core, and its rows hold mu at 1. Above 10 GHz the least mu is 1.0002 at 111 GHz at
-ff_cold and 1.0008 to 1.0012 at the other corners (stability_150, extracted). In band the
+loops in the core, and its rows hold mu at 1. Above 10 GHz the least mu is 1.0007 at 131 GHz at
+ff_cold and 1.0010 to 1.0012 at the other corners (stability_150, extracted). In band the
 snubbers changed S21 by +0.02 dB and NF by -0.001 dB (sparam, noise, ss_hot, copy of the core with
 ideal snubber elements). The kit's HBT model is not fitted this far out, so these figures guard a
 margin rather than prove one.

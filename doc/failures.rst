@@ -396,11 +396,13 @@ extracted).
 Margins after the cascode base's ground loops
 ---------------------------------------------
 
-With 40 pH in C_cb's loop the base's reactance at 3.5 GHz fell a little and the high-gain gain rose
-by about 0.02 dB, which moved the other binding rows by hundredths of a dB: high-gain S11 to
--7.98 dB and low-gain S11 to -8.30 dB at Lc 1.97 nH, against -7.99 and -8.31 dB before. A grid of
-60 coil settings (Lg 2.99 to 3.01 nH, Lc 1.965 to 1.985 nH, Le 0.361 to 0.364 nH, sparam at the five
-corners) found none that kept every earlier figure at once; the closest missed by 0.008 dB. We took
-Lc 1.98 nH, which holds S21, NF and both S11 rows at or past their earlier figures and raises the
-low end of the gain step from 10.57 to 10.64 dB. The high end rose from 13.18 to 13.21 dB at
-ff_cold and the high-gain IIP3 at ss_cold fell from +0.60 to +0.58 dBm (sparam, iip3_hg, extracted).
+With 40 pH in C_cb's loop and the snubbers across it the base's reactance at 3.5 GHz fell a little
+and the high-gain gain rose by up to 0.08 dB, which moved the other binding rows by hundredths of a
+dB: at Lc 1.97 nH high-gain S11 went to -7.98 dB and low-gain S11 to -8.30 dB, against -7.99 and
+-8.31 dB before. A grid of 60 coil settings (Lg 2.99 to 3.01 nH, Lc 1.965 to 1.985 nH, Le 0.361 to
+0.364 nH, sparam at the five corners) found none that kept every earlier figure at once; the closest
+missed by 0.008 dB. We took Lc 1.98 nH. S21 (13.38 dB), NF (4.05 dB) and both S11 rows (-7.99 and
+-8.31 dB) are at or past their earlier worst-corner figures to two decimals, and the low end of the
+gain step rose from 10.57 to 10.64 dB. The high end of the step rose from 13.18 to 13.21 dB at
+ff_cold, and the high-gain IIP3 at ss_cold fell from +0.60 to +0.58 dBm (sparam, noise, iip3_hg at
+the five corners, extracted). Both are misses against the earlier figures, by 0.03 and 0.02 dB.
