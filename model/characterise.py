@@ -232,8 +232,9 @@ def fit_wake(time, amplitude):
     For each delay, rise, bump time and settling time the two amplitudes follow by linear least
     squares (normal equations for every pair of times at once). Near a 1 dB overshoot the least
     squared error alone can put the peak on the wrong side of 1 dB and move the wake-up time by a
-    fifth, so of the 400 best candidates the first whose 1 dB time is within 2 % of the
-    transistors' wins."""
+    fifth, so of the 2000 best candidates the first whose 1 dB time is within 2 % of the
+    transistors' wins. At ss_hot the transistors' overshoot peaks at 1.05 dB, and the 400 best
+    held none within 2 %."""
     t20, t6 = crossing(time, amplitude, 0.1), crossing(time, amplitude, 0.5)
     grid = np.arange(t20, 200.0, 0.25)
     measured = np.interp(grid, time, amplitude)
@@ -262,7 +263,7 @@ def fit_wake(time, amplitude):
                 if np.isfinite(error[i, j]):
                     candidates.append((error[i, j], delay, rise, c1[i, j], bump_times[i], c2[i, j], slow_times[j]))
 
-    best = np.array(sorted(candidates, key=lambda candidate: candidate[0])[:400])
+    best = np.array(sorted(candidates, key=lambda candidate: candidate[0])[:2000])
     fine = np.arange(0.0, 200.0, 0.05)
     shapes = model_envelope(fine[None, :], *(best[:, k, None] for k in range(1, 7)))
     target = one_db_time(time[time <= 200.0], amplitude[time <= 200.0])
