@@ -3,8 +3,7 @@
 A low-noise amplifier IP for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode
 with inductive emitter degeneration carries the signal, an sg13_lv NMOS at the cascode node cancels
 part of its third-order intermodulation, two switched branches give a low-gain mode 12 dB down, and
-a gated current-mirror bias generator wakes the amplifier in 17 to 31 ns from EN (36 ns at ss_cold
-with VCC at 1.65 V). While EN is low an hv NMOS shorts the input, so the transceiver's own
+a gated current-mirror bias generator wakes the amplifier in 16 to 31 ns from EN. While EN is low an hv NMOS shorts the input, so the transceiver's own
 transmitter does not overstress the off amplifier. The three coils are lumped models with a Q of 10
 outside the core.
 
@@ -44,43 +43,46 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| High-gain S21, band minimum | at least 12 dB | 13.37 dB (14.71 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
-| High-gain NF, band maximum | at most 5.0 dB | 4.05 dB (3.11 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
+| High-gain S21, band minimum | at least 12 dB | 13.38 dB (14.79 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
+| High-gain NF, band maximum | at most 5.0 dB | 4.05 dB (3.10 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
 | High-gain S11, band maximum | at most -7 dB | -7.99 dB | ff_hot | sparam | extracted |
 | Low-gain S11, band maximum | at most -7 dB | -8.31 dB | ss_cold | sparam | extracted |
-| Gain step, six frequencies | 10 to 14 dB | 10.57 to 13.18 dB (11.4 to 12.5 dB at tt) | ff_hot and ff_cold | sparam | extracted |
-| High-gain IIP3 | at least -8 dBm | +0.60 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
-| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.54 dBm | ss_hot | iip3_hg | extracted |
+| Gain step, six frequencies | 10 to 14 dB | 10.64 to 13.21 dB (11.4 to 12.6 dB at tt) | ff_hot and ff_cold | sparam | extracted |
+| High-gain IIP3 | at least -8 dBm | +0.58 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
+| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.51 dBm | ss_hot | iip3_hg | extracted |
 | Low-gain IIP3 | at least 0 dBm | +7.5 dBm | ss_hot | iip3_lg | extracted |
 | HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.873 V | ss_cold | op | extracted |
 | sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off | extracted |
 | HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off | extracted |
 | Peak Vce, two tones, high / low gain | at most 1.6 V | 1.13 / 1.04 V | ff_cold / ss_cold | iip3_hg, iip3_lg | extracted |
-| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.87 / 0.89 / 0.93 V | ff_hot | wake, iip3_*, en_fall | extracted |
-| Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.29 / 0.62 V | ff_cold / ff_hot | powerup | extracted |
-| Gain from a transient after EN | at least 12 dB | 14.3 dB (15.4 dB at tt) | ss_hot | wake | extracted |
-| Wake-up, high / low gain | at most 200 ns | 30.5 / 30.1 ns | tt / ss_hot | wake, wake_lg | extracted |
+| Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.96 / 0.89 / 0.94 V | ff_hot | wake, iip3_*, en_fall | extracted |
+| Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.33 / 0.60 V | ff_cold / ff_hot | powerup | extracted |
+| Gain from a transient after EN | at least 12 dB | 14.3 dB (15.5 dB at tt) | ss_hot | wake | extracted |
+| Wake-up, high / low gain | at most 200 ns | 29.7 / 30.9 ns | tt / ss_hot | wake, wake_lg | extracted |
+| Least Vce of Q1 and Q2 after the 1 dB wake-up time, high / low gain | at least 0.4 V | 0.434 / 0.439 V | ss_cold | wake, wake_lg | extracted |
 | Power, high gain | at most 16 mW at tt | 11.7 mW | tt | wake | extracted |
-| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.1 dB | ss_cold, low gain | iip3_*, wake* | extracted |
+| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.0 dB | ss_cold, low gain | iip3_*, wake* | extracted |
 | Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
 | High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.0 dBm | tt | iip3_hg | extracted |
 | Stability factor mu, 10 MHz to 50 GHz, both modes | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
 | Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm) | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
+| Stability factor mu, 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers' | at least 1 | 1.0000 at 15 MHz; above 10 GHz 1.0007 | ff_cold, 131 GHz | stability_150 | extracted |
 | Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
 | Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.46 V | ff_hot / ss_hot | off_cw | extracted |
-| Same: wake-up 4 ns after the CW ends | at most 200 ns | 30.6 ns | tt | off_cw | extracted |
+| Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.9 ns | tt | off_cw | extracted |
 | Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
 | Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ff_hot | model | model against extracted |
+| Model gain against transistors at 2.6 and 5.0 GHz, both modes (check) | at most 1 dB | 0.0002 dB | ff_hot, low gain, 5.0 GHz | model against curves_s21_wide | model against extracted |
 | Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.011 / 0.023 dB | ss_cold / ss_hot | model_dynamics | model against extracted |
-| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 0.46 / 1.65 % | ss_hot / ff_hot | model_dynamics | model against extracted |
-| Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.40 / 0.47 dB | ss_cold / ss_hot | model_dynamics | model against extracted |
-| Model's own S21 band minimum and gain step | as the rows above | 13.37 dB; 10.57 to 13.18 dB | ss_hot, ff_hot, ff_cold | model | model |
+| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 1.06 / 0.57 % | tt / ff_cold | model_dynamics | model against extracted |
+| Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.51 / 0.44 dB | ss_hot | model_dynamics | model against extracted |
+| Model's own S21 band minimum and gain step | as the rows above | 13.38 dB; 10.64 to 13.21 dB | ss_hot, ff_hot, ff_cold | model | model |
 | Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.05 dB | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 4.55 dB at ff_hot, missed, open item (1.27 dB at most at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 20.0 dB (29 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
-| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.16 dB | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 23.4 dB, missed at four corners (2.7 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 1.35 % | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
+| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 3.60 dB at ff_hot, missed, open item (1.04 dB at most at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 42.4 dB (52.7 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
+| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.17 dB | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 23.3 dB, missed at four corners (2.8 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 1.53 % | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
 
 Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
 DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
@@ -94,8 +96,12 @@ description, but not built: with the kit's hv NMOS as the switch no placement fo
 high-gain margins and loses under 3 dB in bypass (Bypass mode, and the design failures). It stands
 in `signoff/pending` with two checks of the model against runs it was not fitted on that are
 missed: IM3 at -20 dBm a tone, where the memoryless cubic misses the cascode running out of Vce,
-and IM3 at -40 dBm a tone at ff_hot, where the transistors' product lies only 20 dB over the run's
-floor.
+and IM3 at -40 dBm a tone at ff_hot, where the transistors' two products differ and the
+memoryless cubic makes them alike.
+
+The cascode base is stable to 150 GHz with its ground loops in the core because two small rsil/MIM
+snubbers sit at Q2's base hub. When lna_main is placed, the macro must ground C_cb's tabs (gnd_cb)
+and the snubbers' TopMetal2 sheet (gnd_sn) right beside them (design description, Cascode base).
 
 The IP has no synthesisable logic. EN and LG are decoded by transistor gates in `lna_bias`, so the
 sign-off check's logic items (a reset test in Icarus, the stock OpenROAD flow and a planted logic
