@@ -2,10 +2,10 @@ LNA for 3.3 to 3.8 GHz, IHP SG13G2
 ==================================
 
 A low-noise amplifier for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode with
-inductive emitter degeneration gives 14.7 dB of gain and a 3.1 dB noise figure at typical. An
+inductive emitter degeneration gives 14.8 dB of gain and a 3.1 dB noise figure at typical. An
 sg13_lv NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain
 IIP3 of +3.0 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and
-the amplifier is usable 17 to 31 ns after EN (36 ns at ss_cold with VCC at 1.65 V). It draws 7.8 mA
+the amplifier is usable 16 to 31 ns after EN. It draws 7.8 mA
 from 1.5 V and about 1 uA while disabled. While disabled its input is shorted on chip, so it takes
 +10 dBm from its own transmitter in a transmit slot. The three coils are off the core, as lumped
 parts with a Q of 10.
@@ -43,7 +43,7 @@ Pins
    * - VCC
      - supply
      - 1.35 to 1.65 V
-     - supply, also the collector feed through the external Lc (1.97 nH)
+     - supply, also the collector feed through the external Lc (1.98 nH)
    * - GND
      - supply
      - 0 V
@@ -186,7 +186,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Lg, Le, Lc
-     - 3.0, 0.36 and 1.97 nH with a Q of at least 10 at 3.5 GHz
+     - 3.0, 0.36 and 1.98 nH with a Q of at least 10 at 3.5 GHz
    * - Coil DC resistance
      - 5 to 100 % of the coil's loss at 3.5 GHz (Le 0.04 to 0.79 ohm, Lc 0.22 to 4.3 ohm)
 
@@ -214,13 +214,13 @@ unless stated.
      - Run
    * - Gain (S21), high gain
      - band minimum
-     - 14.7 dB
+     - 14.8 dB
      - 13.4 dB (ss_hot, 3.8 GHz)
      - at least 12 dB
      - sparam, extracted
    * - Gain step, high to low
      - at 3.3 to 3.8 GHz in 0.1 GHz steps
-     - 11.4 to 12.5 dB
+     - 11.4 to 12.6 dB
      - 10.6 dB (ff_hot), 13.2 dB (ff_cold)
      - 10 to 14 dB
      - sparam, extracted
@@ -244,20 +244,20 @@ unless stated.
      - sparam, extracted
    * - Output match S22, high gain
      - band maximum
-     - -6.8 dB
-     - -5.0 dB (ff_cold and ff_hot, 3.3 GHz)
+     - -6.9 dB
+     - -5.1 dB (ff_cold and ff_hot, 3.3 GHz)
      -
      - sparam, extracted
    * - Output match S22, low gain
      - band maximum
      - -2.9 dB
-     - -2.5 dB (ff_cold)
+     - -2.6 dB (ff_cold)
      -
      - sparam, extracted
    * - Reverse isolation S12, high gain
      - band maximum
      - -34.1 dB
-     - -33.0 dB (ff_cold)
+     - -32.9 dB (ff_cold)
      -
      - sparam, extracted
    * - Reverse isolation S12, low gain
@@ -269,13 +269,13 @@ unless stated.
    * - IIP3, high gain
      - tones at 3.49 and 3.51 GHz, -30 dBm each
      - +3.0 dBm
-     - +0.6 dBm (ss_cold)
+     - +0.58 dBm (ss_cold)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, high gain, mismatch
      - 16 fixed-seed samples at tt and ss_hot
      - see the typical above
-     - +0.54 dBm (ss_hot)
+     - +0.51 dBm (ss_hot)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, low gain
@@ -292,20 +292,26 @@ unless stated.
      - make tone-sweep (tt, ss_hot), extracted
    * - Wake-up, high gain
      - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
-     - 30.5 ns
-     - 30.5 ns (tt)
+     - 29.7 ns
+     - 29.7 ns (tt)
      - at most 200 ns
      - wake, extracted
+   * - Least Vce of Q1 and Q2 after wake-up
+     - from the 1 dB time to 400 ns after EN, high gain / low gain
+     - 0.64 / 0.65 V
+     - 0.434 / 0.439 V (ss_cold)
+     - at least 0.4 V
+     - wake, wake_lg, extracted
    * - Wake-up after a transmit burst
      - +10 dBm CW at 3.5 GHz into RFIN for 50 ns with EN low, EN 4 ns after it ends
-     - 30.6 ns
-     - 30.6 ns (tt)
+     - 29.9 ns
+     - 29.9 ns (tt)
      - at most 200 ns
      - off_cw, extracted
    * - Wake-up, low gain
      - as above
-     - 17.9 ns
-     - 30.1 ns (ss_hot)
+     - 18.2 ns
+     - 30.9 ns (ss_hot)
      - at most 200 ns
      - wake_lg, extracted
    * - Supply power, high gain
@@ -332,6 +338,13 @@ unless stated.
      - 1 + 2e-6 (10 MHz)
      - at least 1
      - stability, stability_feed, extracted
+   * - Stability factor mu, far above the band
+     - 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers' (see
+       Layout)
+     - 1.0011 above 10 GHz
+     - 1.0007 above 10 GHz (ff_cold, 131 GHz)
+     - at least 1
+     - stability_150, extracted
    * - Model gain against transistors
      - high gain / low gain, 3.5 GHz
      - below 0.001 dB in both
@@ -344,6 +357,17 @@ unless stated.
      - -43 dB (ss_hot)
      -
      - wake before EN (tt, ss_hot, ff_cold), extracted
+
+Layout
+------
+
+The four core leaves are drawn (picture below) and the bias generator is a schematic, so the macro
+that joins them is not drawn yet. Two grounds in lna_main must be tied to the macro's ground where
+they come out, because the stability far above the band depends on them. C_cb's bottom plate
+(gnd_cb) leaves on two Metal5 tabs beside the end of the plate, and the rows hold with up to 80 pH
+between them and the ground. The snubbers at Q2's base return through a TopMetal2 sheet (gnd_sn)
+whose port sits beside the lead from the base hub, and the rows hold with up to 7.5 pH there but
+not with 10 pH (stability_150 at the five corners with those values, run once).
 
 Curves
 ------
