@@ -1,4 +1,4 @@
-* LNA under a short CW at RFIN: peak HBT stress in one state, 20 ns at 10 ps steps
+* LNA under a CW burst at RFIN in one state: peak stress over the first 20 ns, at 10 ps steps
 .include spice/lna.sp
 
 * 2 V of EMF is +10 dBm available from 50 ohm; vcc_on=0 holds VCC and IREF at 0 V
@@ -15,23 +15,30 @@ Bcw cw 0 v = {cw_emf}*v(cw_env)*sin(2*pi*cw_freq*time)
 Rs cw RFIN 50
 Rl RFOUT 0 50
 
-.save v(xdut.emit) v(xdut.coll) v(xdut.xcore.base) v(xdut.xcore.cn)
+.save v(xdut.vb_casc)
 
 .control
-define vmax(a, b) (a + b + abs(a - b))/2
 tran 10p 20n 0 10p
+.endc
+.include benches/cw_stress.inc
 
-* Q1 and Q2 apart, then the larger
-let vce_q1 = v(xdut.xcore.cn) - v(xdut.emit)
-let vce_q2 = v(xdut.coll) - v(xdut.xcore.cn)
-let vbe_reverse = v(xdut.emit) - v(xdut.xcore.base)
-meas tran q1_max max vce_q1 from=0 to=20n
-meas tran q2_max max vce_q2 from=0 to=20n
-meas tran reverse_max max vbe_reverse from=0 to=20n
-let vce_max = vmax(q1_max, q2_max)
-echo "vce_q1_peak_v = $&q1_max"
-echo "vce_q2_peak_v = $&q2_max"
-echo "vce_peak_v = $&vce_max"
-echo "vbe_reverse_v = $&reverse_max"
+.control
+meas tran peak max vce_q1 from=0 to=20n
+echo "vce_q1_peak_v = $&peak"
+meas tran peak max vce_q2 from=0 to=20n
+echo "vce_q2_peak_v = $&peak"
+meas tran peak max vbe_reverse from=0 to=20n
+echo "vbe_reverse_v = $&peak"
+meas tran peak max lv_terminal from=0 to=20n
+echo "lv_terminal_peak_v = $&peak"
+meas tran peak max hv_terminal from=0 to=20n
+echo "hv_terminal_peak_v = $&peak"
+
+* the slow node before the burst, and how far the burst moved it
+meas tran slow_start find v(xdut.vb_casc) at=0
+meas tran slow_end avg v(xdut.vb_casc) from=19n to=20n
+let slow_drift = (slow_end - slow_start)*1e3
+echo "slow_start_v = $&slow_start"
+echo "slow_drift_mv = $&slow_drift"
 .endc
 .end
