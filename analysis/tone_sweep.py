@@ -1,42 +1,53 @@
-"""Two-tone level sweep in both gain modes, with the auxiliary transistor biased and grounded"""
+"""Two-tone level sweep in both gain modes, with the auxiliary transistor biased and grounded, and the
+largest two-tone level that keeps every stress figure within its limit"""
 import argparse
 import json
-import math
 import re
 import shutil
-import subprocess
 import sys
+import time
 import tomllib
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis import cw_limits
+from analysis.cw_limits import FIGURES, LIMITS, VECTORS, bracket, closest, emf, names, over
+
 HOME = Path("build/tone_sweep")
 DECKS = {"hg": "iip3_hg", "lg": "iip3_lg"}
+MODES = {"hg": "high gain", "lg": "low gain"}
 LEVELS = {"hg": [-40, -35, -30, -25, -22.5, -20, -17.5, -15],
           "lg": [-30, -25, -20, -15, -12.5, -10, -7.5, -5]}
+CAPS_DBM = {"hg": -5, "lg": 5}
+FLOOR_DBM = -50
+MOVE_DB = 2.5
 POST_FIGURES = ("iip3_dbm", "gain_db", "spur_rejection_db")
-DECK_FIGURES = ("vce_peak_v", "lv_peak_v")
-VCE_ROWS = {"hg": "vce_peak_hg", "lg": "vce_peak_lg"}
+
+# stress over the two-tone include's own analysis window
+WINDOW = ("50n", "150n")
 CORE_LINE = re.compile(r"^(Xcore .*) vb_aux (.*lna_core)$", re.MULTILINE)
 
 
-def emf(dbm):
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
 def level_name(dbm):
-    return f"m{-dbm:g}".replace(".", "p")
+    return cw_limits.token(dbm)
 
 
 def bench_name(mode, aux, dbm):
     return f"{mode}_aux_{aux}_{level_name(dbm)}"
 
 
+def run_folder(name, corner):
+    return ROOT / HOME / "out" / corner / name / "spec" / name / corner
+
+
 def grounded_aux_include():
     """Copy of spice/ with vb_aux grounded at the core, and of the two-tone include that uses it."""
     spice = HOME / "aux_off" / "spice"
-    if spice.exists():
-        shutil.rmtree(spice)
+    if (ROOT / spice).exists():
+        shutil.rmtree(ROOT / spice)
     shutil.copytree(ROOT / "spice", ROOT / spice)
 
     netlist = (ROOT / spice / "lna.sp").read_text()
@@ -67,48 +78,56 @@ def write_deck(mode, aux, dbm, include):
         sys.exit(f"tone_sweep: benches/{DECKS[mode]}.sp has no single .param line with emf")
     param = re.sub(r"\bemf=\S+", f"emf={emf(dbm):.6g}", params[0])
 
+    measures = []
+    for name, vector in VECTORS.items():
+        measures += [f"meas tran peak max {vector} from={WINDOW[0]} to={WINDOW[1]}", f'echo "{name} = $&peak"']
     path = HOME / "decks" / f"{bench_name(mode, aux, dbm)}.sp"
-    (ROOT / path).write_text(f"{title}\n{param}\n.include {include}\n.end\n")
+    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / path).write_text("\n".join([title, param, f".include {include}", ".include benches/cw_stress.inc", "",
+                                        ".control", *measures, ".endc", ".end"]) + "\n")
     return path
 
 
-def write_config(levels):
+def posts():
+    """Each mode's post line from signoff/lna.toml, with {pin} in place of its level."""
     config = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
-    posts = {bench["name"]: bench.get("post") for bench in config["bench"]}
-
-    (ROOT / HOME / "decks").mkdir(parents=True, exist_ok=True)
-    includes = {"on": "benches/iip3.inc", "off": grounded_aux_include()}
-    lines = ['include = "signoff/lna.toml"', ""]
-    names = []
+    found = {bench["name"]: bench.get("post", "") for bench in config["bench"]}
+    lines = {}
     for mode, deck in DECKS.items():
-        for aux, include in includes.items():
-            for dbm in levels[mode]:
-                name = bench_name(mode, aux, dbm)
-                post, count = re.subn(r"--pin \S+", f"--pin {dbm:g}", posts[deck])
-                if count != 1:
-                    sys.exit(f"tone_sweep: the {deck} post in signoff/lna.toml has no single --pin")
-                deck_path = write_deck(mode, aux, dbm, include)
-                lines += ["[[bench]]", f"name = {json.dumps(name)}", f"deck = {json.dumps(str(deck_path))}",
-                          f"post = {json.dumps(post)}", ""]
-                names.append(name)
-
-    path = HOME / "lna.toml"
-    (ROOT / path).write_text("\n".join(lines))
-    return path, names
+        line, count = re.subn(r"--pin \S+", "--pin {pin}", found.get(deck, ""))
+        if count != 1:
+            sys.exit(f"tone_sweep: the {deck} post in signoff/lna.toml has no single --pin")
+        lines[mode] = line
+    return lines
 
 
 def figures(folder):
     """Figures of one run: the post's 'name = value' lines and the deck's measures."""
     found = {}
-    for log, names in (("post.log", POST_FIGURES), ("run.log", DECK_FIGURES)):
+    for log, wanted in (("post.log", POST_FIGURES), ("run.log", FIGURES)):
         path = folder / log
         if not path.exists():
             continue
         for line in path.read_text(errors="replace").splitlines():
-            match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line)
-            if match and match.group(1) in names:
+            match = re.match(r"^(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", line.strip())
+            if match and match.group(1) in wanted:
                 found[match.group(1)] = float(match.group(2))
     return found
+
+
+def complete(found):
+    return all(name in found for name in POST_FIGURES + FIGURES)
+
+
+# search
+
+def next_level(points, cap):
+    """Up by MOVE_DB while everything passes, to the cap; otherwise as cw_limits.next_level."""
+    low, high = bracket(points)
+    if high is None:
+        level = max(points) + MOVE_DB
+        return level if level <= cap else None
+    return cw_limits.next_level(points, down=MOVE_DB, floor=FLOOR_DBM)
 
 
 def crossing(levels, values, target):
@@ -122,80 +141,171 @@ def crossing(levels, values, target):
     return None
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt,ss_hot")
-    parser.add_argument("-j", "--jobs", default="5")
-    parser.add_argument("--tables-only", action="store_true",
-                        help="read the last run again without simulating")
-    args = parser.parse_args()
-    corners = args.corner.split(",")
-    out = HOME / "out"
+def rating(points, limit, cap):
+    """Largest level of one mode at one corner within every limit, what sets it, and its rank."""
+    passed = {dbm: not over(found, limit) for dbm, found in points.items()}
+    low, high = bracket(passed)
+    if high is None:
+        return {"level": low, "text": f"{low:+g} dBm or more", "by": f"none up to {low:+g} dBm",
+                "rank": (low, -closest(points[low], limit)[1]), "open": True}
+    by = names(over(points[high], limit))
+    if low is None:
+        return {"level": None, "text": f"below {high:+g} dBm", "by": by, "rank": (-float("inf"), 0.0),
+                "open": False}
+    return {"level": low, "text": f"{low:+.1f} dBm", "by": by, "rank": (low, -closest(points[low], limit)[1]),
+            "open": False}
 
-    config, names = write_config(LEVELS)
-    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())["spec"]}
-    vce_limits = {mode: rows[name]["max"] for mode, name in VCE_ROWS.items()}
-    status = 0
-    if not args.tables_only:
-        command = ["signoff", "sim", str(config), *names, "--corner", args.corner,
-                   "--samples", "0", "-j", args.jobs, "--out", str(out)]
-        print(" ".join(command), flush=True)
-        if subprocess.run(command, cwd=ROOT).returncode != 0:
-            print("tone_sweep: signoff sim failed", file=sys.stderr)
-            status = 1
 
-    # one line a point
-    missing = []
+def search(corners, jobs, limit, results):
+    """The grid in both modes with M_aux biased and grounded, then the biased mode's limit to the
+    step; results maps (mode, aux, corner) to {dBm: figures or None}."""
+    includes = {"on": "benches/iip3.inc", "off": str(grounded_aux_include())}
+    lines = posts()
+    netlists = {}
+    cpu = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        running = {}
+
+        def launch(mode, aux, corner, dbm):
+            name = bench_name(mode, aux, dbm)
+            deck = write_deck(mode, aux, dbm, includes[aux])
+            future = pool.submit(cw_limits.simulate, name, deck, corner, lines[mode].format(pin=f"{dbm:g}"), HOME)
+            running[future] = (mode, aux, corner, dbm)
+
+        for corner in corners:
+            for mode in DECKS:
+                for aux in includes:
+                    results.setdefault((mode, aux, corner), {})
+                    for dbm in LEVELS[mode]:
+                        launch(mode, aux, corner, dbm)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                mode, aux, corner, dbm = running.pop(future)
+                folder, status, seconds, netlist = future.result()
+                netlists.setdefault(corner, netlist)
+                cpu[corner] = cpu.get(corner, 0.0) + seconds
+                found = figures(folder)
+                if status != 0 or not complete(found):
+                    print(f"tone_sweep: {corner} {bench_name(mode, aux, dbm)}: run failed or figures missing, "
+                          f"see {folder}", file=sys.stderr)
+                    found = None
+                points = results[mode, aux, corner]
+                points[dbm] = found
+
+                # only the amplifier as built is rated
+                busy = any(key[:3] == (mode, aux, corner) for key in running.values())
+                if aux == "on" and not busy and all(value is not None for value in points.values()):
+                    passed = {level: not over(value, limit) for level, value in points.items()}
+                    level = next_level(passed, CAPS_DBM[mode])
+                    if level is not None:
+                        launch(mode, aux, corner, level)
+    return netlists, cpu
+
+
+# results
+
+def save(results, netlists, cpu, path):
+    runs = [{"mode": mode, "aux": aux, "corner": corner, "dbm": dbm, "figures": found}
+            for (mode, aux, corner), points in results.items() for dbm, found in points.items()]
+    (ROOT / path).write_text(json.dumps({"netlists": netlists, "cpu_s": cpu, "runs": runs}, indent=1))
+
+
+def load(path):
+    saved = json.loads((ROOT / path).read_text())
     results = {}
-    print("\n| Mode | M_aux | Corner | Pin, dBm a tone | Gain, dB | Gain change, dB | IIP3, dBm "
-          "| Peak Vce, V | Peak lv, V | Spur rejection, dB |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    for run in saved["runs"]:
+        results.setdefault((run["mode"], run["aux"], run["corner"]), {})[run["dbm"]] = run["figures"]
+    return results, saved["netlists"], saved["cpu_s"]
+
+
+def tables(results, limit, corners):
+    """The level table, the compression and limit table, and the datasheet's list-table."""
+    levels = ["| Mode | M_aux | Corner | Pin, dBm a tone | Gain, dB | Gain change, dB | IIP3, dBm | Q1 Vce, V "
+              "| Q2 Vce, V | Q1 reverse Vbe, V | sg13_lv, V | sg13_hv, V | Spur rejection, dB |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    limits = ["| Mode | M_aux | Corner | Gain at the lowest level, dB | 1 dB compression, dBm a tone "
+              "| Largest level within the limits, dBm a tone | Set by |",
+              "|---|---|---|---|---|---|---|"]
+    ratings = {}
     for mode in DECKS:
         for aux in ("on", "off"):
             for corner in corners:
-                points = []
-                for dbm in LEVELS[mode]:
-                    run = figures(ROOT / out / "spec" / bench_name(mode, aux, dbm) / corner)
-                    absent = [name for name in POST_FIGURES + DECK_FIGURES if name not in run]
-                    if absent:
-                        missing.append(f"{bench_name(mode, aux, dbm)} {corner}: {', '.join(absent)}")
-                        print(f"| {mode} | {aux} | {corner} | {dbm:g} | missing | | | | | |")
-                        continue
-                    points.append((dbm, run))
-                    change = run["gain_db"] - points[0][1]["gain_db"]
-                    print(f"| {mode} | {aux} | {corner} | {dbm:g} | {run['gain_db']:.2f} | {change:+.2f} "
-                          f"| {run['iip3_dbm']:.2f} | {run['vce_peak_v']:.3f} | {run['lv_peak_v']:.3f} "
-                          f"| {run['spur_rejection_db']:.1f} |")
-                results[mode, aux, corner] = points
+                points = results.get((mode, aux, corner))
+                if points is None:
+                    continue
+                failed = sorted(dbm for dbm, found in points.items() if found is None)
+                good = {dbm: found for dbm, found in sorted(points.items()) if found is not None}
+                for dbm, found in good.items():
+                    change = found["gain_db"] - good[min(good)]["gain_db"]
+                    levels.append(f"| {mode} | {aux} | {corner} | {dbm:g} | {found['gain_db']:.2f} | {change:+.2f} "
+                                  f"| {found['iip3_dbm']:.2f} | " + " | ".join(f"{found[name]:.3f}" for name in FIGURES)
+                                  + f" | {found['spur_rejection_db']:.1f} |")
+                if failed:
+                    levels += [f"| {mode} | {aux} | {corner} | {dbm:g} | run failed | | | | | | | | |" for dbm in failed]
+                    limits.append(f"| {mode} | {aux} | {corner} | incomplete | | | |")
+                    ratings.setdefault(mode, {})[corner] = None
+                    continue
 
-    # compression and stress limits
-    print("\n| Mode | M_aux | Corner | Gain at the lowest level, dB | 1 dB compression, two tones, dBm a tone "
-          "| Highest level with peak Vce under the row's limit, dBm a tone |")
-    print("|---|---|---|---|---|---|")
-    for (mode, aux, corner), points in results.items():
-        if len(points) != len(LEVELS[mode]):
-            print(f"| {mode} | {aux} | {corner} | incomplete | | |")
+                grid = [dbm for dbm in good]
+                small_signal = good[grid[0]]["gain_db"]
+                p1db = crossing(grid, [small_signal - good[dbm]["gain_db"] for dbm in grid], 1.0)
+                p1db_text = f"{p1db:.1f}" if p1db is not None else f"above {grid[-1]:g}"
+                result = rating(good, limit, CAPS_DBM[mode])
+                limits.append(f"| {mode} | {aux} | {corner} | {small_signal:.2f} | {p1db_text} | {result['text']} "
+                              f"| {result['by']} |")
+                if aux == "on":
+                    ratings.setdefault(mode, {})[corner] = result
+
+    rst = [f".. Written by analysis/tone_sweep.py (make tone-sweep) at {', '.join(corners)}.", "",
+           ".. list-table::", "   :header-rows: 1", "",
+           "   * - Mode", "     - Largest two-tone level, each tone", "     - Set by", "     - Worst corner"]
+    for mode, found in ratings.items():
+        if any(result is None for result in found.values()):
+            rst += [f"   * - {MODES[mode].capitalize()}", "     - not found", "     - a run failed", "     -"]
             continue
-        levels = [dbm for dbm, _ in points]
-        small_signal = points[0][1]["gain_db"]
-        compression = [small_signal - run["gain_db"] for _, run in points]
-        vce = [run["vce_peak_v"] for _, run in points]
-        p1db = crossing(levels, compression, 1.0)
-        vce_level = crossing(levels, vce, vce_limits[mode])
-        p1db_text = f"{p1db:.1f}" if p1db is not None else \
-            f"above {levels[-1]:g} ({max(compression):.2f} dB at most)"
-        if vce_level is None:
-            vce_text = f"above {levels[-1]:g} ({max(vce):.3f} V at most)"
-        elif vce[0] >= vce_limits[mode]:
-            vce_text = f"below {levels[0]:g} ({vce[0]:.3f} V there)"
-        else:
-            vce_text = f"{vce_level:.1f} (limit {vce_limits[mode]:g} V)"
-        print(f"| {mode} | {aux} | {corner} | {small_signal:.2f} | {p1db_text} | {vce_text} |")
+        worst = min(found, key=lambda corner: found[corner]["rank"])
+        where = "every corner" if all(result["open"] for result in found.values()) else worst
+        rst += [f"   * - {MODES[mode].capitalize()}", f"     - {found[worst]['text']}", f"     - {found[worst]['by']}",
+                f"     - {where}"]
+    return "\n".join(levels) + "\n", "\n".join(limits) + "\n", "\n".join(rst) + "\n"
 
-    if missing:
-        print("\ntone_sweep: figures missing:\n  " + "\n  ".join(missing), file=sys.stderr)
-        status = 1
-    return status
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=",".join(cw_limits.CORNERS))
+    parser.add_argument("-j", "--jobs", type=int, default=5)
+    parser.add_argument("--tables-only", action="store_true", help="write the last run's tables again")
+    args = parser.parse_args()
+    corners = args.corner.split(",")
+    limit = cw_limits.limits()
+    saved = HOME / "results.json"
+
+    if args.tables_only:
+        results, netlists, cpu = load(saved)
+    else:
+        start = time.monotonic()
+        results = {}
+        netlists, cpu = search(corners, args.jobs, limit, results)
+        save(results, netlists, cpu, saved)
+        count = sum(len(points) for points in results.values())
+        print(f"tone_sweep: {count} runs, {sum(cpu.values()) / 3600:.1f} CPU hours, "
+              f"{(time.monotonic() - start) / 3600:.1f} hours")
+
+    level_table, limit_table, rst = tables(results, limit, corners)
+    netlist_text = cw_limits.described(netlists)
+    limit_text = ", ".join(f"{LIMITS[name][1]} {limit[name]:g} V" for name in FIGURES)
+    header = f"Two tones 20 MHz apart about 3.5 GHz, stress from {WINDOW[0]} to {WINDOW[1]} ({netlist_text}).\n\n"
+    cpu_text = "\nCPU time: " + ", ".join(f"{corner} {cpu.get(corner, 0) / 3600:.2f} h" for corner in corners) + ".\n"
+    markdown = header + level_table + f"\nLimits: {limit_text}.\n\n" + limit_table + cpu_text
+    (ROOT / HOME / "table.md").write_text(markdown)
+    (ROOT / HOME / "ratings.rst").write_text(rst)
+    print("\n" + markdown + "\n" + rst)
+
+    if any(found is None for points in results.values() for found in points.values()):
+        print("tone_sweep: some runs failed", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -18,12 +18,11 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from analysis.tone_sweep import LEVELS, bench_name, figures
+from analysis.tone_sweep import LEVELS, bench_name, figures, run_folder
 from meas import wake
 from meas.wrdata import MeasError, Table
 
 CURVES = ROOT / "build/curves/out/spec"
-TONES = ROOT / "build/tone_sweep/out/spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
            "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
@@ -149,7 +148,7 @@ def tone_points(mode, aux, corner):
     levels, gains, iip3s = [], [], []
     for dbm in LEVELS[mode]:
         name = bench_name(mode, aux, dbm)
-        folder = run_file(TONES, name, corner, "post.log", "make tone-sweep").parent
+        folder = run_file(run_folder(name, corner).parents[1], name, corner, "post.log", "make tone-sweep").parent
         found = figures(folder)
         absent = [figure for figure in ("gain_db", "iip3_dbm") if figure not in found]
         if absent:
