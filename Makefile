@@ -73,14 +73,15 @@ clean:
 volterra: netlists
 	python3 analysis/volterra.py --corner tt
 
-# two-tone level sweep in both gain modes, auxiliary biased and grounded, at tt and ss_hot
+# two-tone level sweep in both gain modes, auxiliary biased and grounded, at every corner, then the
+# largest level within the stress limits to 0.5 dB; five runs at a time
 tone-sweep: netlists layouts
-	python3 analysis/tone_sweep.py
+	python3 analysis/tone_sweep.py -j 5
 
-# largest CW at RFIN for a peak Vce of 1.6 V in five states, at 2.6, 3.5 and 5.0 GHz, tt, ss_hot and
-# ff_cold; bisection to 0.5 dB from a coarse grid, four runs at a time
+# largest CW at RFIN within the stress limits in five states, at 2.6, 3.5 and 5.0 GHz and every
+# corner, to 0.5 dB; the disabled states also at the end of a long burst; five runs at a time
 cw-limits: netlists layouts
-	python3 analysis/cw_limits.py
+	python3 analysis/cw_limits.py -j 5
 
 # every bench at the supply, logic-level and passive crossings
 crossings: netlists layouts
