@@ -156,7 +156,7 @@ def rating(points, limit, cap):
             "open": False}
 
 
-def search(corners, jobs, limit, results):
+def search(corners, jobs, limit, results, progress=None):
     """The grid in both modes with M_aux biased and grounded, then the biased mode's limit to the
     step; results maps (mode, aux, corner) to {dBm: figures or None}."""
     includes = {"on": "benches/iip3.inc", "off": str(grounded_aux_include())}
@@ -200,6 +200,8 @@ def search(corners, jobs, limit, results):
                     level = next_level(passed, CAPS_DBM[mode])
                     if level is not None:
                         launch(mode, aux, corner, level)
+            if progress:
+                progress(results, netlists, cpu)
     return netlists, cpu
 
 
@@ -283,10 +285,12 @@ def main():
 
     if args.tables_only:
         results, netlists, cpu = load(saved)
+        corners = [corner for corner in corners if any(key[2] == corner for key in results)]
     else:
         start = time.monotonic()
         results = {}
-        netlists, cpu = search(corners, args.jobs, limit, results)
+        netlists, cpu = search(corners, args.jobs, limit, results,
+                               progress=lambda results, netlists, cpu: save(results, netlists, cpu, saved))
         save(results, netlists, cpu, saved)
         count = sum(len(points) for points in results.values())
         print(f"tone_sweep: {count} runs, {sum(cpu.values()) / 3600:.1f} CPU hours, "
