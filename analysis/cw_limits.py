@@ -410,10 +410,13 @@ def search(cases, limit, jobs, progress=None):
             future = pool.submit(run_one, *key, kind, dbm, extra)
             running[future] = (key, kind, dbm)
 
+        # the grid first; a resumed case goes on from its last run
         for key, case in cases.items():
-            for dbm in GRID_DBM:
-                if dbm not in case["onset"]:
-                    launch(key, "onset", dbm, {})
+            missing = [dbm for dbm in GRID_DBM if dbm not in case["onset"]]
+            for dbm in missing:
+                launch(key, "onset", dbm, {})
+            if not missing and (step := plan(case, key[1], limit)) is not None:
+                launch(key, *step)
         while running:
             done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
@@ -549,6 +552,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--home", default=str(HOME), help="folder for the decks, runs and tables")
     parser.add_argument("--table-only", action="store_true", help="write the last run's tables again")
+    parser.add_argument("--resume", action="store_true", help="go on from the last run's results")
     args = parser.parse_args()
     corners = args.corner.split(",")
     states = args.state.split(",")
@@ -568,8 +572,12 @@ def main():
         start = time.monotonic()
         cases = {(corner, state, ghz): new_case() for corner in corners for state in states
                  for ghz in frequencies}
-        netlists = search(cases, limit, args.jobs,
-                          progress=lambda cases, netlists: save(cases, netlists, results))
+        netlists = {}
+        if args.resume:
+            found, netlists = load(results)
+            cases.update({key: case for key, case in found.items() if key in cases})
+        netlists.update(search(cases, limit, args.jobs,
+                               progress=lambda cases, found: save(cases, {**netlists, **found}, results)))
         save(cases, netlists, results)
         print(f"cw_limits: {sum(case['runs'] for case in cases.values())} runs, "
               f"{cpu_hours(cases.values()):.1f} CPU hours, "

@@ -305,6 +305,24 @@ def test_drifting_release_fails_its_level():
     assert result["level"] == 9.0 and "still moving" in result["by"]
 
 
+def test_search_in_parallel_and_resumed(monkeypatch):
+    run = made_up_run(onset_at=12.3, end_at=10.8)
+    monkeypatch.setattr(cw_limits, "run_one",
+                        lambda corner, state, ghz, kind, dbm, extra: (run(kind, dbm, extra), 1.0, "Schematic", ""))
+    cases = {("tt", "off_lg_low", 5.0): cw_limits.new_case(), ("tt", "hg", 5.0): cw_limits.new_case()}
+    assert cw_limits.search(cases, LIMIT, 3) == {"tt": "Schematic"}
+    assert cw_limits.rating(cases["tt", "off_lg_low", 5.0], "off_lg_low", LIMIT)["level"] == 10.5
+    assert cw_limits.rating(cases["tt", "hg", 5.0], "hg", LIMIT)["level"] == 12.0
+
+    # cut after the first hold, before its release
+    full = cases["tt", "off_lg_low", 5.0]
+    cut = {**cw_limits.new_case(), "onset": dict(full["onset"]), "hold": {12.0: full["hold"][12.0]}}
+    resumed = {("tt", "off_lg_low", 5.0): cut}
+    cw_limits.search(resumed, LIMIT, 2)
+    assert cut["hold"].keys() == full["hold"].keys() and cut["release"].keys() == full["release"].keys()
+    assert cut["runs"] == full["runs"] - len(full["onset"]) - 1
+
+
 def test_failed_run_ends_the_case():
     case = cw_limits.new_case()
     cw_limits.record(case, "onset", -20, None, 1.0, "tt onset: no vbe_reverse_v")
