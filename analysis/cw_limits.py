@@ -33,6 +33,10 @@ STATES = {
 # run). Without VCC, M_main_off no longer holds vb_main, which floats and is the node held instead.
 HELD = {"off_lg_low": "vb_casc", "off_lg_high": "vb_casc", "unpowered": "vb_main"}
 DISABLED = tuple(HELD)
+
+# The enabled amplifier's bias settles within 60 ns of a burst's start (vb_casc 20 mV down and Q2's
+# Vce 4 mV up after the first 20 ns, low gain at 3.5 GHz), so its bursts last 80 ns.
+BURSTS = {"hg": "80n", "lg": "80n"}
 FREQUENCIES_GHZ = (2.6, 3.5, 5.0)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 GRID_DBM = (-20, -10, 0, 10, 20)
@@ -320,6 +324,10 @@ def combined(case, limit):
     return points
 
 
+def onset_extra(state):
+    return {"burst": BURSTS[state]} if state in BURSTS else {}
+
+
 def plan(case, state, limit):
     """Next run of a case as (kind, dBm, deck parameters), or None when its search is over."""
     if case["error"]:
@@ -327,7 +335,7 @@ def plan(case, state, limit):
     onset = {dbm: not over(figures, limit) for dbm, figures in case["onset"].items()}
     level = next_level(onset)
     if level is not None:
-        return "onset", level, {}
+        return "onset", level, onset_extra(state)
     top, _ = bracket(onset)
     if state not in DISABLED or top is None:
         return None
@@ -414,7 +422,7 @@ def search(cases, limit, jobs, progress=None):
         for key, case in cases.items():
             missing = [dbm for dbm in GRID_DBM if dbm not in case["onset"]]
             for dbm in missing:
-                launch(key, "onset", dbm, {})
+                launch(key, "onset", dbm, onset_extra(key[1]))
             if not missing and (step := plan(case, key[1], limit)) is not None:
                 launch(key, *step)
         while running:

@@ -115,7 +115,8 @@ def test_read_figures_refuses(tmp_path, text):
 
 
 @pytest.mark.parametrize("kind, extra, expected", [
-    ("onset", {}, "cw_freq=5e9 en_level=0 lg_level=0 vcc_on=0"),
+    ("onset", {}, "cw_freq=5e9 en_level=0 lg_level=0 vcc_on=0 burst=20n"),
+    ("onset", {"burst": "80n"}, "cw_freq=5e9 en_level=0 lg_level=0 vcc_on=0 burst=80n"),
     ("hold", {"hold_top": "0.8777", "hold_step": "-0.15", "hold_first": "100n", "hold_length": "100n"},
      "cw_freq=5e9 en_level=0 lg_level=0 vcc_on=0 hold_top=0.8777 hold_step=-0.15 hold_first=100n "
      "hold_length=100n"),
@@ -289,6 +290,8 @@ def test_disabled_search_limited_by_the_onset():
 def test_enabled_search_runs_no_hold():
     case, kinds = run_case("hg", made_up_run(onset_at=-12.8, end_at=-30))
     assert all(kind == "onset" for kind, _ in kinds)
+    assert cw_limits.plan(cw_limits.new_case() | {"onset": {-20: figures(), 20: figures(vce_q2_peak_v=2)}},
+                          "lg", LIMIT) == ("onset", 0, {"burst": "80n"})
     assert cw_limits.rating(case, "hg", LIMIT)["level"] == -13.0
 
 
