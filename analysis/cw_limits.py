@@ -54,6 +54,11 @@ LIMITS = {
 }
 FIGURES = tuple(LIMITS)
 
+# the release run's figures after the burst's start has passed
+SETTLED = {"vce_q1_peak_v": "vce_q1_settled_v", "vce_q2_peak_v": "vce_q2_settled_v",
+           "vbe_reverse_v": "vbe_reverse_settled_v", "lv_terminal_peak_v": "lv_terminal_settled_v",
+           "hv_terminal_peak_v": "hv_terminal_settled_v"}
+
 # the vectors of benches/cw_stress.inc behind each figure
 VECTORS = {"vce_q1_peak_v": "vce_q1", "vce_q2_peak_v": "vce_q2", "vbe_reverse_v": "vbe_reverse",
            "lv_terminal_peak_v": "lv_terminal", "hv_terminal_peak_v": "hv_terminal"}
@@ -280,7 +285,7 @@ def run_one(corner, state, ghz, kind, dbm, extra):
         elif kind == "hold":
             figures = {"steps": hold_steps(printed(folder / "run.log"))}
         else:
-            figures = read_figures(folder / "run.log", FIGURES + ("slow_drift_mv",))
+            figures = read_figures(folder / "run.log", FIGURES + tuple(SETTLED.values()) + ("slow_drift_mv",))
         error = ""
     except (OSError, ValueError) as problem:
         figures, error = None, f"{corner} {name}: {problem}"
@@ -512,8 +517,9 @@ def tables(cases, limit, corners, netlists):
 
     # the disabled states at their ratings: where the held node starts and ends, and the worst figures
     lines += ["", "| State | Frequency, GHz | Corner | Level | Held node | Start, V | End, V "
-              "| Drift once released, mV | Onset, worst share | End state, worst share |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| Drift once released, mV | Onset, worst share | End state, worst share "
+              "| Free run after 100 ns, worst share |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for state, label, ghz, results, _ in rows:
         for corner, result in results.items():
             case = cases[corner, state, ghz]
@@ -525,9 +531,13 @@ def tables(cases, limit, corners, netlists):
             onset_text = "not run" if onset is None else \
                 f"{LIMITS[closest(onset, limit)[0]][1]} {closest(onset, limit)[1]:.0%}"
             name, fraction = closest(end_figures(hold["steps"], hold["end_v"], release), limit)
+            settled_text = "not recorded"
+            if all(key in release for key in SETTLED.values()):
+                settled_name, settled_fraction = closest({name: release[key] for name, key in SETTLED.items()}, limit)
+                settled_text = f"{LIMITS[settled_name][1]} {settled_fraction:.0%}"
             lines.append(f"| {label} | {ghz:.1f} | {corner} | {level:+.1f} dBm | {HELD[state]} "
                          f"| {hold['steps'][0]['held_v']:.3f} | {hold['end_v']:.3f} | {release['slow_drift_mv']:+.1f} "
-                         f"| {onset_text} | {LIMITS[name][1]} {fraction:.0%} |")
+                         f"| {onset_text} | {LIMITS[name][1]} {fraction:.0%} | {settled_text} |")
 
     for corner in corners:
         chosen = [case for key, case in cases.items() if key[0] == corner]

@@ -41,6 +41,18 @@ echo "lv_terminal_peak_v = $&peak"
 meas tran peak max hv_terminal from=0 to=300n
 echo "hv_terminal_peak_v = $&peak"
 
+* the same once the burst's start has passed, for the record
+meas tran peak max vce_q1 from=100n to=300n
+echo "vce_q1_settled_v = $&peak"
+meas tran peak max vce_q2 from=100n to=300n
+echo "vce_q2_settled_v = $&peak"
+meas tran peak max vbe_reverse from=100n to=300n
+echo "vbe_reverse_settled_v = $&peak"
+meas tran peak max lv_terminal from=100n to=300n
+echo "lv_terminal_settled_v = $&peak"
+meas tran peak max hv_terminal from=100n to=300n
+echo "hv_terminal_settled_v = $&peak"
+
 * the slow node's drift once free
 meas tran slow_free avg v(xdut.vb_casc) from=80n to=100n
 meas tran slow_end avg v(xdut.vb_casc) from=280n to=300n

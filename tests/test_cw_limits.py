@@ -250,7 +250,8 @@ def made_up_run(onset_at, end_at, end_v=0.45):
                 step_figures["vbe_reverse_v"] = 0.9 + 0.05 * (dbm - end_at) * (top - step_figures["held_v"]) / (top - end_v)
             return {"steps": steps}
         assert float(extra["hold_end"]) == pytest.approx(end_v, abs=1e-4)
-        return figures(vbe_reverse_v=1.0 + 0.05 * (dbm - end_at), slow_drift_mv=0.5)
+        found = figures(vbe_reverse_v=1.0 + 0.05 * (dbm - end_at), slow_drift_mv=0.5)
+        return found | {key: found[name] - 0.01 for name, key in cw_limits.SETTLED.items()}
     return run
 
 
@@ -357,6 +358,8 @@ def test_tables_name_the_lowest_corner(corners_at, lowest, row):
     assert f"   * - Disabled, LG low\n     - 5.0 GHz\n     - +8.0 dBm\n     - Q1 reverse Vbe after a long burst\n" \
            f"     - {lowest}\n" in rst
     assert rst.count("   * - ") == 1 + len(cw_limits.STATES) * len(cw_limits.FREQUENCIES_GHZ)
+    assert f"| disabled, LG low | 5.0 | {lowest} | +8.0 dBm | vb_casc | 0.900 | 0.450 | +0.5 | not run " \
+           f"| Q1 reverse Vbe 99% | Q1 reverse Vbe 98% |" in markdown
 
 
 def test_tables_break_a_tie_on_the_share_of_the_limit():
