@@ -192,8 +192,9 @@ Operating conditions
 
 The characteristics below are at the top of the coil DC resistance range, with the whole loss in
 series. At 5 % Q1 runs 6 to 16 % higher (6.3 mA at tt), power at tt is 12.5 mW, and every row
-still holds. The tightest are the gain step, 10.66 dB at ss_hot, and the noise figure, 4.15 dB at
-ss_hot (make coil-dc, extracted, as described in LNA design, Coil DC resistance).
+still holds. The tightest are the gain step, 10.65 dB at ss_hot, and the noise figure, 4.14 dB at
+ss_hot (make coil-dc at the five corners on the final core, extracted, as described in LNA design,
+Coil DC resistance).
 
 Electrical characteristics
 --------------------------

@@ -122,8 +122,8 @@ the value in the netlist.
 
 make coil-dc runs sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners at both ends,
 with a settled transient for Q1's emitter current and the 3.5 GHz points of the datasheet curves
-(extracted, lna_bias as a schematic, 23 and 24 CPU minutes for the two ends). Every row holds at
-0.05. The figures that move are below, worst over the corners unless a range is given.
+(extracted, lna_bias as a schematic, 59 CPU minutes for both ends on the final core). Every row
+holds at 0.05. The figures that move are below, worst over the corners unless a range is given.
 
 .. list-table::
    :header-rows: 1
@@ -141,37 +141,37 @@ with a settled transient for Q1's emitter current and the 3.5 GHz points of the 
      - 11.7 mW
      - 12.5 mW
    * - High-gain S21, band minimum
-     - 13.37 dB (ss_hot)
-     - 13.16 dB (ss_hot)
+     - 13.38 dB (ss_hot)
+     - 13.18 dB (ss_hot)
    * - High-gain S21 at 3.5 GHz
-     - 14.32 to 16.31 dB
-     - 14.55 to 16.70 dB
+     - 14.37 to 16.39 dB
+     - 14.60 to 16.78 dB
    * - High-gain NF, band maximum
      - 4.05 dB (ss_hot)
-     - 4.15 dB (ss_hot)
+     - 4.14 dB (ss_hot)
    * - High-gain NF at 3.5 GHz
      - 2.22 to 3.81 dB
-     - 2.18 to 3.77 dB
+     - 2.17 to 3.77 dB
    * - High-gain S11 / low-gain S11
      - -7.99 dB (ff_hot) / -8.31 dB (ss_cold)
-     - -8.07 dB (ff_hot) / -8.57 dB (ss_cold)
+     - -8.08 dB (ff_hot) / -8.57 dB (ss_cold)
    * - Gain step
-     - 10.57 dB (ff_hot) to 13.18 dB (ff_cold)
-     - 10.66 dB (ss_hot) to 13.05 dB (ff_cold)
+     - 10.64 dB (ff_hot) to 13.21 dB (ff_cold)
+     - 10.65 dB (ss_hot) to 13.09 dB (ff_cold)
    * - High-gain IIP3
-     - +0.60 dBm (ss_cold)
-     - +0.88 dBm (ss_hot)
+     - +0.58 dBm (ss_cold)
+     - +0.85 dBm (ss_hot)
    * - Highest DC Vce / peak Vce, two tones
      - 0.873 V (ss_cold) / 1.13 V (ff_cold)
-     - 0.903 V (ss_cold) / 1.17 V (ff_cold)
+     - 0.903 V (ss_cold) / 1.18 V (ff_cold)
 
 Q1's current rises by 6 to 16 % at the small end. At 3.5 GHz, where both ends have the same coil
 impedance, this raises S21 by 0.23 to 0.39 dB and lowers NF by 0.03 to 0.06 dB. The band-edge
 figures also carry the steeper loss of the small end at 3.8 GHz, which is why S21 at ss_hot falls
 by 0.21 dB and NF rises by 0.09 dB there. A real coil's Q still rises over this band, so the small
 end is pessimistic at 3.8 GHz. The other rows move by a few mV or not at all. The tightest margins
-at 0.05 are the gain step at ss_hot (0.66 dB), NF at ss_hot (0.85 dB) and high-gain S11 at ff_hot
-(1.07 dB), against 0.58, 0.95 and 0.99 dB at the sign-off end. A replica that sees Le's drop as Q1
+at 0.05 are the gain step at ss_hot (0.65 dB), NF at ss_hot (0.86 dB) and high-gain S11 at ff_hot
+(1.08 dB), against 0.64, 0.95 and 0.99 dB at the sign-off end. A replica that sees Le's drop as Q1
 does would take the coil out of the bias, but no row needs it.
 
 Input match and noise
