@@ -517,14 +517,20 @@ resistance and the model off its grid.
      - The coil model put all of a coil's 3.5 GHz loss into a series resistor, so Le's 0.79 ohm
        set Q1 at 5.73 mA at tt, and a real coil with little DC resistance would run it near 6.3 mA.
      - moderate
-     - COIL_FIX
-     - COIL_RUN
+     - The coil model keeps the DC resistance apart from the 3.5 GHz loss (coil_dc_fraction). The
+       sign-off stays at the whole loss in series; the datasheet states 5 to 100 % as the range
+       that holds, and no replica change was needed.
+     - make coil-dc at the five corners at both ends (run once): every row met at 5 %, Q1 at 5.91
+       to 6.72 mA, NF 4.14 dB and the gain step 10.65 dB at ss_hot.
    * - DR-47
      - The model clamped the carrier to its 3.0 to 4.0 GHz grid, so at 2.6 and 5.0 GHz it was up to
        7 dB too high without a warning, and with EN low and LG undriven its outputs were NaN.
      - moderate
-     - MODEL_FIX
-     - MODEL_RUN
+     - The model's gain comes from block runs from 1 to 10 GHz and a carrier outside that grid
+       stops the simulation. LG is ignored while EN is low.
+     - model_check rows at 2.6 and 5.0 GHz in both modes against curves_s21_wide at every corner
+       (0.0002 dB at most); the testbench's EN-low steps with LG floating and unknown and its
+       off-grid carriers, in make model-test and CI.
    * - DR-48
      - Text that the runs did not show: the kit's hv PMOS width and length mismatch (3 nm each, not
        4 and 2 nm), vb_casc reaching VCC in 2.4 ns, Q1 at 6.0 mA, and DR-40's 0.4 V estimate for a
@@ -539,8 +545,10 @@ resistance and the model off its grid.
      - The datasheet gave no output match or reverse isolation. A receiver designer places the
        filter behind the amplifier on S22, which is near -3 dB in low gain.
      - moderate
-     - S22_FIX
-     - S22_RUN
+     - sparam prints the band maxima of S22 and S12 in both modes and the datasheet gives them as
+       figures (no limit in the specification). -10 dB in low gain would need a way of taking the
+       step that leaves the collector alone (design description, Output match).
+     - sparam at every corner (run), make output-match (run once).
 
 Review of the repairs
 ---------------------

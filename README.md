@@ -139,7 +139,7 @@ idle machine is faster.
 | `make typical` | netlists and layouts, then every bench at the typical corner, one run a core, and one results table in the form above; it fails when a row is missed at typical | 2 min 14 s |
 | `make test` | what CI runs: netlists, layouts, the measurement tests, the model's testbench, `signoff run` on every configuration in `signoff/`, and the open items | see CI below |
 | `make model-test` | the model's testbench in Icarus and Verilator with each corner's committed parameters | 19 s |
-| `make model-params` | characterises the model at the five corners and writes `model/params/`, also when a model row misses | 4 min 44 s with LNA_MODEL_JOBS=2 |
+| `make model-params` | characterises the model at the five corners and writes `model/params/`, also when a model row misses | 24 min with MODEL_PARAMS_JOBS=3 LNA_MODEL_JOBS=1 while other jobs ran |
 | `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 6 min 37 s with 3 runs at a time |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
@@ -147,6 +147,8 @@ idle machine is faster.
 | `make cw-limits` | largest CW at RFIN for a peak HBT Vce of 1.6 V, disabled with LG low and high, in both gain modes and unpowered, at 2.6, 3.5 and 5.0 GHz and at tt, ss_hot and ff_cold; writes `build/cw_limits/table.md` | 22 min with 5 runs at a time (`-j 5`, 382 runs) |
 | `make crossings` | every circuit bench at the supply, logic-level and passive crossings (the model's benches stay at the five corners) | 12 min 13 s with 8 runs at a time (`python3 analysis/crossings.py -j 8`) |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 5 min 31 s with 8 runs at a time (`python3 analysis/mismatch_corners.py -j 8`) |
+| `make coil-dc` | sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners with the coils' DC resistance at 5 % of their 3.5 GHz loss and at the sign-off end; writes `build/coil_dc/table.md` | 46 min with 2 runs at a time (59 CPU-minutes) |
+| `make output-match` | S22 and the other rows with the low-gain branches, the tap ratio and a shunt across Lc moved, on schematic copies of the gain switch and tap, at the five corners | not timed |
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
