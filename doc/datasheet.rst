@@ -357,7 +357,7 @@ unless stated.
      - -46 dB
      - -43 dB (ss_hot)
      -
-     - wake before EN (tt, ss_hot, ff_cold), extracted
+     - wake before EN at the five corners (make curves), extracted
 
 Layout
 ------
@@ -379,11 +379,11 @@ grey band is 3.3 to 3.8 GHz and the dotted lines are the specification's limits.
 .. image:: sparam.png
 
 S21 from 1 to 10 GHz in both modes at the five corners (curves_s21_wide, extracted), with the band
-and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.7 dB at
-2.6 GHz and 7.5 dB at 5.0 GHz, which is 5.0 and 7.2 dB under its band minimum of 14.7 dB on this
-curve's frequency grid. At ff_cold, the worst corner at 5.0 GHz, S21 is 10.5 dB at 2.6 GHz and
-10.4 dB at 5.0 GHz, 4.8 and 4.9 dB under its band minimum of 15.3 dB. The least rejection at
-2.6 GHz is at ss_cold, 4.3 dB under its band minimum. In low gain S21 is within 0.5 dB of its band
+and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.8 dB at
+2.6 GHz and 7.5 dB at 5.0 GHz, which is 5.0 and 7.3 dB under its band minimum of 14.8 dB on this
+curve's frequency grid. At ff_cold, the worst corner at 5.0 GHz, S21 is 10.6 dB at 2.6 GHz and
+10.4 dB at 5.0 GHz, 4.9 and 5.0 dB under its band minimum of 15.4 dB. The least rejection at
+2.6 GHz is at ss_cold, 4.2 dB under its band minimum. In low gain S21 is within 0.4 dB of its band
 minimum at 2.6 GHz and 1.7 to 2.1 dB under it at 5.0 GHz.
 
 .. image:: s21_wide.png
@@ -401,9 +401,9 @@ and the intercept read from the products is no longer meaningful.
 .. image:: tone_sweep.png
 
 Gain at 3.5 GHz against time after EN rises, -30 dBm input, at the five corners (wake and wake_lg,
-extracted, make curves). Before EN the output
-now sits about 46 dB under the input (43 dB at ss_hot, wake). The low-gain envelope overshoots
-by up to 2 dB at the slow corners before it settles.
+extracted, make curves). In the 4 ns before EN the output sits 46 dB under the input at tt and
+43 dB at ss_hot (the least of the five corners). The low-gain envelope overshoots its final gain
+by up to 2.3 dB and the high-gain one by 1.1 dB, both at ss_hot, before they settle.
 
 .. image:: wake.png
 
