@@ -64,39 +64,55 @@ Pins
 Absolute maximum ratings
 ------------------------
 
-These are the limits that the benches covered. Nothing was simulated beyond them.
+These are the limits that the benches covered. Nothing was simulated beyond them. An RF rating is
+the largest input for which every stress figure stays inside its limit: peak Vce of Q1 and Q2
+1.6 V, Q1's reverse base-emitter voltage 1.0 V, every sg13_lv terminal 1.2 V and the RF path's
+sg13_hv NMOS 3.3 V. Each row names the limit that set it and the corners it was run at.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Limit
+     - Set by
      - Run
    * - VCC
      - 1.65 V
+     -
      - every bench at ff_cold and ff_hot, and the crossings (slow models at 1.65 V)
    * - EN, LG
      - 1.32 V
+     -
      - every bench at 1.2 V, and the crossings with 1.08 V under a 1.65 V VCC
    * - VCC ramp from 0 with EN low
      - 1 us or slower
-     - powerup, peak Vce 1.29 V at ff_cold, extracted
-   * - RF input, high gain, two tones
-     - -19.6 dBm a tone at tt, -17.4 dBm at ss_hot (peak Vce reaches 1.6 V)
-     - make tone-sweep, extracted
-   * - RF input, low gain, two tones
-     - -6.6 dBm a tone at tt; above -5 dBm at ss_hot (1.56 V there)
-     - make tone-sweep, extracted
+     - peak Vce 1.33 V at ff_cold
+     - powerup at the five corners, extracted
+   * - RF input, high gain, two tones 20 MHz apart
+     - -21.5 dBm a tone (-20.0 dBm at tt)
+     - Q2's peak Vce, at ff_cold
+     - make tone-sweep at the five corners, to 0.5 dB, extracted
+   * - RF input, low gain, two tones 20 MHz apart
+     - -8.5 dBm a tone (-7.0 dBm at tt)
+     - Q2's peak Vce, at ff_cold
+     - make tone-sweep at the five corners, to 0.5 dB, extracted
    * - Temperature
      - -40 to 85 C
+     -
      - every bench
 
-While the amplifier is disabled its own transmitter reaches RFIN through the T/R switch, and a
-strong signal can arrive in any state. The table below gives the largest CW at RFIN, as power
-available from 50 ohm, for which the peak Vce of Q1 and Q2 stays at most 1.6 V. Each figure is the
-lowest of tt, ss_hot and ff_cold, found to 0.5 dB up to +20 dBm with a 20 ns burst (make cw-limits,
-extracted core leaves with lna_bias as a schematic). Wherever the limit was reached, Q2 reached it
-first. Q1's peak reverse base-emitter voltage at the same level is given too.
+The two-tone ratings are lowest at ff_cold, where the gain is highest. The level at each corner,
+with M_aux biased, is -20.0 dBm (tt), -20.5 dBm (ss_cold), -17.5 dBm (ss_hot), -21.5 dBm (ff_cold)
+and -19.0 dBm (ff_hot) in high gain, and -7.0, -6.5, -2.5, -8.5 and -7.5 dBm in low gain. Q2's
+peak Vce sets every one of them. The specification's two-tone tests sit 8.5 and 11.5 dB below the
+ratings.
+
+The transceiver's own transmitter reaches RFIN through the T/R switch, so the CW ratings below
+cover a strong signal in each state. The search for them at every corner (make cw-limits, bursts
+of 20 ns disabled and 80 ns enabled, then a held slow node for the disabled states) takes about
+15 CPU-hours and has not been completed. The table gives what was run on the final core, each
+with its corner. Where an earlier search (peak Vce only, tt, ss_hot and ff_cold) found one corner
+lowest, that corner was run again with all four limits.
 
 .. list-table::
    :header-rows: 1
@@ -104,68 +120,40 @@ first. Q1's peak reverse base-emitter voltage at the same level is given too.
    * - State
      - Frequency
      - Largest CW at RFIN
-     - Worst corner
-     - Q1 reverse Vbe there
-   * - Disabled, LG low or high
-     - 2.6 GHz
-     - +11.5 dBm
-     - ss_hot
-     - 0.77 V
+     - Set by
+     - Run
+   * - High gain
+     - 2.6 / 3.5 / 5.0 GHz
+     - -12.0 / -16.0 / -9.0 dBm
+     - Q2's peak Vce
+     - ff_cold, 80 ns bursts, to 0.5 dB (1.5 dB at 5.0 GHz)
+   * - Low gain
+     - 2.6 / 3.5 / 5.0 GHz
+     - -3.0 / -2.0 / +1.0 dBm
+     - Q2's peak Vce
+     - ff_cold, 80 ns bursts, to 0.5 dB (1.5 dB at 5.0 GHz)
    * - Disabled, LG low or high
      - 3.5 GHz
-     - +12.0 dBm
-     - ss_hot
-     - 0.85 V
+     - +10 dBm
+     - none reached: peak Vce 1.27 V, reverse Vbe 0.66 V with vb_casc held at its end value
+     - off_cw at the five corners, and the hold study at ss_hot (LNA design, Input mute)
    * - Disabled, LG low or high
      - 5.0 GHz
-     - +15.5 dBm
-     - ss_hot
-     - 1.07 V
-   * - High gain
-     - 2.6 GHz
-     - -12.0 dBm
-     - ff_cold
-     - never reversed
-   * - High gain
-     - 3.5 GHz
-     - -15.5 dBm
-     - ff_cold
-     - never reversed
-   * - High gain
-     - 5.0 GHz
-     - -8.5 dBm
-     - ff_cold
-     - never reversed
-   * - Low gain
-     - 2.6 GHz
-     - -3.0 dBm
-     - ff_cold
-     - never reversed
-   * - Low gain
-     - 3.5 GHz
-     - -2.0 dBm
-     - ff_cold
-     - never reversed
-   * - Low gain
-     - 5.0 GHz
-     - +1.5 dBm
-     - ff_cold
-     - never reversed
+     - below +13 dBm, not found
+     - Q1's reverse Vbe and Q2's Vce after a long slot
+     - ss_hot: +15.0 dBm holds for a 20 ns burst (reverse Vbe 0.97 V), but released from the end
+       of a long slot it gives 1.08 V of reverse Vbe and 1.75 V on Q2. At +13 dBm vb_casc was
+       still sinking at 0.58 V when the run was stopped (Q2 1.50 V, reverse Vbe 0.76 V there)
    * - Unpowered (VCC at 0 V, EN low)
-     - 2.6, 3.5 and 5.0 GHz
-     - +20 dBm or more
-     - every corner
-     - up to 4.0 V at +20 dBm (ss_hot)
+     - any
+     - no power allowed
+     - Q1's reverse Vbe
+     - the input mute needs VCC; +10 dBm reverses Q1's junction by 0.76 to 1.19 V (earlier search)
 
-LG low and LG high gave the same figures while disabled. The disabled figures are lowest at ss_hot
-and the enabled ones at ff_cold. At 5.0 GHz the disabled amplifier's Q1 sees 1.07 V of reverse Vbe
-at the listed level, above the 1.0 V that the vbe_reverse_cw row allows. The search was not run for
-the level where reverse Vbe reaches 1.0 V.
-
-The unpowered row holds Vce only. The input mute takes its gate drive from VCC and does not short
-rf_in without it, so unpowered +10 dBm already reverses Q1's base-emitter junction by 0.76 to 1.19 V
-over the three corners, beyond its 1.0 V rating. The transmitter must stay off until VCC has reached
-1.35 V. The largest unpowered level that keeps Q1 inside its rating was not searched.
+LG low and LG high leave the disabled core the same, because the gain switch's gate is held low
+while EN is low. The transmitter must stay off until VCC has reached 1.35 V, and while the
+amplifier is disabled it must stay under +10 dBm at 3.5 GHz and well under +13 dBm at 5.0 GHz.
+The five-corner CW search and the disabled 2.6 GHz figure are open (What was not run).
 
 Operating conditions
 --------------------
@@ -287,10 +275,10 @@ unless stated.
      - iip3_lg, extracted
    * - 1 dB compression, two tones
      - high gain / low gain, per tone
-     - -16.0 dBm / above -5 dBm
-     - -16.0 dBm (tt and ss_hot) / -6.3 dBm (ss_hot)
+     - -16.1 dBm / above -5 dBm
+     - -16.5 dBm (ss_cold) / -6.4 dBm (ss_hot)
      -
-     - make tone-sweep (tt, ss_hot), extracted
+     - make tone-sweep at the five corners, extracted
    * - Wake-up, high gain
      - EN to gain within 1 dB of final, -30 dBm at 3.5 GHz
      - 29.7 ns
@@ -469,7 +457,8 @@ What was not run
 
 * Single-tone compression. The compression points above are two-tone figures, per tone.
 * Noise figure in low gain, and noise in any transient.
-* The tone sweep at corners other than tt and ss_hot.
+* The CW ratings at every corner and in every state (make cw-limits). Only the rows of the CW
+  table above were run, and the disabled state at 2.6 GHz was not rated.
 * Supplies above 1.65 V or below 1.35 V, temperatures outside -40 to 85 C, and VCC ramps faster
   than 1 us.
 * Inductance and resistance of the drawn wiring, which extraction does not give (hand estimates

@@ -619,16 +619,16 @@ Large signals
 -------------
 
 make tone-sweep runs the two-tone benches from -40 to -15 dBm a tone in high gain and from -30 to
--5 dBm in low gain, with M_aux biased and with vb_aux grounded, at tt and ss_hot (extracted core,
-lna_bias as a schematic). In high gain IIP3 holds within 0.2 dB from -40 to -25 dBm at tt (+2.9 to
-+3.0 dBm) and within 0.3 dB at ss_hot (+0.5 to +0.8 dBm). Above that the cascode runs out of Vce.
-At -20 dBm a tone the peak Vce reaches 1.56 V at tt, the gain is 0.22 dB down and IIP3 reads
--3.3 dBm, so intercepts quoted from tones above about -25 dBm are not meaningful. M_aux's share at
--30 dBm is 1.1 dB at tt (+3.0 against +1.9 dBm with vb_aux grounded) and 0.6 dB at ss_hot. In low
-gain the third-order products do not rise at a clean 3:1 slope. IIP3 climbs from +9.5 dBm at
--30 dBm to +13.0 dBm at -10 dBm (tt) before it falls, so the row's -20 dBm figure is the
-conservative side. The tones stay more than 51 dB over every other line up to the largest levels,
-where the lines that remain are products above ninth order, not an oscillation.
+-5 dBm in low gain, with M_aux biased and with vb_aux grounded, at the five corners (extracted core,
+lna_bias as a schematic), and then finds, to 0.5 dB, the largest level at which every stress
+figure stays inside its limit. In high gain IIP3 holds within 0.2 dB from -40 to -25 dBm at tt
+(+2.8 to +3.0 dBm) and within 0.3 dB at ss_cold and ss_hot. Above that the cascode runs out of
+Vce: at -20 dBm a tone the peak Vce of Q2 is 1.57 V at tt, the gain is 0.23 dB down and IIP3
+reads -3.4 dBm, so intercepts quoted from tones above about -25 dBm are not meaningful. M_aux's
+share at -30 dBm is 1.1 dB at tt (+3.0 against +1.9 dBm with vb_aux grounded) and 0.6 dB at
+ss_hot. In low gain IIP3 climbs from +9.7 dBm at -30 dBm to +12.5 dBm at -10 dBm (tt) before it
+falls, so the row's -20 dBm figure is the conservative side. Q2's peak Vce sets the largest level
+at every corner and in both modes, and the lowest is at ff_cold, where the gain is highest.
 
 .. list-table::
    :header-rows: 1
@@ -638,61 +638,72 @@ where the lines that remain are products above ninth order, not an oscillation.
      - Corner
      - Small-signal gain, dB
      - 1 dB compression, dBm a tone
-     - Highest level with peak Vce under 1.6 V, dBm a tone
+     - Largest level within the stress limits, dBm a tone
    * - high gain
      - biased
      - tt
-     - 15.5
-     - -16.0
-     - -19.6
+     - 15.52
+     - -16.1
+     - -20.0
    * - high gain
      - biased
-     - ss_hot
-     - 14.3
-     - -16.0
-     - -17.4
-   * - high gain
-     - grounded
-     - tt
-     - 16.4
-     - -16.2
-     - -20.2
-   * - high gain
-     - grounded
-     - ss_hot
-     - 15.3
+     - ss_cold
+     - 15.76
      - -16.5
-     - -18.3
+     - -20.5
+   * - high gain
+     - biased
+     - ss_hot
+     - 14.34
+     - -16.0
+     - -17.5
+   * - high gain
+     - biased
+     - ff_cold
+     - 16.40
+     - -16.2
+     - -21.5
+   * - high gain
+     - biased
+     - ff_hot
+     - 15.07
+     - -15.4
+     - -19.0
    * - low gain
      - biased
      - tt
-     - 3.2
-     - above -5 (0.55 dB down at -5)
-     - -6.6
+     - 3.20
+     - above -5
+     - -7.0
+   * - low gain
+     - biased
+     - ss_cold
+     - 3.40
+     - -5.9
+     - -6.5
    * - low gain
      - biased
      - ss_hot
-     - 2.8
-     - -6.3
-     - above -5 (1.56 V at -5)
+     - 2.83
+     - -6.4
+     - -2.5
    * - low gain
-     - grounded
-     - tt
-     - 3.7
-     - above -5 (0.60 dB down at -5)
-     - -6.5
+     - biased
+     - ff_cold
+     - 4.00
+     - above -5
+     - -8.5
    * - low gain
-     - grounded
-     - ss_hot
-     - 3.5
-     - -6.5
-     - above -5 (1.54 V at -5)
+     - biased
+     - ff_hot
+     - 3.24
+     - above -5
+     - -7.5
 
-The compression point is read from the fundamental of the two-tone run, so it is per tone. For a
-pure cubic the single-tone point would lie 4.8 dB higher, but here the bend comes from the cascode
-running out of Vce, so that figure is only a guide. In high gain peak Vce sets the largest safe input
-before compression does, about -20 dBm a tone at tt. The specification's two-tone levels (-30 dBm
-in high gain, -20 dBm in low gain) sit 10 and 13 dB below these limits.
+The compression point is read from the fundamental of the two-tone run, so it is per tone. Here
+the bend comes from the cascode running out of Vce, so a single-tone figure 4.8 dB higher would
+only be a guide. The specification's two-tone levels (-30 dBm in high gain, -20 dBm in low gain)
+sit 8.5 and 11.5 dB below the lowest of these limits.
 
 Crossings
 ---------

@@ -488,8 +488,12 @@ resistance and the model off its grid.
      - serious
      - Every rating is now the lowest over the five corners and is set by whichever limit comes
        first (peak Vce 1.6 V, Q1's reverse Vbe 1.0 V, sg13_lv 1.2 V, the RF path's hv NMOS 3.3 V);
-       the datasheet names it. RATINGS_FIX
-     - RATINGS_RUN
+       the datasheet names it. The two-tone ratings are from all five corners (-21.5 and
+       -8.5 dBm a tone, both at ff_cold). The CW search at every corner was not completed: the
+       enabled states were run at ff_cold, the disabled 5.0 GHz state at ss_hot with the held node,
+       and that rating is below +13 dBm and not yet found.
+     - make tone-sweep at the five corners (run once); make cw-limits at ff_cold (enabled) and
+       ss_hot (disabled, 5.0 GHz), run once and not completed. Open.
    * - DR-44
      - C_cb's bottom plate reached the leaf's one GND port through about 60 um of Metal1, about
        35 pH on top of its lead, and 20 to 80 pH in that loop gave mu of 0.996 to 0.988 between 74

@@ -143,8 +143,8 @@ idle machine is faster.
 | `make curves` | the datasheet's S-parameter, noise and wake-up runs at the five corners, then its plots | 6 min 37 s with 3 runs at a time |
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
-| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at tt and ss_hot | 13 min with 5 runs at a time |
-| `make cw-limits` | largest CW at RFIN for a peak HBT Vce of 1.6 V, disabled with LG low and high, in both gain modes and unpowered, at 2.6, 3.5 and 5.0 GHz and at tt, ss_hot and ff_cold; writes `build/cw_limits/table.md` | 22 min with 5 runs at a time (`-j 5`, 382 runs) |
+| `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at the five corners, and the largest level inside the stress limits to 0.5 dB; writes `build/tone_sweep/table.md` and `ratings.rst` | 3.9 CPU-hours, about 80 min with 3 runs at a time while other jobs ran |
+| `make cw-limits` | largest CW at RFIN inside every stress limit in five states, at 2.6, 3.5 and 5.0 GHz and the five corners, the disabled states also from a held slow node; `--corner`, `--state` and `--ghz` narrow it, `--resume` goes on | not completed: about 15 CPU-hours by the runs made; ff_cold (enabled) and ss_hot 5.0 GHz (disabled) were run |
 | `make crossings` | every circuit bench at the supply, logic-level and passive crossings (the model's benches stay at the five corners) | 12 min 13 s with 8 runs at a time (`python3 analysis/crossings.py -j 8`) |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 5 min 31 s with 8 runs at a time (`python3 analysis/mismatch_corners.py -j 8`) |
 | `make coil-dc` | sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners with the coils' DC resistance at 5 % of their 3.5 GHz loss and at the sign-off end; writes `build/coil_dc/table.md` | 46 min with 2 runs at a time (59 CPU-minutes) |
