@@ -176,13 +176,15 @@ Operating conditions
    * - Lg, Le, Lc
      - 3.0, 0.36 and 1.98 nH with a Q of at least 10 at 3.5 GHz
    * - Coil DC resistance
-     - 5 to 100 % of the coil's loss at 3.5 GHz (Le 0.04 to 0.79 ohm, Lc 0.22 to 4.3 ohm)
+     - 5 to 100 % of the coil's loss at 3.5 GHz (Le 0.04 to 0.79 ohm, Lc 0.22 to 4.3 ohm) (low
+       gain conditionally stable at 5 %, see below)
 
 The characteristics below are at the top of the coil DC resistance range, with the whole loss in
 series. At 5 % Q1 runs 6 to 16 % higher (6.3 mA at tt), power at tt is 12.5 mW, and every row
-still holds. The tightest are the gain step, 10.65 dB at ss_hot, and the noise figure, 4.14 dB at
-ss_hot (make coil-dc at the five corners on the final core, extracted, as described in LNA design,
-Coil DC resistance).
+still holds except stability in low gain, which fails there: mu falls below 1 below the band, so
+with such coils low gain is only conditionally stable. The tightest are the gain step, 10.65 dB at
+ss_hot, and the noise figure, 4.14 dB at ss_hot (make coil-dc at the five corners on the final
+core, extracted, as described in LNA design, Coil DC resistance).
 
 Electrical characteristics
 --------------------------
@@ -322,14 +324,15 @@ unless stated.
      - 
      - off, extracted
    * - Stability factor mu
-     - 10 MHz to 50 GHz, both modes, vb_casc route 150 um or 500 um (0.5 nH)
+     - 10 MHz to 50 GHz, both modes, vb_casc route 150 um or 500 um (0.5 nH); coils' DC
+       resistance at 100 % of their loss; fails in low gain at 5 %
      - 1 + 2e-6 (10 MHz)
      - 1 + 2e-6 (10 MHz)
      - at least 1
      - stability, stability_feed, extracted
    * - Stability factor mu, far above the band
      - 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers' (see
-       Layout)
+       Layout); coils' DC resistance at 100 % of their loss; fails in low gain at 5 %
      - 1.0011 above 10 GHz
      - 1.0007 above 10 GHz (ff_cold, 131 GHz)
      - at least 1

@@ -123,7 +123,8 @@ the value in the netlist.
 make coil-dc runs sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners at both ends,
 with a settled transient for Q1's emitter current and the 3.5 GHz points of the datasheet curves
 (extracted, lna_bias as a schematic, 59 CPU minutes for both ends on the final core). Every row
-holds at 0.05. The figures that move are below, worst over the corners unless a range is given.
+of those benches holds at 0.05, but stability in low gain fails there (mu below 1 below the band).
+The figures that move are below, worst over the corners unless a range is given.
 
 .. list-table::
    :header-rows: 1

@@ -522,10 +522,11 @@ resistance and the model off its grid.
        set Q1 at 5.73 mA at tt, and a real coil with little DC resistance would run it near 6.3 mA.
      - moderate
      - The coil model keeps the DC resistance apart from the 3.5 GHz loss (coil_dc_fraction). The
-       sign-off stays at the whole loss in series; the datasheet states 5 to 100 % as the range
-       that holds, and no replica change was needed.
-     - make coil-dc at the five corners at both ends (run once): every row met at 5 %, Q1 at 5.91
-       to 6.72 mA, NF 4.14 dB and the gain step 10.65 dB at ss_hot.
+       sign-off stays at the whole loss in series; the datasheet states 5 to 100 % as the range,
+       and no replica change was needed.
+     - make coil-dc at the five corners at both ends (run once): every row of those benches met
+       at 5 %; low-gain stability fails there. Q1 at 5.91 to 6.72 mA, NF 4.14 dB and the gain
+       step 10.65 dB at ss_hot.
    * - DR-47
      - The model clamped the carrier to its 3.0 to 4.0 GHz grid, so at 2.6 and 5.0 GHz it was up to
        7 dB too high without a warning, and with EN low and LG undriven its outputs were NaN.

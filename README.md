@@ -64,9 +64,9 @@ their drawn layouts with lna_bias as a schematic. Each figure is the worst over 
 | Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.0 dB | ss_cold, low gain | iip3_*, wake* | extracted |
 | Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
 | High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.0 dBm | tt | iip3_hg | extracted |
-| Stability factor mu, 10 MHz to 50 GHz, both modes | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
-| Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm) | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
-| Stability factor mu, 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers' | at least 1 | 1.0000 at 15 MHz; above 10 GHz 1.0007 | ff_cold, 131 GHz | stability_150 | extracted |
+| Stability factor mu, 10 MHz to 50 GHz, both modes; coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
+| Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm); coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
+| Stability factor mu, 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers'; coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 at 15 MHz; above 10 GHz 1.0007 | ff_cold, 131 GHz | stability_150 | extracted |
 | Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
 | Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.46 V | ff_hot / ss_hot | off_cw | extracted |
 | Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.9 ns | tt | off_cw | extracted |
