@@ -16,7 +16,7 @@ SWAPPED = {"wcs": "bcs", "bcs": "wcs"}
 GROUPS = [
     ("slow_1v65", ["ss_cold", "ss_hot"], ["vdd=1.65"]),
     ("fast_1v35", ["ff_cold", "ff_hot"], ["vdd=1.35"]),
-    ("passives", ["ss_cold_bcs", "ss_hot_bcs", "ff_cold_wcs", "ff_hot_wcs"], []),
+    ("passives", ["ss_cold_bcs_rc", "ss_hot_bcs_rc", "ff_cold_wcs_rc", "ff_hot_wcs_rc"], []),
     ("logic_1v08", ["tt", "ff_hot"], ["vlogic=1.08", "vdd=1.65"]),
 ]
 
@@ -37,15 +37,21 @@ def load(path, seen=()):
 
 
 def write_config(corners):
-    """Own configuration: the slow and fast corners with their passives and HBTs at the other extreme."""
+    """Own configuration: each slow and fast corner with its resistors and capacitors at the other
+    extreme, the MOS and HBT models kept; a crossing that the base configuration already has is
+    taken from there."""
+    names = {corner["name"] for corner in corners}
     lines = [f"include = {json.dumps(BASE)}", ""]
     for corner in corners:
-        if corner["process"] not in ("ss", "ff"):
+        if corner["process"] not in ("ss", "ff") or not corner["res"] == corner["cap"] == corner["hbt"]:
             continue
-        lines += ["[[corner]]", f"name = {json.dumps(corner['name'] + '_' + SWAPPED[corner['res']])}"]
-        for key in ("process", "vdd", "temp"):
+        name = f"{corner['name']}_{SWAPPED[corner['res']]}_rc"
+        if name in names:
+            continue
+        lines += ["[[corner]]", f"name = {json.dumps(name)}"]
+        for key in ("process", "vdd", "temp", "hbt"):
             lines.append(f"{key} = {json.dumps(corner[key])}")
-        for key in ("res", "cap", "hbt"):
+        for key in ("res", "cap"):
             lines.append(f"{key} = {json.dumps(SWAPPED[corner[key]])}")
         params = ", ".join(f"{name} = {json.dumps(value)}" for name, value in corner.get("params", {}).items())
         lines += [f"params = {{{params}}}", ""]
