@@ -186,7 +186,11 @@ def table(rows, small, signoff, fraction):
     for row in rows:
         unit = f" {row['unit']}" if "unit" in row else ""
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        for corner in row.get("corners", CORNERS):
+        corners = [corner for corner in row.get("corners", CORNERS) if corner in CORNERS]
+        if not corners:
+            lines.append(f"| {name} | {limit_text(row)} | {', '.join(row['corners'])} | not run here, "
+                         f"the row's corners are not among this target's | | | | |")
+        for corner in corners:
             ends = [small.get((row["name"], corner)), signoff.get((row["name"], corner))]
             if not all(ends):
                 missing.append(f"{row['name']} at {corner}")

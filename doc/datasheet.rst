@@ -4,7 +4,7 @@ LNA for 3.3 to 3.8 GHz, IHP SG13G2
 A low-noise amplifier for the receiver of a sub-6 GHz 5G TDD transceiver. An npn13G2 cascode with
 inductive emitter degeneration gives 14.8 dB of gain and a 3.1 dB noise figure at typical. An
 sg13_lv NMOS at the cascode node cancels part of the third-order intermodulation, for a high-gain
-IIP3 of +3.0 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and
+IIP3 of +2.9 dBm. A static LG pin switches in a 12 dB lower gain with the input still matched, and
 the amplifier is usable 16 to 31 ns after EN. It draws 7.8 mA
 from 1.5 V and about 1 uA while disabled. While disabled its input is shorted on chip, so it takes
 +10 dBm from its own transmitter in a transmit slot. The three coils are off the core, as lumped
@@ -93,7 +93,7 @@ sg13_hv NMOS 3.3 V. Each row names the limit that set it and the corners it was 
      - Q2's peak Vce, at ff_cold
      - make tone-sweep at the five corners, to 0.5 dB, extracted
    * - RF input, low gain, two tones 20 MHz apart
-     - -8.5 dBm a tone (-7.0 dBm at tt)
+     - -8.0 dBm a tone (-6.5 dBm at tt)
      - Q2's peak Vce, at ff_cold
      - make tone-sweep at the five corners, to 0.5 dB, extracted
    * - Temperature
@@ -103,15 +103,17 @@ sg13_hv NMOS 3.3 V. Each row names the limit that set it and the corners it was 
 
 The two-tone ratings are lowest at ff_cold, where the gain is highest. The level at each corner,
 with M_aux biased, is -20.0 dBm (tt), -20.5 dBm (ss_cold), -17.5 dBm (ss_hot), -21.5 dBm (ff_cold)
-and -19.0 dBm (ff_hot) in high gain, and -7.0, -6.5, -2.5, -8.5 and -7.5 dBm in low gain. Q2's
-peak Vce sets every one of them. The specification's two-tone tests sit 8.5 and 11.5 dB below the
+and -19.0 dBm (ff_hot) in high gain, and -6.5, -6.5, -1.0, -8.0 and -6.5 dBm in low gain. Q2's
+peak Vce sets every one of them. The specification's two-tone tests sit 8.5 and 12.0 dB below the
 ratings.
 
 The transceiver's own transmitter reaches RFIN through the T/R switch, so the CW ratings below
 cover a strong signal in each state. The search for them at every corner (make cw-limits, bursts
 of 20 ns disabled and 80 ns enabled, then a held slow node for the disabled states) takes about
-15 CPU-hours and has not been completed. The table gives what was run on the final core, each
-with its corner. Where an earlier search (peak Vce only, tt, ss_hot and ff_cold) found one corner
+15 CPU-hours and has not been completed. The table gives what was run, each with its corner. The
+enabled rows are from the final core. The disabled rows' hold and release runs at ss_hot were made
+with C_t at 0.8 pF, before it was enlarged to 1.35 pF, and were not repeated; off_cw, which the
+sign-off runs on the final core, gives the 3.5 GHz row its peak figures. Where an earlier search (peak Vce only, tt, ss_hot and ff_cold) found one corner
 lowest, that corner was run again with all four limits.
 
 .. list-table::
@@ -124,19 +126,20 @@ lowest, that corner was run again with all four limits.
      - Run
    * - High gain
      - 2.6 / 3.5 / 5.0 GHz
-     - -12.0 / -16.0 / -9.0 dBm
+     - -12.0 / -16.0 / -8.5 dBm
      - Q2's peak Vce
-     - ff_cold, 80 ns bursts, to 0.5 dB (1.5 dB at 5.0 GHz)
+     - ff_cold, 80 ns bursts, to 0.5 dB
    * - Low gain
      - 2.6 / 3.5 / 5.0 GHz
-     - -3.0 / -2.0 / +1.0 dBm
+     - -3.0 / -2.0 / +1.5 dBm
      - Q2's peak Vce
-     - ff_cold, 80 ns bursts, to 0.5 dB (1.5 dB at 5.0 GHz)
+     - ff_cold, 80 ns bursts, to 0.5 dB
    * - Disabled, LG low or high
      - 3.5 GHz
      - +10 dBm
-     - none reached: peak Vce 1.27 V, reverse Vbe 0.66 V with vb_casc held at its end value
-     - off_cw at the five corners, and the hold study at ss_hot (LNA design, Input mute)
+     - none reached: peak Vce 1.15 V and reverse Vbe 0.66 V in a 50 ns burst; 1.27 V of Vce
+       with vb_casc held at its end value
+     - off_cw at the six sign-off corners, and the hold study at ss_hot (LNA design, Input mute)
    * - Disabled, LG low or high
      - 5.0 GHz
      - below +13 dBm, not found
@@ -182,15 +185,16 @@ Operating conditions
 The characteristics below are at the top of the coil DC resistance range, with the whole loss in
 series. At 5 % Q1 runs 6 to 16 % higher (6.3 mA at tt), power at tt is 12.5 mW, and every row
 still holds except stability in low gain, which fails there: mu falls below 1 below the band, so
-with such coils low gain is only conditionally stable. The tightest are the gain step, 10.65 dB at
-ss_hot, and the noise figure, 4.14 dB at ss_hot (make coil-dc at the five corners on the final
+with such coils low gain is only conditionally stable. The tightest are the gain step, 13.43 dB at
+ff_cold, and the noise figure, 4.15 dB at ss_hot (make coil-dc at the five corners on the final
 core, extracted, as described in LNA design, Coil DC resistance).
 
 Electrical characteristics
 --------------------------
 
-Typical is tt (1.5 V, 27 C). Worst is the least favourable of the five sign-off corners (tt, ss_cold
-and ss_hot at 1.35 V, ff_cold and ff_hot at 1.65 V, cold -40 C, hot 85 C). "Extracted" means the four
+Typical is tt (1.5 V, 27 C). Worst is the least favourable of the six sign-off corners: tt, ss_cold
+and ss_hot at 1.35 V, ff_cold and ff_hot at 1.65 V (cold -40 C, hot 85 C), and ss_hot_bcs_rc, the
+slow MOS and HBTs of ss_hot against best-case resistors and capacitors. "Extracted" means the four
 core leaves from their drawn layouts with lna_bias as a schematic. Frequencies are 3.3 to 3.8 GHz
 unless stated.
 
@@ -206,13 +210,13 @@ unless stated.
    * - Gain (S21), high gain
      - band minimum
      - 14.8 dB
-     - 13.4 dB (ss_hot, 3.8 GHz)
+     - 13.2 dB (ss_hot_bcs_rc, 3.3 GHz)
      - at least 12 dB
      - sparam, extracted
    * - Gain step, high to low
      - at 3.3 to 3.8 GHz in 0.1 GHz steps
-     - 11.4 to 12.6 dB
-     - 10.6 dB (ff_hot), 13.2 dB (ff_cold)
+     - 11.8 to 12.8 dB
+     - 10.4 dB (ss_hot_bcs_rc), 13.6 dB (ff_cold)
      - 10 to 14 dB
      - sparam, extracted
    * - Noise figure, high gain
@@ -224,7 +228,7 @@ unless stated.
    * - Input match S11, high gain
      - band maximum
      - -9.7 dB
-     - -8.0 dB (ff_hot)
+     - -7.9 dB (ss_hot_bcs_rc)
      - at most -7 dB
      - sparam, extracted
    * - Input match S11, low gain
@@ -235,14 +239,14 @@ unless stated.
      - sparam, extracted
    * - Output match S22, high gain
      - band maximum
-     - -6.9 dB
-     - -5.1 dB (ff_cold and ff_hot, 3.3 GHz)
+     - -7.2 dB
+     - -5.2 dB (ff_cold and ff_hot, 3.3 GHz)
      -
      - sparam, extracted
    * - Output match S22, low gain
      - band maximum
-     - -2.9 dB
-     - -2.6 dB (ff_cold)
+     - -2.7 dB
+     - -2.4 dB (ff_cold)
      -
      - sparam, extracted
    * - Reverse isolation S12, high gain
@@ -253,32 +257,32 @@ unless stated.
      - sparam, extracted
    * - Reverse isolation S12, low gain
      - band maximum
-     - -21.7 dB
-     - -21.6 dB (ss_cold)
+     - -21.9 dB
+     - -21.7 dB (ss_cold)
      -
      - sparam, extracted
    * - IIP3, high gain
      - tones at 3.49 and 3.51 GHz, -30 dBm each
-     - +3.0 dBm
-     - +0.58 dBm (ss_cold)
+     - +2.9 dBm
+     - +0.56 dBm (ss_cold)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, high gain, mismatch
      - 16 fixed-seed samples at tt and ss_hot
      - see the typical above
-     - +0.51 dBm (ss_hot)
+     - +0.47 dBm (ss_hot)
      - at least -8 dBm
      - iip3_hg, extracted
    * - IIP3, low gain
      - tones at 3.49 and 3.51 GHz, -20 dBm each
-     - +10.0 dBm
-     - +7.5 dBm (ss_hot)
+     - +9.9 dBm
+     - +7.4 dBm (ss_hot_bcs_rc)
      - at least 0 dBm
      - iip3_lg, extracted
    * - 1 dB compression, two tones
      - high gain / low gain, per tone
-     - -16.1 dBm / above -5 dBm
-     - -16.5 dBm (ss_cold) / -6.4 dBm (ss_hot)
+     - -16.2 dBm / above -5 dBm
+     - -16.5 dBm (ss_cold) / -6.2 dBm (ss_hot)
      -
      - make tone-sweep at the five corners, extracted
    * - Wake-up, high gain
@@ -295,8 +299,8 @@ unless stated.
      - wake, wake_lg, extracted
    * - Wake-up after a transmit burst
      - +10 dBm CW at 3.5 GHz into RFIN for 50 ns with EN low, EN 4 ns after it ends
-     - 29.9 ns
-     - 29.9 ns (tt)
+     - 29.8 ns
+     - 29.8 ns (tt)
      - at most 200 ns
      - off_cw, extracted
    * - Wake-up, low gain
@@ -340,7 +344,7 @@ unless stated.
    * - Model gain against transistors
      - high gain / low gain, 3.5 GHz
      - below 0.001 dB in both
-     - 0.0003 dB (ff_hot) / 0.0002 dB (ff_hot)
+     - 0.0004 dB / 0.0003 dB (ss_hot_bcs_rc)
      - at most 0.5 dB
      - model, model against extracted
    * - Off-state feedthrough
@@ -371,11 +375,11 @@ grey band is 3.3 to 3.8 GHz and the dotted lines are the specification's limits.
 
 S21 from 1 to 10 GHz in both modes at the five corners (curves_s21_wide, extracted), with the band
 and limit marked as above and thin lines at 2.6 and 5.0 GHz. At tt the high-gain S21 is 9.8 dB at
-2.6 GHz and 7.5 dB at 5.0 GHz, which is 5.0 and 7.3 dB under its band minimum of 14.8 dB on this
+2.6 GHz and 7.4 dB at 5.0 GHz, which is 5.0 and 7.4 dB under its band minimum of 14.8 dB on this
 curve's frequency grid. At ff_cold, the worst corner at 5.0 GHz, S21 is 10.6 dB at 2.6 GHz and
-10.4 dB at 5.0 GHz, 4.9 and 5.0 dB under its band minimum of 15.4 dB. The least rejection at
-2.6 GHz is at ss_cold, 4.2 dB under its band minimum. In low gain S21 is within 0.4 dB of its band
-minimum at 2.6 GHz and 1.7 to 2.1 dB under it at 5.0 GHz.
+10.3 dB at 5.0 GHz, 4.9 and 5.2 dB under its band minimum of 15.5 dB. The least rejection at
+2.6 GHz is at ss_cold, 4.1 dB under its band minimum. In low gain S21 is within 0.6 dB of its band
+minimum at 2.6 GHz and 1.6 to 2.0 dB under it at 5.0 GHz.
 
 .. image:: s21_wide.png
 
@@ -386,7 +390,7 @@ extracted).
 
 Gain and IIP3 against input power, two tones 20 MHz apart about 3.5 GHz, in both modes with the
 auxiliary transistor biased and with its gate grounded, at tt (make tone-sweep, extracted). In high
-gain the intercept holds within 0.2 dB up to -25 dBm a tone (0.3 dB at ss_hot). Above that the cascode runs out of Vce
+gain the intercept holds within 0.2 dB up to -25 dBm a tone (0.3 dB at ss_cold). Above that the cascode runs out of Vce
 and the intercept read from the products is no longer meaningful.
 
 .. image:: tone_sweep.png
@@ -411,15 +415,15 @@ Model
 The chip's simulations use model/lna.sv, a real-number model with complex-envelope RF ports (the
 incident wave at RFIN and the wave into 50 ohm at RFOUT, about the carrier rf_freq). Its parameters
 for each corner are in model/params. Its S21 is composed from block runs from 1 to 10 GHz, and
-agrees with the whole amplifier's S21 (curves_s21_wide, 100 MHz steps) within 0.0004 dB in both
-modes at every corner (model, extracted). A carrier outside 1 to 10 GHz stops the simulation with an
+agrees with the whole amplifier's S21 (curves_s21_wide, 100 MHz steps) within 0.0005 dB in both
+modes at every sign-off corner (model, extracted). A carrier outside 1 to 10 GHz stops the simulation with an
 error. While EN is low the model ignores LG, which may then be undriven or unknown. Its IIP3 and
 wake-up terms are fitted to the iip3_hg, iip3_lg, wake and wake_lg runs of each corner, so its IIP3
-within 0.03 dB and its wake-up time within 1.7 % of those runs are fit residuals and not checks.
+within 0.03 dB and its wake-up time within 0.9 % of those runs are fit residuals and not checks.
 
 The model was checked at conditions it was not fitted on, against transistor runs of the same
 corner (the gain off the band in both modes from model, the rest in high gain from model_dynamics,
-at the five corners, extracted). The worst differences are:
+at the six sign-off corners, extracted). The worst differences are:
 
 .. list-table::
    :header-rows: 1
@@ -428,23 +432,23 @@ at the five corners, extracted). The worst differences are:
      - Model against transistors
      - Limit
    * - Small-signal S21 at 2.6 and 5.0 GHz, high and low gain
-     - 0.0002 dB (low gain at 5.0 GHz, ff_hot)
+     - 0.0003 dB (low gain at 5.0 GHz, ss_hot_bcs_rc)
      - 1 dB
    * - Output tones, two tones of -40 dBm
      - 0.05 dB (ff_hot)
      - 1 dB
    * - Third-order products, two tones of -40 dBm
-     - 0.14 to 1.27 dB, and 4.55 dB at ff_hot on the weaker sideband, only 20 dB over the run's
+     - 0.19 to 1.04 dB, and 3.48 dB at ff_hot on the weaker sideband, 41.9 dB over the run's
        floor there, missed
      - 3 dB
    * - Output tones, two tones of -20 dBm
-     - 0.16 dB (ff_hot)
+     - 0.18 dB (ff_hot)
      - 1 dB
    * - Third-order products, two tones of -20 dBm
-     - model 2.7 dB (ss_cold) to 23.4 dB (ff_hot) low, missed at four corners
+     - model 2.8 dB (ss_cold) to 22.8 dB (ff_hot) low, missed at five corners
      - 3 dB
    * - Wake-up time in the second slot of EN, 500 ns on and 500 ns off
-     - 1.35 % (ss_hot)
+     - 1.51 % (ss_hot)
      - 15 %
 
 The model can be used for small-signal gain from 1 to 10 GHz, and for wake-up and intermodulation

@@ -122,7 +122,7 @@ the value in the netlist.
 
 make coil-dc runs sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners at both ends,
 with a settled transient for Q1's emitter current and the 3.5 GHz points of the datasheet curves
-(extracted, lna_bias as a schematic, 59 CPU minutes for both ends on the final core). Every row
+(extracted, lna_bias as a schematic, 57 CPU minutes for both ends on the final core). Every row
 of those benches holds at 0.05, but stability in low gain fails there (mu below 1 below the band).
 The figures that move are below, worst over the corners unless a range is given.
 
@@ -142,26 +142,26 @@ The figures that move are below, worst over the corners unless a range is given.
      - 11.7 mW
      - 12.5 mW
    * - High-gain S21, band minimum
-     - 13.38 dB (ss_hot)
-     - 13.18 dB (ss_hot)
+     - 13.31 dB (ss_hot)
+     - 13.11 dB (ss_hot)
    * - High-gain S21 at 3.5 GHz
-     - 14.37 to 16.39 dB
-     - 14.60 to 16.78 dB
+     - 14.36 to 16.42 dB
+     - 14.59 to 16.81 dB
    * - High-gain NF, band maximum
      - 4.05 dB (ss_hot)
-     - 4.14 dB (ss_hot)
+     - 4.15 dB (ss_hot)
    * - High-gain NF at 3.5 GHz
      - 2.22 to 3.81 dB
      - 2.17 to 3.77 dB
    * - High-gain S11 / low-gain S11
-     - -7.99 dB (ff_hot) / -8.31 dB (ss_cold)
-     - -8.08 dB (ff_hot) / -8.57 dB (ss_cold)
+     - -8.01 dB (ff_hot) / -8.34 dB (ss_cold)
+     - -8.10 dB (ff_hot) / -8.62 dB (ss_cold)
    * - Gain step
-     - 10.64 dB (ff_hot) to 13.21 dB (ff_cold)
-     - 10.65 dB (ss_hot) to 13.09 dB (ff_cold)
+     - 10.90 dB (ss_hot) to 13.56 dB (ff_cold)
+     - 10.77 dB (ss_hot) to 13.43 dB (ff_cold)
    * - High-gain IIP3
-     - +0.58 dBm (ss_cold)
-     - +0.85 dBm (ss_hot)
+     - +0.56 dBm (ss_cold)
+     - +0.81 dBm (ss_hot)
    * - Highest DC Vce / peak Vce, two tones
      - 0.873 V (ss_cold) / 1.13 V (ff_cold)
      - 0.903 V (ss_cold) / 1.18 V (ff_cold)
@@ -169,10 +169,10 @@ The figures that move are below, worst over the corners unless a range is given.
 Q1's current rises by 6 to 16 % at the small end. At 3.5 GHz, where both ends have the same coil
 impedance, this raises S21 by 0.23 to 0.39 dB and lowers NF by 0.03 to 0.06 dB. The band-edge
 figures also carry the steeper loss of the small end at 3.8 GHz, which is why S21 at ss_hot falls
-by 0.21 dB and NF rises by 0.09 dB there. A real coil's Q still rises over this band, so the small
+by 0.20 dB and NF rises by 0.09 dB there. A real coil's Q still rises over this band, so the small
 end is pessimistic at 3.8 GHz. The other rows move by a few mV or not at all. The tightest margins
-at 0.05 are the gain step at ss_hot (0.65 dB), NF at ss_hot (0.86 dB) and high-gain S11 at ff_hot
-(1.08 dB), against 0.64, 0.95 and 0.99 dB at the sign-off end. A replica that sees Le's drop as Q1
+at 0.05 are the top of the gain step at ff_cold (0.57 dB), NF at ss_hot (0.86 dB) and high-gain S11
+at ff_hot (1.10 dB), against 0.44, 0.95 and 1.01 dB at the sign-off end. A replica that sees Le's drop as Q1
 does would take the coil out of the bias, but no row needs it.
 
 Input match and noise
@@ -182,7 +182,7 @@ The real part of the input impedance is about 2 pi fT,eff Le. C_be (0.75 pF) and
 it together with rb, re and the coil losses, and C_in (0.9 pF) with Lg (3.0 nH, with M_mute's 36 fF at rf_in) tunes the
 series resonance. These four, the tap, Lc and both low-gain branches were chosen together for S11 in both
 modes, the step and high-gain S21 at all five corners (see Low gain). Le is larger than the plan's
-0.35 nH, which costs collector shot noise. The noise figure is 3.11 dB at typical and 4.05 dB at
+0.35 nH, which costs collector shot noise. The noise figure is 3.10 dB at typical and 4.05 dB at
 ss_hot and 3.8 GHz (noise, extracted), about 0.2 dB more at ss_hot than before the input mute
 (Input mute). The larger degeneration also linearizes Q1, which is where most of the gain in high-gain
 IIP3 over the first cut comes from.
@@ -194,40 +194,40 @@ C1 equal to C2 transforms 50 ohm to about 220 ohm at coll (222 to 230 ohm over t
 the drawn tap, tap bench, extracted). With the coil's own loss this gives a loaded Q near 3,
 so a 4 % shift of the MIM capacitance costs little at the band edges. Lc was lowered from 2.3 nH
 once the drawn leaves added about 70 fF to coll and rfout, which had moved the tank 0.1 GHz low,
-then to 2.05 nH, and to 1.97 nH once C_cb had its final size (design failures). The high-gain
-S21 band minimum is 13.4 dB at ss_hot (at 3.8 GHz), 14.7 dB at typical and 15.3 dB at ff_cold
-(sparam, extracted).
+then to 2.05 nH, and to 1.97 and then 1.98 nH once C_cb had its final size and its ground loop
+(design failures). The high-gain S21 band minimum is 13.2 dB at ss_hot_bcs_rc (at 3.3 GHz),
+13.3 dB at ss_hot (at 3.8 GHz), 14.8 dB at typical and 15.5 dB at ff_cold (sparam, extracted).
 
 The spread is process, not temperature. A bias whose current rose fully in proportion to absolute
 temperature, modelled by scaling IREF with T at each corner, moved S21 at ss_hot up by 0.5 dB and at
 ff_cold down by 0.5 dB (sparam, schematic study). The rest comes from the MIM corners moving the tank
 and the input resonance, and from the HBT corners. We therefore did not add a PTAT loop and its
-start-up hazard. The gain step is held by the branch split below instead.
+start-up hazard. The gain step is held by the branch split and the size of C_t below instead.
 
 Output match
 ~~~~~~~~~~~~
 
 The specification gives no limit on S22 or S12, so sparam prints their band maxima as figures
-without rows (extracted, five corners).
+without rows (extracted, six sign-off corners).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - Over the five corners
+     - Over the six corners
    * - S22, high gain
-     - -6.8 dB
-     - -8.8 to -5.0 dB (worst at ff_cold and ff_hot, 3.3 GHz)
+     - -7.2 dB
+     - -8.2 to -5.2 dB (worst at ff_cold and ff_hot, 3.3 GHz)
    * - S22, low gain
-     - -2.9 dB
-     - -3.3 to -2.5 dB (worst at ff_cold)
+     - -2.7 dB
+     - -3.2 to -2.4 dB (worst at ff_cold)
    * - S12, high gain
      - -34.1 dB
-     - -35.5 to -33.0 dB (worst at ff_cold)
+     - -35.5 to -32.9 dB (worst at ff_cold)
    * - S12, low gain
-     - -21.7 dB
-     - -21.7 to -21.6 dB
+     - -21.9 dB
+     - -22.0 to -21.7 dB
 
 In high gain the output is the tank seen through the tap. Its S22 dip sits at 3.5 GHz at ss_hot and
 above 3.8 GHz at the fast corners, so the worst point is always a band edge and the mismatch there
@@ -236,7 +236,7 @@ about its loop gain through Q1, and the tap turns that into a near short at RFOU
 
 make output-match moves one part at a time and runs sparam and noise at the five corners. The part
 that is moved is a schematic copy of lna_gainsw or lna_tap, and every other leaf stays extracted, so
-each variant compares with its own copy. The copies alone read 0.8 dB (gain switch) and 0.5 dB (tap)
+each variant compares with its own copy. The copies alone read 0.9 dB (gain switch) and 0.6 dB (tap)
 higher high-gain S22 than the drawn core, from the extracted capacitance at coll. The table gives the
 worst over the five corners, in dB.
 
@@ -250,80 +250,80 @@ worst over the five corners, in dB.
      - NF
      - S22 hg / lg
    * - drawn core
-     - 13.37
-     - 10.57 to 13.18
-     - -7.99 / -8.31
+     - 13.31
+     - 10.90 to 13.56
+     - -8.01 / -8.34
      - 4.05
-     - -5.02 / -2.55
+     - -5.25 / -2.39
    * - gain switch copy
-     - 13.80
-     - 10.59 to 13.74
-     - -7.78 / -8.10
+     - 13.89
+     - 11.10 to 14.13
+     - -7.79 / -8.11
      - 4.05
-     - -4.22 / -2.50
+     - -4.31 / -2.34
    * - feedback branch held off in low gain
-     - 14.14
-     - 3.22 to 6.00
-     - -7.83 / -8.02
+     - 14.24
+     - 4.14 to 6.66
+     - -7.83 / -8.03
      - 4.06
-     - -3.68 / -7.05
+     - -3.74 / -5.92
    * - load branch held off in low gain
-     - 13.83
-     - 9.29 to 12.27
-     - -7.81 / -5.71
+     - 13.82
+     - 9.36 to 12.29
+     - -7.82 / -5.70
      - 4.04
-     - -4.38 / -2.57
+     - -4.48 / -2.59
    * - R_f four times as long
-     - 13.66
-     - 8.11 to 10.38
-     - -7.89 / -12.25
+     - 13.74
+     - 8.42 to 10.96
+     - -7.89 / -12.20
      - 4.05
-     - -4.20 / -3.10
+     - -4.29 / -2.83
    * - C_f1 at half its area
-     - 13.80
-     - 8.81 to 12.14
-     - -7.79 / -8.78
+     - 13.89
+     - 9.37 to 12.55
+     - -7.80 / -8.76
      - 4.05
-     - -4.12 / -3.17
+     - -4.21 / -2.93
    * - tap copy
-     - 13.60
-     - 10.32 to 13.14
-     - -7.93 / -8.24
+     - 13.56
+     - 10.87 to 13.55
+     - -7.95 / -8.27
      - 4.05
-     - -4.49 / -2.53
+     - -4.68 / -2.37
    * - tap ratio 1.5 (C2 over C1 0.5), same series capacitance
-     - 12.92
-     - 8.95 to 10.88
-     - -8.35 / -9.26
+     - 12.90
+     - 9.06 to 11.21
+     - -8.38 / -9.26
      - 4.05
-     - -6.33 / -4.84
+     - -6.13 / -4.53
    * - 300 ohm across Lc (drawn leaves)
-     - 10.61
-     - 9.15 to 11.04
-     - -8.28 / -9.15
+     - 10.59
+     - 9.27 to 11.38
+     - -8.30 / -9.15
      - 4.13
-     - -5.92 / -2.30
+     - -6.11 / -2.17
    * - Lc 2.05 nH (drawn leaves)
-     - 13.10
-     - 10.47 to 13.16
-     - -8.10 / -8.40
+     - 13.07
+     - 10.60 to 13.53
+     - -8.12 / -8.41
      - 4.05
-     - -6.10 / -2.61
+     - -6.23 / -2.44
 
-With the feedback branch held off, low-gain S22 goes from -2.5 to -7.1 dB, while holding the load
+With the feedback branch held off, low-gain S22 goes from -2.4 to -5.9 dB, while holding the load
 branch off leaves it at -2.6 dB. Weakening the feedback buys little. R_f four times as long gives
--3.1 dB and takes the least step to 8.1 dB, under the specification's 10 dB, and with no feedback
-at all the step is 3 to 6 dB. The load branch's C_t and R_t move the step and hardly S22. A low-gain
+-2.8 dB and takes the least step to 8.4 dB, under the specification's 10 dB, and with no feedback
+at all the step is 4 to 7 dB. The load branch's C_t and R_t move the step and hardly S22. A low-gain
 S22 of -10 dB therefore needs another way of taking the step, one that leaves the collector
 impedance alone, for example steering part of the signal current away at cn or a matched
 attenuator after the tap. That is a new low-gain design, with new rows to hold.
 
 In high gain, 300 ohm across Lc improves S22 by only 0.9 dB against the drawn core, because the
-edge mismatch is detuning, and takes S21 at ss_hot to 10.6 dB. A tap ratio of 1.5 gives -6.3 and
--4.8 dB but costs 0.7 dB of S21 and 1.4 dB of step against its copy. A larger Lc centres the dip
-better, with -6.1 dB at the fast corners and -6.6 dB at ss_hot (3.8 GHz) for 0.27 dB of S21. Reaching
+edge mismatch is detuning, and takes S21 at ss_hot to 10.6 dB. A tap ratio of 1.5 gives -6.1 and
+-4.5 dB but costs 0.7 dB of S21 and 1.8 dB of step against its copy. A larger Lc centres the dip
+better, with -6.2 dB at the fast corners and -6.4 dB at ss_hot for 0.24 dB of S21. Reaching
 -10 dB at every corner would need an output network with about twice the bandwidth, at a cost in
-gain that the 1.4 dB of S21 margin does not cover. The output stays as drawn, and the datasheet
+gain that the 1.2 dB of S21 margin does not cover. The output stays as drawn, and the datasheet
 states S22 and S12.
 
 Cancellation
@@ -387,37 +387,41 @@ made the final choices:
 * The cascode-auxiliary form was simulated and lowered IIP3 by 0.1 to 0.4 dB at every bias tried,
   in line with the model, so it was not taken.
 
-On the drawn core high-gain IIP3 is +3.3 dBm at typical and +0.7 dBm at ss_cold and ss_hot, and
-over 32 mismatch samples it stays between +2.8 and +4.6 dBm at tt and +0.55 and +1.04 dBm at ss_hot
-(iip3_hg, extracted). With vb_aux grounded at the core, IIP3 at typical is +2.1 dBm, so M_aux earns
-1.2 dB there and 0.7 dB at ss_hot (make aux-off and make tone-sweep, extracted). In low gain it
-costs about 0.5 dB instead (make tone-sweep, tt and ss_hot).
+On the drawn core high-gain IIP3 is +2.9 dBm at typical, +0.56 dBm at ss_cold and +0.61 dBm at
+ss_hot, and over the 16 mismatch samples of the sign-off it stays between +2.6 and +4.9 dBm at tt
+and +0.47 and +1.08 dBm at ss_hot (iip3_hg, extracted). With vb_aux grounded at the core, IIP3 at
+typical is +1.9 dBm, so M_aux earns 1.1 dB there and 0.6 dB at ss_hot (make aux-off and make
+tone-sweep, extracted). In low gain it costs 0.2 dB at tt and 0.5 dB at ss_hot instead (make
+tone-sweep, -30 dBm a tone).
 
 Low gain
 --------
 
 LG turns on two branches through one gate node, fed from sw_gate through 20 kohm of rhigh. The
 feedback branch runs from coll to base (C_f1 0.58 pF, R_f about 100 ohm, M_sw 112 um, C_f2 1.0 pF)
-and the load branch from coll to ground (C_t 0.8 pF, R_t about 100 ohm, M_t 108 um). A
+and the load branch from coll to ground (C_t 1.35 pF, R_t about 100 ohm, M_t 108 um). A
 coll-to-base branch alone can only cut the gain by detuning the series-resonant input, because it
 loads the base about gm Zbase times harder than the tank. With that branch alone the best co-design
 of Lg, Le, C_in, C_be, the tap and Lc left low-gain S11 at -5.2 dB for a step of 8.1 to 11.3 dB
 (design failures). The load branch takes its share of the step at the collector, where the cascode
-isolates the input. At typical it gives 4.4 to 6.4 dB alone with S11 at -10.5 dB, the feedback
-branch alone gives 10.0 to 11.3 dB with S11 at -6.0 dB, and both together give 11.7 to 12.6 dB
-with S11 at -8.7 dB (sparam study, tt, with the extracted wiring added as lumped capacitors). The
-feedback branch is kept for linearity, because it lowers the base swing and so raises low-gain
+isolates the input. At typical it gives 4.6 to 6.1 dB alone with S11 at -9.6 dB, the feedback
+branch alone gives 10.2 to 11.4 dB with S11 at -6.3 dB, and both together give 11.9 to 13.4 dB
+with S11 at -9.0 dB (make output-match, tt, lna_gainsw as a schematic copy). The feedback branch is kept for linearity, because it lowers the base swing and so raises low-gain
 IIP3.
 
-On the drawn core the step is 10.8 to 13.2 dB over the band and the five corners, and low-gain S11
-is -8.3 dB or better (sparam, extracted). The step is smallest at ss_hot and 3.8 GHz, where the
-high-gain tank rolls off faster than the more heavily loaded low-gain one, and largest at ff_cold
-and 3.8 GHz.
+On the drawn core the step is 10.41 to 13.56 dB over the band and the six sign-off corners, and
+low-gain S11 is -8.3 dB or better (sparam, extracted). The step is smallest at ss_hot_bcs_rc and
+3.3 GHz, where the low MIM values tune the high-gain tank high and its S21 falls at the bottom of
+the band faster than the more heavily loaded low-gain S21, and largest at ff_cold and 3.8 GHz. The
+high-gain tilt over the band moves with the MIM corner, so the step spreads 3.15 dB over the
+corners and the band, and C_t centres that spread in the 4 dB window. C_t lifts both ends of the
+step alike and leaves S11 alone, where wider resistors would lift the top end twice as much
+(design failures). At 30 um it is the largest MIM that Magic's generator draws.
 
 Both channels sit at 0 V. M_t's source is on ground, and the feedback channel and M_t's drain are
 held by 10 kohm rhigh, large against the branch impedance at 3.5 GHz but small enough that the step
 coupled through C_f2 when the base rises at enable returns in about 10 ns. The gate is fed with no
-decoupling, so it follows the channel at RF (least gate drive over the channel 1.46 V at typical and 1.30 V at ss_hot, iip3_lg).
+decoupling, so it follows the channel at RF (least gate drive over the channel 1.46 V at typical and 1.31 V at ss_hot, iip3_lg).
 
 Bias, wake-up and turn-off
 --------------------------
@@ -598,8 +602,9 @@ the CW ends and a -30 dBm tone measures the wake-up. Its rows hold peak Vce at 1
 base-emitter voltage at 1.0 V, every sg13_lv terminal at 1.2 V and the RF path's hv NMOS at 3.3 V,
 and the wake-up at 200 ns. The bench also prints the drift of vb_casc and the base over the burst,
 because a transmit slot lasts milliseconds and a slow node that charged during the burst would
-keep moving. Over the 50 ns vb_casc moves 0.004 mV or less at four corners and 1.8 mV at ss_hot,
-where Q1 still conducts a little on the peaks (off_cw, extracted). The base moves 13 to 29 mV, its
+keep moving. Over the 50 ns vb_casc moves 0.003 mV or less at four corners, 1.7 mV at ss_hot and
+2.2 mV at ss_hot_bcs_rc, where Q1 still conducts a little on the peaks (off_cw, extracted). The
+base moves 13 to 35 mV, its
 rectified swing on the 1 kohm feed from a held vb_main, which settles in nanoseconds.
 
 vb_casc's end value in a slot of milliseconds was found by holding it. In a copy of the off_cw
@@ -623,11 +628,11 @@ make tone-sweep runs the two-tone benches from -40 to -15 dBm a tone in high gai
 -5 dBm in low gain, with M_aux biased and with vb_aux grounded, at the five corners (extracted core,
 lna_bias as a schematic), and then finds, to 0.5 dB, the largest level at which every stress
 figure stays inside its limit. In high gain IIP3 holds within 0.2 dB from -40 to -25 dBm at tt
-(+2.8 to +3.0 dBm) and within 0.3 dB at ss_cold and ss_hot. Above that the cascode runs out of
-Vce: at -20 dBm a tone the peak Vce of Q2 is 1.57 V at tt, the gain is 0.23 dB down and IIP3
-reads -3.4 dBm, so intercepts quoted from tones above about -25 dBm are not meaningful. M_aux's
-share at -30 dBm is 1.1 dB at tt (+3.0 against +1.9 dBm with vb_aux grounded) and 0.6 dB at
-ss_hot. In low gain IIP3 climbs from +9.7 dBm at -30 dBm to +12.5 dBm at -10 dBm (tt) before it
+(+2.8 to +2.9 dBm) and within 0.3 dB at ss_cold and ss_hot. Above that the cascode runs out of
+Vce: at -20 dBm a tone the peak Vce of Q2 is 1.57 V at tt, the gain is 0.24 dB down and IIP3
+reads -3.5 dBm, so intercepts quoted from tones above about -25 dBm are not meaningful. M_aux's
+share at -30 dBm is 1.1 dB at tt (+2.9 against +1.9 dBm with vb_aux grounded) and 0.6 dB at
+ss_hot. In low gain IIP3 climbs from +9.6 dBm at -30 dBm to +12.5 dBm at -10 dBm (tt) before it
 falls, so the row's -20 dBm figure is the conservative side. Q2's peak Vce sets the largest level
 at every corner and in both modes, and the lowest is at ff_cold, where the gain is highest.
 
@@ -643,79 +648,81 @@ at every corner and in both modes, and the lowest is at ff_cold, where the gain 
    * - high gain
      - biased
      - tt
-     - 15.52
-     - -16.1
+     - 15.53
+     - -16.2
      - -20.0
    * - high gain
      - biased
      - ss_cold
-     - 15.76
+     - 15.75
      - -16.5
      - -20.5
    * - high gain
      - biased
      - ss_hot
-     - 14.34
-     - -16.0
+     - 14.33
+     - -16.1
      - -17.5
    * - high gain
      - biased
      - ff_cold
-     - 16.40
-     - -16.2
+     - 16.43
+     - -16.3
      - -21.5
    * - high gain
      - biased
      - ff_hot
-     - 15.07
-     - -15.4
+     - 15.10
+     - -15.6
      - -19.0
    * - low gain
      - biased
      - tt
-     - 3.20
+     - 2.89
      - above -5
-     - -7.0
+     - -6.5
    * - low gain
      - biased
      - ss_cold
-     - 3.40
-     - -5.9
+     - 3.17
+     - -5.8
      - -6.5
    * - low gain
      - biased
      - ss_hot
-     - 2.83
-     - -6.4
-     - -2.5
+     - 2.62
+     - -6.2
+     - -1.0
    * - low gain
      - biased
      - ff_cold
-     - 4.00
+     - 3.58
      - above -5
-     - -8.5
+     - -8.0
    * - low gain
      - biased
      - ff_hot
-     - 3.24
+     - 2.84
      - above -5
-     - -7.5
+     - -6.5
 
 The compression point is read from the fundamental of the two-tone run, so it is per tone. Here
 the bend comes from the cascode running out of Vce, so a single-tone figure 4.8 dB higher would
 only be a guide. The specification's two-tone levels (-30 dBm in high gain, -20 dBm in low gain)
-sit 8.5 and 11.5 dB below the lowest of these limits.
+sit 8.5 and 12.0 dB below the lowest of these limits.
 
 Crossings
 ---------
 
 make crossings runs every bench of the sign-off configuration once, outside CI, at the corners the
-specification's ranges allow beyond the five of the sign-off: slow models at 1.65 V and fast models
-at 1.35 V at both temperatures, slow transistors with best-case passives and fast transistors with
-worst-case passives at both temperatures (the HBTs swapped with the passives), and vlogic at 1.08 V
-under a 1.65 V VCC at tt and ff_hot (extracted core, lna_bias as a schematic). The model's command
-benches are left out, since the model is characterised at the five sign-off corners. Every row
-holds at every crossing. The tightest figures are below.
+specification's ranges allow beyond those of the sign-off: slow models at 1.65 V and fast models at
+1.35 V at both temperatures, the MOS and HBT models of each slow and fast corner against resistors
+and capacitors at the other extreme at both temperatures, and vlogic at 1.08 V under a 1.65 V VCC at
+tt and ff_hot (extracted core, lna_bias as a schematic). One passive crossing, ss_hot_bcs_rc, is
+also a sign-off corner, because it holds the least gain step, and make crossings runs it from the
+sign-off configuration. The model's command benches are left out, since the model is
+characterised at the sign-off corners. Every row holds at every crossing. The tightest figures
+are below.
 
 .. list-table::
    :header-rows: 1
@@ -724,47 +731,50 @@ holds at every crossing. The tightest figures are below.
      - Worst at a crossing
      - Where
    * - High-gain S21, band minimum
-     - 13.46 dB
-     - ss_hot at 1.65 V
+     - 13.20 dB
+     - ss_hot_bcs_rc
    * - High-gain NF
-     - 4.12 dB
-     - ff_hot with worst-case passives and slow HBTs
+     - 4.11 dB
+     - ss_hot at 1.65 V
    * - High-gain S11
-     - -7.87 dB
-     - ss_hot with best-case passives
+     - -7.85 dB
+     - ss_hot_bcs_rc
    * - Low-gain S11
-     - -8.30 dB
-     - ss_cold at 1.65 V
+     - -7.98 dB
+     - ff_cold_wcs_rc
    * - Gain step
-     - 10.20 to 13.00 dB
-     - ss_hot with best-case passives, ff_cold at 1.35 V
+     - 10.41 to 13.40 dB
+     - ss_hot_bcs_rc, ff_cold_wcs_rc
    * - High-gain IIP3
-     - +0.85 dBm
-     - ss_hot at 1.65 V
+     - +0.42 dBm
+     - ss_cold_bcs_rc
    * - Low-gain IIP3
-     - +7.32 dBm
-     - ff_hot with worst-case passives and slow HBTs
+     - +7.27 dBm
+     - ss_cold_bcs_rc
    * - Lowest HBT DC Vce
-     - 0.466 V
-     - ff_cold at 1.35 V
+     - 0.445 V
+     - ss_cold_bcs_rc
+   * - Least Vce of Q1 and Q2 after wake-up
+     - 0.434 V
+     - ss_cold_bcs_rc
    * - sg13_lv with IREF open
-     - 1.084 V
-     - ss_hot at 1.65 V
+     - 1.099 V
+     - ff_hot_wcs_rc
    * - HBT Vce disabled
-     - 1.139 V
-     - ff_cold with worst-case passives
+     - 1.128 V
+     - ff_cold_wcs_rc
    * - Peak sg13_lv level at wake-up
-     - 0.957 V
+     - 1.030 V
      - ss_hot at 1.65 V
    * - Peak Vce, supply ramp
-     - 1.30 V
+     - 1.34 V
      - ss_cold at 1.65 V
    * - Disabled, +10 dBm CW: peak Vce / Q1 reverse Vbe
-     - 1.16 / 0.65 V
-     - ff_cold with worst-case passives / ss_hot with best-case passives
+     - 1.15 / 0.64 V
+     - ff_cold_wcs_rc / ss_hot_bcs_rc
    * - Wake-up, high and low gain
-     - 35.6 and 23.8 ns
-     - ss_cold at 1.65 V, ss_hot with best-case passives
+     - 38.9 and 25.1 ns
+     - ff_cold_wcs_rc, ss_hot_bcs_rc
    * - Disabled current at 85 C
      - 1.13 uA
      - ff_hot with vlogic at 1.08 V
@@ -786,39 +796,41 @@ lna_bias as a schematic with each mirror group as one instance of m units).
      - Greatest, dBm
      - Sigma, dB
    * - tt (CI)
-     - +3.01
-     - +2.59
-     - +2.91
-     - +3.58
-     - 0.27
-   * - ss_hot (CI)
-     - +0.68
-     - +0.54
-     - +0.63
-     - +0.76
-     - 0.07
-   * - ss_cold
-     - +0.60
-     - +0.24
-     - +0.66
-     - +0.99
-     - 0.19
-   * - ff_cold
-     - +4.30
-     - +3.60
-     - +4.24
-     - +5.79
+     - +2.94
+     - +2.61
+     - +3.20
+     - +4.89
      - 0.56
+   * - ss_hot (CI)
+     - +0.61
+     - +0.47
+     - +0.67
+     - +1.08
+     - 0.15
+   * - ss_cold
+     - +0.56
+     - +0.21
+     - +0.53
+     - +0.73
+     - 0.16
+   * - ff_cold
+     - +4.34
+     - +3.70
+     - +4.97
+     - +10.12
+     - 1.52
    * - ff_hot
-     - +6.92
-     - +4.82
-     - +6.29
-     - +8.37
-     - 0.88
+     - +6.50
+     - +4.59
+     - +6.51
+     - +7.84
+     - 0.77
 
-The spread is widest at ff_hot, where the intermodulation is smallest and a small change in the
-auxiliary-to-main ratio moves it most, but even the worst sample there is 12.8 dB over the
-specification's -8 dBm. The least sample anywhere is +0.24 dBm at ss_cold.
+The spread is widest at ff_cold, where one sample's products nearly cancel and its IIP3 reaches
++10.1 dBm, and at ff_hot, where the intermodulation is smallest and a small change in the
+auxiliary-to-main ratio moves it most. The worst sample at the
+fast corners is still 11.7 dB over the specification's -8 dBm. The least sample anywhere is
++0.21 dBm at ss_cold.
 
 Layout
 ------
@@ -837,7 +849,7 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
      - Matching and wiring
      - Own row
    * - lna_main
-     - 55 x 140 um
+     - 59 x 157 um
      - Q1's halves in one mirrored row with Q2's above, each pair abutted about one axis with equal
        emitter and base wiring. Both Q1 emitter bars go straight up through Metal3 to TopMetal1
        onto one 42 x 4.4 um pad, the emit port. The base bus is fed from both ends by mirrored
@@ -851,14 +863,14 @@ own with one row on that leaf alone, at tt and at ss (1.35 V, 85 C) and ff (1.65
        current the same way as the one-finger replica in lna_bias. C_ac sits over the row.
      - M_aux over a one-finger replica at the same bias, 16.0 (15.5 to 16.5)
    * - lna_gainsw
-     - 50 x 97 um
+     - 57 x 104 um
      - M_sw mirror-symmetric about the channel, with R_hd and R_hs, and M_pd and M_ps, mirror images
        with equal wiring to the gate (about 2.8 fF each in the extraction read at the drawn core's
        review). With nf 4 the drain has three strips and the source two, so the drain carries
        more diffusion (29.7 against 21.3 um^2). Via1 only on the last 6 um of each strip, which
        cut drain-to-source from 23 to 8.6 fF. The precharge line runs over the ground rail, so
        it couples equally to drain and source. Three substrate taps, one along M_t's rail.
-     - through admittance of the feedback branch at 3.5 GHz, 4.03 to 4.67 mS over ss, tt and ff
+     - through admittance of the feedback branch at 3.5 GHz, 4.06 to 4.70 mS over ss, tt and ff
        (limits 3.8 to 4.9 mS, through, extracted)
    * - lna_tap
      - 75 x 50 um
@@ -966,9 +978,9 @@ The parameters are tabulated from 1 to 10 GHz in 50 MHz steps (181 points) and i
 linearly. The block joins are exact in a linear network, so the only approximation is that
 interpolation. The model bench compares the result with two runs of the whole amplifier that give
 the model nothing. Against model_lna (3 to 4 GHz) the model agrees within 0.001 dB at 3.5 GHz in
-both modes at all five corners. Against curves_s21_wide, the datasheet's deck for S21 from 1 to
-10 GHz, which the model bench runs unchanged at its own corner, the model agrees within 0.0004 dB
-at all 91 points (100 MHz apart) in both modes at all five corners (model, extracted). A missing
+both modes at all six sign-off corners. Against curves_s21_wide, the datasheet's deck for S21 from
+1 to 10 GHz, which the model bench runs unchanged at its own corner, the model agrees within
+0.0005 dB at all 91 points (100 MHz apart) in both modes at all six corners (model, extracted). A missing
 block, a wrong sign or swapped ports moves either comparison by decibels.
 
 The points of curves_s21_wide lie on the model's grid, so they test the composition and not the
@@ -1069,72 +1081,72 @@ and the model only warns of it.
    * - Row
      - Kind
      - Limit
-     - Worst over the five corners
+     - Worst over the six sign-off corners
    * - model_gain, high-gain S21 at 3.5 GHz against the transistors
      - check
      - at most 0.5 dB
-     - 0.0003 dB (ff_hot)
+     - 0.0004 dB (ss_hot_bcs_rc)
    * - model_gain_lg, the same in low gain
      - check
      - at most 0.5 dB
-     - 0.0002 dB (ff_hot)
+     - 0.0003 dB (ss_hot_bcs_rc)
    * - model_check_gain_hg_2p6, model_check_gain_hg_5p0, model_check_gain_lg_2p6 and
        model_check_gain_lg_5p0, S21 at 2.6 and 5.0 GHz in each mode against curves_s21_wide
      - check
      - at most 1 dB
-     - 0.0002 dB (low gain at 5.0 GHz, ff_hot)
+     - 0.0003 dB (low gain at 5.0 GHz, ss_hot_bcs_rc)
    * - model_s21_hg, the model's own band minimum
      - the model alone
      - at least 12 dB
-     - 13.37 dB (ss_hot)
+     - 13.20 dB (ss_hot_bcs_rc)
    * - model_step_min and model_step_max, the model's gain step
      - the model alone
      - 10 to 14 dB
-     - 10.57 dB (ff_hot) to 13.18 dB (ff_cold)
+     - 10.41 dB (ss_hot_bcs_rc) to 13.56 dB (ff_cold)
    * - model_iip3_hg and model_iip3_lg, IIP3 from the model's two-tone run against iip3_hg and iip3_lg
      - fit residual
      - at most 0.5 dB
-     - 0.011 dB (ss_cold) and 0.023 dB (ss_hot)
+     - 0.011 dB (ss_cold) and 0.024 dB (ss_hot_bcs_rc)
    * - model_wake_hg and model_wake_lg, wake-up time against wake and wake_lg
      - fit residual
      - at most 10 %
-     - 0.46 % (ss_hot) and 1.65 % (ff_hot)
+     - 0.90 % (tt) and 0.68 % (ss_hot_bcs_rc)
    * - model_envelope_hg and model_envelope_lg, envelope from the transistors' -6 dB point on
      - fit residual
      - at most 1 dB
-     - 0.40 dB (ss_cold) and 0.47 dB (ss_hot)
+     - 0.51 dB (ss_hot) and 0.44 dB (ss_hot)
    * - model_check_tone_m40 and model_check_im3_m40, tones and products at -40 dBm a tone
      - check
      - at most 1 dB and 3 dB
-     - 0.05 dB (ff_hot) and 4.55 dB (ff_hot, missed; 1.27 dB at most elsewhere)
+     - 0.05 dB (ff_hot) and 3.48 dB (ff_hot, missed; 1.04 dB at most elsewhere)
    * - model_check_im3_m40_floor, the transistors' product over the largest other line
      - validity of the check above
      - at least 20 dB
-     - 20.0 dB (ff_hot)
+     - 41.9 dB (ff_hot)
    * - model_check_tone_m20 and model_check_im3_m20, tones and products at -20 dBm a tone
      - check
      - at most 1 dB and 3 dB
-     - 0.16 dB (ff_hot) and 23.4 dB (ff_hot, missed at four corners)
+     - 0.18 dB (ff_hot) and 22.8 dB (ff_hot, missed at five corners)
    * - model_check_wake_slot, high-gain wake-up in the second slot
      - check
      - at most 15 %
-     - 1.35 % (ss_hot)
+     - 1.51 % (ss_hot)
 
-Every figure is from the model and model_dynamics benches at the five corners against the
-extracted core. The figures for the gain are from signoff sim of the model bench with the grid of
-1 to 10 GHz, and the others from the CI run. make model-params with that grid reproduced the
-model_dynamics figures of the CI run. The model's IIP3 lies 0.003 to 0.023 dB under its parameter because the
-cubic also compresses the tones a little at the specification's levels.
+Every figure is from the model and model_dynamics benches of one signoff run of lna.toml at the six
+sign-off corners against the extracted core, and the parameters in model/params are the ones that
+run wrote at the five corners of the specification (the files that make model-params copies). The
+model's IIP3 lies 0.003 to 0.024 dB under its parameter because the cubic also compresses the tones
+a little at the specification's levels.
 
-The checks say what a chip simulation with the model can rely on. The tones agree within 0.16 dB
-at both levels. At -40 dBm a tone the products agree within 1.3 dB at four corners. At ff_hot the
-transistors' weaker sideband lies only 20 dB over the run's largest other line and 4.55 dB under
-the model's, which a memoryless model cannot follow, since it makes both sidebands alike. At
--20 dBm a tone the model's products are 2.7 dB (ss_cold) to 23.4 dB (ff_hot) under the
+The checks say what a chip simulation with the model can rely on. The tones agree within 0.18 dB
+at both levels. At -40 dBm a tone the products agree within 1.1 dB at five corners. At ff_hot the
+transistors' weaker sideband lies 41.9 dB over the run's largest other line and 3.48 dB under the
+model's, which a memoryless model cannot follow, since it makes both sidebands alike. At
+-20 dBm a tone the model's products are 2.8 dB (ss_cold) to 22.8 dB (ff_hot) under the
 transistors', because the memoryless cubic knows nothing of the cascode running out of Vce, so
 blocker studies above about -25 dBm a tone need the transistors. Both misses are open items in
 signoff/pending. The second slot wakes up like the first in the transistors and in the model
-(24.6 and 24.8 ns at ff_hot, within 1.35 % at every corner).
+(24.2 ns in the transistors and 24.0 ns in the model at ff_hot, within 1.51 % at every corner).
 
 Bypass mode
 -----------
@@ -1197,8 +1209,8 @@ near 1.5 V of gate drive. M_in then adds about 0.25 dB of noise figure and moves
 M_out costs about 0.3 dB of gain. Their off capacitances (near 0.3 fF/um on each side) and the T's
 series and shunt capacitances load rf_in, RFIN and RFOUT by a few hundred fF, which moves the input
 resonance and the tap, so Lg, C_in and the tap must be searched again with the new leaf in place. The
-margins today are 1.45 dB on high-gain S21, 1.2 dB on noise figure and 0.99 dB on S11 (sparam and
-noise, extracted), so the cost must stay well inside them. Every locked row is held with BYP low.
+margins today are 1.20 dB on high-gain S21, 0.95 dB on noise figure and 0.85 dB on S11 (sparam and
+noise, extracted, six sign-off corners), so the cost must stay well inside them. Every locked row is held with BYP low.
 
 Rows of the bypass mode, project rows at the five corners:
 
@@ -1246,43 +1258,43 @@ below found the same on a single switch).
      - Bypass S21, least, tt / ss_hot, dB
      - Bypass S11, greatest, tt, dB
    * - none (the core as built)
-     - 15.22 / 13.45
-     - -34.2 / -34.3 (isolation)
-     - -2.4
+     - 15.11 / 13.02
+     - -34.3 / -35.0 (isolation)
+     - -2.7
    * - plan: M_in and M_out 400 um, tee 200 um at the pins
-     - 12.84 / 10.16
-     - -3.17 / -4.54
-     - -13.9
+     - 12.70 / 9.68
+     - -3.16 / -4.54
+     - -13.8
    * - M_in only, tee at the pins
-     - 13.83 / 11.30
-     - -8.96 / -9.04
-     - -17.2
+     - 13.49 / 10.83
+     - -8.52 / -8.73
+     - -16.5
    * - M_out only, tee at the pins
-     - 14.17 / 11.91
-     - -13.6 / -17.6
-     - -2.9
+     - 14.06 / 11.46
+     - -15.6 / -17.5
+     - -2.8
    * - tee at the pins, amplifier not isolated
-     - 15.16 / 13.05
-     - -14.5 / -18.4
-     - -3.0
+     - 14.85 / 12.61
+     - -16.4 / -18.5
+     - -2.7
    * - shunt switch (100 um) from rf_in to GND, tee behind a 35 um MIM
-     - 14.95 / 12.80
-     - -10.4 / -11.6
-     - -15.3
+     - 14.61 / 12.34
+     - -10.1 / -11.3
+     - -15.2
    * - the shunt switch and a 400 um M_out, tee behind the MIM
-     - 14.01 / 11.66
-     - -5.15 / -7.42
-     - -14.3
+     - 13.82 / 11.19
+     - -5.17 / -7.48
+     - -14.2
    * - switched branch from coll to base (the feedback branch without R_f)
-     - 13.55 / 11.67
-     - -9.22 / -11.0
-     - -5.0
+     - 13.15 / 11.20
+     - -9.98 / -11.8
+     - -4.5
 
 The hv NMOS gives about 3 kohm um of on-resistance at 1.5 V of gate drive (30 ohm for 100 um, op,
 tt) and, off, about 0.46 fF/um at each terminal (46 fF for 100 um with its gate grounded). M_in sits
 in the series-resonant input and M_out in series with the load, so the plan's placement gives a
 bypass near 3 dB but takes 2.4 dB of high-gain S21 at tt and 3.3 dB at ss_hot, where the margin is
-1.45 dB. Without M_in and M_out the off amplifier loads both pins. Its input is the series resonance
+1.3 dB. Without M_in and M_out the off amplifier loads both pins. Its input is the series resonance
 of Lg, C_in and C_be (9.5 - j20 ohm at 3.5 GHz) and its output is the tank's loss seen through the
 tap (about 45 + j27 ohm), and both absorb about as much power as the path carries. The shunt switch
 at rf_in cures the input (bypass S11 -15 dB), but the output still needs M_out. The noise figure,
@@ -1290,7 +1302,7 @@ which M_in would also raise, was not run.
 
 Decision. Only the placements without M_in and M_out keep high-gain S21 over 12 dB at ss_hot, and
 they lose 10 dB or more in bypass. The best compromise found, the shunt switch with M_out, gives a
-5.2 dB bypass for 1.2 dB of high-gain S21 at tt, and 11.7 dB of high-gain S21 at ss_hot, under the
+5.2 dB bypass for 1.3 dB of high-gain S21 at tt, and 11.2 dB of high-gain S21 at ss_hot, under the
 specification's 12 dB. The bypass mode is therefore not built. It needs a switch with a lower
 on-resistance times capacitance than the kit's hv NMOS, or a bypass outside this IP, or a new
 co-design of the input network, tap and Lc with M_out in place, which would start the corners and
@@ -1299,6 +1311,11 @@ the design review, and the mode stays open in the sign-off's list.
 
 Verification
 ------------
+
+The sign-off runs every bench at six corners: the specification's five (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) and ss_hot_bcs_rc, the MOS and HBTs of ss_hot against best-case resistors and
+capacitors, where the gain step is least (Crossings). A study that names the five corners was run
+at the specification's five only.
 
 Every bench instantiates lna with a 50 ohm source and load, EN and LG from vlogic through 1 kohm
 with 1 ns edges, VCC from vdd and IREF from its own 50 uA source.

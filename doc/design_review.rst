@@ -43,8 +43,8 @@ First review
        the step falls to 7 to 14 dB over corners with a fixed feedback resistor.
      - serious
      - The step is budgeted at 10.5 to 13.5 dB at every corner and frequency. The load branch makes
-       part of it a ratio of resistances, and it is 10.8 to 13.2 dB on the drawn core (DR-15).
-     - sparam, gain_step_db at six frequencies and five corners (run).
+       part of it a ratio of resistances, and it is 10.4 to 13.6 dB on the drawn core (DR-15).
+     - sparam, gain_step_db at six frequencies and the six sign-off corners (run).
    * - DR-4
      - Noise figure with Le of 0.45 nH. Collector shot noise grows as (f/fT,eff) squared, giving
        6.2 to 6.6 dB at ss_hot and 3.8 GHz. M_aux adds 0.1 to 0.5 dB at cn.
@@ -167,9 +167,9 @@ The figures are from the extracted core with lna_bias as a schematic unless a ru
      - serious
      - A study with a fully PTAT bias moved S21 only 0.5 dB at ss_hot and ff_cold, so the spread
        is process and no PTAT loop was added. The load branch makes part of the step a ratio of
-       the tank's resistance to R_t, and the step is 10.8 to 13.2 dB at every corner and band
-       frequency. High-gain S21 spreads 13.5 to 17.0 dB (3.5 dB), so the 2.5 dB aim is missed.
-     - sparam, gain_step_db at six frequencies and five corners (run, extracted).
+       the tank's resistance to R_t, and the step is 10.4 to 13.6 dB at every sign-off corner and
+       band frequency. High-gain S21 spreads 13.2 to 16.8 dB (3.6 dB), so the 2.5 dB aim is missed.
+     - sparam, gain_step_db at six frequencies and the six sign-off corners (run, extracted).
    * - DR-16
      - No precharge, although the specification asks for one. The gain switch's nodes return in
        150 ns and set the 91 ns low-gain wake-up at ss_cold.
@@ -489,7 +489,7 @@ resistance and the model off its grid.
      - Every rating is now the lowest over the five corners and is set by whichever limit comes
        first (peak Vce 1.6 V, Q1's reverse Vbe 1.0 V, sg13_lv 1.2 V, the RF path's hv NMOS 3.3 V);
        the datasheet names it. The two-tone ratings are from all five corners (-21.5 and
-       -8.5 dBm a tone, both at ff_cold). The CW search at every corner was not completed: the
+       -8.0 dBm a tone, both at ff_cold). The CW search at every corner was not completed: the
        enabled states were run at ff_cold, the disabled 5.0 GHz state at ss_hot with the held node,
        and that rating is below +13 dBm and not yet found.
      - make tone-sweep at the five corners (run once); make cw-limits at ff_cold (enabled) and
@@ -525,8 +525,8 @@ resistance and the model off its grid.
        sign-off stays at the whole loss in series; the datasheet states 5 to 100 % as the range,
        and no replica change was needed.
      - make coil-dc at the five corners at both ends (run once): every row of those benches met
-       at 5 %; low-gain stability fails there. Q1 at 5.91 to 6.72 mA, NF 4.14 dB and the gain
-       step 10.65 dB at ss_hot.
+       at 5 %; low-gain stability fails there. Q1 at 5.91 to 6.72 mA, NF 4.15 dB at ss_hot and
+       the gain step 10.77 to 13.43 dB.
    * - DR-47
      - The model clamped the carrier to its 3.0 to 4.0 GHz grid, so at 2.6 and 5.0 GHz it was up to
        7 dB too high without a warning, and with EN low and LG undriven its outputs were NaN.
@@ -554,6 +554,12 @@ resistance and the model off its grid.
        figures (no limit in the specification). -10 dB in low gain would need a way of taking the
        step that leaves the collector alone (design description, Output match).
      - sparam at every corner (run), make output-match (run once).
+   * - DR-52
+     - Gain step 9.99 dB at 3.3 GHz with slow transistors against best-case passives at 85 C, a
+       pairing no run had made.
+     - moderate
+     - C_t from 0.8 to 1.35 pF. That crossing is now a sign-off corner.
+     - sparam there (run): 10.41 dB.
 
 Review of the repairs
 ---------------------

@@ -406,3 +406,56 @@ missed by 0.008 dB. We took Lc 1.98 nH. S21 (13.38 dB), NF (4.05 dB) and both S1
 gain step rose from 10.57 to 10.64 dB. The high end of the step rose from 13.18 to 13.21 dB at
 ff_cold, and the high-gain IIP3 at ss_cold fell from +0.60 to +0.58 dBm (sparam, noise, iip3_hg at
 the five corners, extracted). Both are misses against the earlier figures, by 0.03 and 0.02 dB.
+
+Gain step at the crossing of slow transistors and best-case passives
+--------------------------------------------------------------------
+
+With slow MOS and HBTs against best-case resistors and capacitors at 1.35 V and 85 C
+(ss_hot_bcs_rc), the step was 9.99 dB at 3.3 GHz, 10.57 dB at 3.4 GHz and 11.66 dB at 3.8 GHz
+(sparam, extracted). The low MIM values tune the input and the tank high, so at the bottom of the
+band high-gain S21 falls faster than the more heavily loaded low-gain S21, and slow HBTs at 85 C
+take high-gain S21 to its lowest. No run had paired the two. The sign-off corners move every
+library together, and make crossings swapped the HBTs together with the passives, so its passive
+crossing at ss_hot had fast HBTs and gave 10.26 dB. That corner is now part of the sign-off, and
+make crossings keeps the MOS and HBTs together against the resistors and capacitors.
+
+Over the five corners and the four passive crossings the step ran from 9.99 to 13.21 dB (ff_cold,
+3.8 GHz), so the 4 dB window had 0.78 dB to spare and the fix had to move both ends up together.
+We scaled one low-gain part at a time in lna_gainsw's extracted netlist, keeping its wiring, and
+ran sparam at those nine corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Step, least to greatest (dB)
+     - Low-gain S11, worst (dB)
+   * - as drawn
+     - 9.99 to 13.21
+     - -7.89
+   * - R_t 1.5 times as wide
+     - 10.17 to 13.54
+     - -8.54
+   * - R_f 1.25 times as wide
+     - 10.27 to 13.78
+     - -7.48
+   * - C_f1 at 1.2 times its area
+     - 10.30 to 13.49
+     - -7.69
+   * - C_f2 at 1.2 times its area
+     - 10.24 to 13.47
+     - -7.66
+   * - C_t at 1.6 times its area
+     - 10.35 to 13.55
+     - -7.98
+
+Wider resistors lift the top end about twice as much as the bottom, and larger feedback capacitors
+cost low-gain S11. C_t lifts both ends alike and leaves S11 alone, so the first attempt took it
+from 23 to 30 um (0.8 to 1.35 pF), the largest MIM that Magic's generator draws. Drawn and
+extracted, the step is 10.41 to 13.56 dB over the six sign-off corners (sparam), with 0.41 and
+0.44 dB to the two limits, and the row is met. Low-gain S11 improved to -8.34 dB (ss_cold). The
+larger plate adds capacitance at coll in high gain too, which tunes the tank a little lower.
+High-gain S21 at ss_hot fell from 13.38 to 13.31 dB while at ss_hot_bcs_rc it rose from 13.15 to
+13.20 dB, and high-gain IIP3 at ss_cold fell from +0.58 to +0.56 dBm (iip3_hg). Both open model
+checks moved by under a tenth (model_check_im3_m20 22.8 dB and model_check_im3_m40 3.48 dB at
+ff_hot, against 23.3 and 3.60 dB).

@@ -9,7 +9,7 @@ set t_nf 4
 set mos_l 0.45
 set cf1_w 19.5
 set cf2_w 26
-set ct_w 23
+set ct_w 30
 set rs_w 2
 set rs_l 0.5
 set rh_w 0.5

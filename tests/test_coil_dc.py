@@ -110,3 +110,19 @@ def test_table_flags_misses_and_missing_figures(monkeypatch):
     assert [text for _, text in misses] == ["row s21_hg at ss_hot, coil_dc_fraction=0.05: 11.8 dB, limit >= 12 dB"]
     assert "| s21_hg | >= 12 dB | ss_hot | 11.8 dB | 13.4 dB | -1.6 | -0.2 MISSED | 1.4 |" in lines
     assert "| Q1 emitter current (q1_emitter_ma) | none | tt | 6.3 mA | 5.7 mA | +0.6 | | |" in lines
+
+
+def test_table_says_so_for_a_row_held_only_at_other_corners(monkeypatch):
+    monkeypatch.setattr(coil_dc, "CORNERS", ["tt", "ss_hot"])
+    monkeypatch.setattr(coil_dc, "FIGURES", [])
+    crossing = dict(STEP, name="gain_step_crossing", corners=["ss_hot_bcs_rc"])
+    partly = dict(GAIN, name="s21_partly", corners=["ss_hot_bcs_rc", "tt"])
+    small = {("s21_partly", "tt"): [15.1]}
+    signoff = {("s21_partly", "tt"): [14.7]}
+    lines, misses, missing = coil_dc.table([crossing, partly], small, signoff, 0.05)
+    assert missing == [] and misses == []
+    assert ("| gain_step_crossing | >= 10 and <= 14 dB | ss_hot_bcs_rc | not run here, the row's corners "
+            "are not among this target's | | | | |") in lines
+    assert "| s21_partly | >= 12 dB | tt | 15.1 dB | 14.7 dB | +0.4 | 3.1 | 2.7 |" in lines
+    lines, misses, missing = coil_dc.table([partly], {}, signoff, 0.05)
+    assert missing == ["s21_partly at tt"]

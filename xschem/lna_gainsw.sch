@@ -35,10 +35,10 @@ C {lab_pin.sym} 640 -290 0 0 {name=l10 lab=b}
 T {1.0 pF, sets the phase of the fed-back current} 620 -250 0 0 0.2 0.2 {}
 
 T {Load branch} 1000 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 -320 0 0 {name=C_t model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -320 0 0 {name=C_t model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -350 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 1040 -290 0 0 {name=l18 lab=nt}
-T {0.8 pF} 1020 -250 0 0 0.2 0.2 {}
+T {1.35 pF, centres the step over the corners} 1020 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 -320 0 0 {name=R_t w=2e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -350 0 0 {name=l19 lab=nt}
 C {lab_pin.sym} 1360 -290 0 0 {name=l20 lab=load_drain}

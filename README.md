@@ -38,51 +38,53 @@ on their extraction, with the bias generator as a schematic.
 ## Results
 
 From `signoff run signoff/lna.toml`, -40 to 85 C. "Extracted" means the four core leaves from
-their drawn layouts with lna_bias as a schematic. Each figure is the worst over the five corners
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) unless a corner is named.
+their drawn layouts with lna_bias as a schematic. Each figure is the worst over the six sign-off
+corners unless a corner is named: the specification's five (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+and ss_hot_bcs_rc, slow MOS and HBTs against best-case resistors and capacitors at 1.35 V and 85 C,
+where the low MIM values tune both networks high.
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| High-gain S21, band minimum | at least 12 dB | 13.38 dB (14.79 dB at tt) | ss_hot, 3.8 GHz | sparam | extracted |
+| High-gain S21, band minimum | at least 12 dB | 13.20 dB (14.83 dB at tt) | ss_hot_bcs_rc, 3.3 GHz | sparam | extracted |
 | High-gain NF, band maximum | at most 5.0 dB | 4.05 dB (3.10 dB at tt) | ss_hot, 3.8 GHz | noise | extracted |
-| High-gain S11, band maximum | at most -7 dB | -7.99 dB | ff_hot | sparam | extracted |
-| Low-gain S11, band maximum | at most -7 dB | -8.31 dB | ss_cold | sparam | extracted |
-| Gain step, six frequencies | 10 to 14 dB | 10.64 to 13.21 dB (11.4 to 12.6 dB at tt) | ff_hot and ff_cold | sparam | extracted |
-| High-gain IIP3 | at least -8 dBm | +0.58 dBm (+3.0 dBm at tt) | ss_cold | iip3_hg | extracted |
-| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.51 dBm | ss_hot | iip3_hg | extracted |
-| Low-gain IIP3 | at least 0 dBm | +7.5 dBm | ss_hot | iip3_lg | extracted |
+| High-gain S11, band maximum | at most -7 dB | -7.85 dB | ss_hot_bcs_rc | sparam | extracted |
+| Low-gain S11, band maximum | at most -7 dB | -8.34 dB | ss_cold | sparam | extracted |
+| Gain step, six frequencies | 10 to 14 dB | 10.41 to 13.56 dB (11.8 to 12.8 dB at tt) | ss_hot_bcs_rc and ff_cold | sparam | extracted |
+| High-gain IIP3 | at least -8 dBm | +0.56 dBm (+2.9 dBm at tt) | ss_cold | iip3_hg | extracted |
+| High-gain IIP3, 16 mismatch samples at tt and ss_hot | at least -8 dBm | +0.47 dBm | ss_hot | iip3_hg | extracted |
+| Low-gain IIP3 | at least 0 dBm | +7.4 dBm | ss_hot_bcs_rc | iip3_lg | extracted |
 | HBT DC Vce, enabled | 0.4 to 1.2 V | 0.445 to 0.873 V | ss_cold | op | extracted |
 | sg13_lv DC level, enabled / IREF open / disabled | at most 1.2 V | 0.87 / 1.08 / 0.63 V | ff_hot | op, off | extracted |
 | HBT DC Vce, disabled | at most 1.2 V | 1.13 V | ff_cold | off | extracted |
 | Peak Vce, two tones, high / low gain | at most 1.6 V | 1.13 / 1.04 V | ff_cold / ss_cold | iip3_hg, iip3_lg | extracted |
 | Peak sg13_lv level, wake-up / two tones / EN falling | at most 1.2 V | 0.96 / 0.89 / 0.94 V | ff_hot | wake, iip3_*, en_fall | extracted |
 | Peak Vce / sg13_lv level, VCC ramp with EN low | at most 1.6 / 1.2 V | 1.33 / 0.60 V | ff_cold / ff_hot | powerup | extracted |
-| Gain from a transient after EN | at least 12 dB | 14.3 dB (15.5 dB at tt) | ss_hot | wake | extracted |
+| Gain from a transient after EN | at least 12 dB | 14.2 dB (15.5 dB at tt) | ss_hot_bcs_rc | wake | extracted |
 | Wake-up, high / low gain | at most 200 ns | 29.7 / 30.9 ns | tt / ss_hot | wake, wake_lg | extracted |
 | Least Vce of Q1 and Q2 after the 1 dB wake-up time, high / low gain | at least 0.4 V | 0.434 / 0.439 V | ss_cold | wake, wake_lg | extracted |
 | Power, high gain | at most 16 mW at tt | 11.7 mW | tt | wake | extracted |
-| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.0 dB | ss_cold, low gain | iip3_*, wake* | extracted |
+| Tone over the largest other line, two tones and wake-up | at least 40 dB | 116.1 dB | ss_cold, low gain | iip3_*, wake* | extracted |
 | Supply current disabled, 85 C (stretch) | at most 2 uA | 1.13 uA; IREF takes 50 uA besides | ff_cold at 85 C | off | extracted |
-| High-gain IIP3 at tt (stretch) | at least -4 dBm | +3.0 dBm | tt | iip3_hg | extracted |
+| High-gain IIP3 at tt (stretch) | at least -4 dBm | +2.9 dBm | tt | iip3_hg | extracted |
 | Stability factor mu, 10 MHz to 50 GHz, both modes; coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability | extracted |
 | Stability factor mu, as above with a 500 um vb_casc route (0.5 nH, 18 ohm); coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 (1 + 2e-6) | every corner, 10 MHz | stability_feed | extracted |
 | Stability factor mu, 15 MHz to 150 GHz, both modes, 40 pH in C_cb's ground and 5 pH in the snubbers'; coils' DC resistance at 100 % of their loss; fails in low gain at 5 % | at least 1 | 1.0000 at 15 MHz; above 10 GHz 1.0007 | ff_cold, 131 GHz | stability_150 | extracted |
 | Disabled, +10 dBm CW at 3.5 GHz into RFIN: peak Vce / Q1 reverse Vbe | at most 1.6 / 1.0 V | 1.15 / 0.66 V | ff_cold / ss_hot | off_cw | extracted |
-| Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.46 V | ff_hot / ss_hot | off_cw | extracted |
-| Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.9 ns | tt | off_cw | extracted |
-| Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ff_hot | model | model against extracted |
-| Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0002 dB | ff_hot | model | model against extracted |
-| Model gain against transistors at 2.6 and 5.0 GHz, both modes (check) | at most 1 dB | 0.0002 dB | ff_hot, low gain, 5.0 GHz | model against curves_s21_wide | model against extracted |
-| Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.011 / 0.023 dB | ss_cold / ss_hot | model_dynamics | model against extracted |
-| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 1.06 / 0.57 % | tt / ff_cold | model_dynamics | model against extracted |
+| Same: peak sg13_lv level / hv NMOS voltage | at most 1.2 / 3.3 V | 0.66 / 1.55 V | ff_hot / ss_hot_bcs_rc | off_cw | extracted |
+| Same: wake-up 4 ns after the CW ends | at most 200 ns | 29.8 ns | tt | off_cw | extracted |
+| Model gain against transistors, high gain at 3.5 GHz (check) | at most 0.5 dB | 0.0004 dB | ss_hot_bcs_rc | model | model against extracted |
+| Model gain against transistors, low gain at 3.5 GHz (check) | at most 0.5 dB | 0.0003 dB | ss_hot_bcs_rc | model | model against extracted |
+| Model gain against transistors at 2.6 and 5.0 GHz, both modes (check) | at most 1 dB | 0.0003 dB | ss_hot_bcs_rc, low gain, 5.0 GHz | model against curves_s21_wide | model against extracted |
+| Model IIP3, high / low gain (fit residual, the parameter being the iip3_hg / iip3_lg figure) | at most 0.5 dB | 0.011 / 0.024 dB | ss_cold / ss_hot_bcs_rc | model_dynamics | model against extracted |
+| Model wake-up time, high / low gain (fit residual against wake / wake_lg) | within 10 % | 0.90 / 0.68 % | tt / ss_hot_bcs_rc | model_dynamics | model against extracted |
 | Model wake-up envelope after -6 dB, high / low gain (fit residual) | within 1 dB | 0.51 / 0.44 dB | ss_hot | model_dynamics | model against extracted |
-| Model's own S21 band minimum and gain step | as the rows above | 13.38 dB; 10.64 to 13.21 dB | ss_hot, ff_hot, ff_cold | model | model |
+| Model's own S21 band minimum and gain step | as the rows above | 13.20 dB; 10.41 to 13.56 dB | ss_hot_bcs_rc, ff_cold | model | model |
 | Model check: output tones, high gain, two tones of -40 dBm | at most 1 dB | 0.05 dB | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 3.60 dB at ff_hot, missed, open item (1.04 dB at most at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
-| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 42.4 dB (52.7 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
-| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.17 dB | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 23.3 dB, missed at four corners (2.8 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
-| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 1.53 % | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
+| Model check: IM3, high gain, two tones of -40 dBm | at most 3 dB | 3.48 dB at ff_hot, missed, open item (1.04 dB at most at the other corners) | ff_hot | model_dynamics against model_check_two_tone_m40 | model against extracted |
+| Model check: transistors' IM3 at -40 dBm over the run's largest other line | at least 20 dB | 41.9 dB (51.4 dB or more elsewhere) | ff_hot | model_check_two_tone_m40 | extracted |
+| Model check: output tones, high gain, two tones of -20 dBm | at most 1 dB | 0.18 dB | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: IM3, high gain, two tones of -20 dBm | at most 3 dB | 22.8 dB, missed at five corners (2.8 dB at ss_cold), open item | ff_hot | model_dynamics against model_check_two_tone_m20 | model against extracted |
+| Model check: high-gain wake-up time in the second EN slot (500 ns on, 500 ns off) | within 15 % | 1.51 % | ss_hot | model_dynamics against model_check_wake_slot | model against extracted |
 
 Each drawn leaf also passes its own configuration (`signoff/lna_main.toml` and the others): zero
 DRC errors in the kit's deck, an LVS match, and one row on the leaf alone at three corners.
@@ -144,11 +146,11 @@ idle machine is faster.
 | `make aux-off` | the high-gain two-tone bench at typical with vb_aux grounded at the core, on a copy | 1 min 22 s |
 | `make volterra` | the Volterra model of the cascode's IM3 with and without M_aux | 1 s |
 | `make tone-sweep` | two-tone level sweep in both modes, M_aux biased and grounded, at the five corners, and the largest level inside the stress limits to 0.5 dB; writes `build/tone_sweep/table.md` and `ratings.rst` | 3.9 CPU-hours, about 80 min with 3 runs at a time while other jobs ran |
-| `make cw-limits` | largest CW at RFIN inside every stress limit in five states, at 2.6, 3.5 and 5.0 GHz and the five corners, the disabled states also from a held slow node; `--corner`, `--state` and `--ghz` narrow it, `--resume` goes on | not completed: about 15 CPU-hours by the runs made; ff_cold (enabled) and ss_hot 5.0 GHz (disabled) were run |
-| `make crossings` | every circuit bench at the supply, logic-level and passive crossings (the model's benches stay at the five corners) | 12 min 13 s with 8 runs at a time (`python3 analysis/crossings.py -j 8`) |
+| `make cw-limits` | largest CW at RFIN inside every stress limit in five states, at 2.6, 3.5 and 5.0 GHz and the five corners, the disabled states also from a held slow node; `--corner`, `--state` and `--ghz` narrow it, `--resume` goes on | not completed: about 15 CPU-hours by the runs made; ff_cold (enabled, 2.1 CPU-hours, on the final core) and ss_hot 5.0 GHz (disabled, with C_t at 0.8 pF) were run |
+| `make crossings` | every circuit bench at the supply, logic-level and passive crossings, the passive ones with the MOS and HBTs of a corner against the resistors and capacitors of the other extreme (the model's benches stay at the sign-off corners) | 22 min with 5 runs at a time while other jobs shared the machine (`python3 analysis/crossings.py -j 5`) |
 | `make mismatch-corners` | high-gain IIP3 over 16 mismatch samples at ss_cold, ff_cold and ff_hot | 5 min 31 s with 8 runs at a time (`python3 analysis/mismatch_corners.py -j 8`) |
-| `make coil-dc` | sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners with the coils' DC resistance at 5 % of their 3.5 GHz loss and at the sign-off end; writes `build/coil_dc/table.md` | 46 min with 2 runs at a time (59 CPU-minutes) |
-| `make output-match` | S22 and the other rows with the low-gain branches, the tap ratio and a shunt across Lc moved, on schematic copies of the gain switch and tap, at the five corners | not timed |
+| `make coil-dc` | sparam, noise, iip3_hg, op, wake, off and off_cw at the five corners with the coils' DC resistance at 5 % of their 3.5 GHz loss and at the sign-off end; writes `build/coil_dc/table.md` | 28 min with 2 runs at a time (57 CPU-minutes) |
+| `make output-match` | S22 and the other rows with the low-gain branches, the tap ratio and a shunt across Lc moved, on schematic copies of the gain switch and tap, at the five corners | 2 min with 2 runs at a time |
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
