@@ -154,10 +154,11 @@ idle machine is faster.
 | `make bypass-study` | S-parameters of the bypass-switch placements around the drawn core at tt and ss_hot, both states | 10 s |
 | `python3 doc/plot_layout.py` | redraws `doc/layout.png` from `build/layout` | a few seconds |
 
-CI (`.ci/run`, which installs the Python packages and calls `make test`) took 15 min 4 s on 8 cores
-in a fresh clone with an empty HOME, with one other simulation running on the machine, and used
-106 CPU-minutes. It ended with lna at SIGNOFF OPEN (63 of 65 rows met, the two misses being the
-open model checks below) and the four leaves at SIGNOFF PASS. The mirror groups of lna_bias as single instances with
+CI (`.ci/run`, which installs the Python packages and calls `make test`) took 21 min 2 s on 8 cores
+in a fresh clone with an empty HOME, with nothing else running on the machine, and used
+151 CPU-minutes, most of it lna's benches at the six sign-off corners. It ended with lna at
+SIGNOFF OPEN (64 of 66 rows met, the two misses being the open model checks below) and the four
+leaves at SIGNOFF PASS. The mirror groups of lna_bias as single instances with
 m units halved the time of every transient (design description, Operating point).
 
 ## Layout of the repository
