@@ -12,11 +12,11 @@ HOME = Path("build/crossings")
 BASE = "signoff/lna.toml"
 SWAPPED = {"wcs": "bcs", "bcs": "wcs"}
 
-# name, corners, --at settings
+# name, corners, --at settings; the passive crossings' corners come from write_config
 GROUPS = [
     ("slow_1v65", ["ss_cold", "ss_hot"], ["vdd=1.65"]),
     ("fast_1v35", ["ff_cold", "ff_hot"], ["vdd=1.35"]),
-    ("passives", ["ss_cold_bcs_rc", "ss_hot_bcs_rc", "ff_cold_wcs_rc", "ff_hot_wcs_rc"], []),
+    ("passives", None, []),
     ("logic_1v08", ["tt", "ff_hot"], ["vlogic=1.08", "vdd=1.65"]),
 ]
 
@@ -39,13 +39,15 @@ def load(path, seen=()):
 def write_config(corners):
     """Own configuration: each slow and fast corner with its resistors and capacitors at the other
     extreme, the MOS and HBT models kept; a crossing that the base configuration already has is
-    taken from there."""
+    taken from there. Returns the configuration's path and the crossings' names."""
     names = {corner["name"] for corner in corners}
+    crossings = []
     lines = [f"include = {json.dumps(BASE)}", ""]
     for corner in corners:
         if corner["process"] not in ("ss", "ff") or not corner["res"] == corner["cap"] == corner["hbt"]:
             continue
         name = f"{corner['name']}_{SWAPPED[corner['res']]}_rc"
+        crossings.append(name)
         if name in names:
             continue
         lines += ["[[corner]]", f"name = {json.dumps(name)}"]
@@ -58,7 +60,7 @@ def write_config(corners):
     path = HOME / "lna.toml"
     (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / path).write_text("\n".join(lines))
-    return path
+    return path, crossings
 
 
 def uses_vlogic(deck, seen=()):
@@ -99,7 +101,8 @@ def main():
     args = parser.parse_args()
 
     base = load(BASE)
-    config = write_config(base["corner"])
+    config, passives = write_config(base["corner"])
+    groups = [(name, passives if corners is None else corners, settings) for name, corners, settings in GROUPS]
     # the model's command benches characterise at the five sign-off corners only
     decks = {bench["name"]: bench["deck"] for bench in base["bench"] if "deck" in bench}
     benches = list(decks)
@@ -113,7 +116,7 @@ def main():
     # at the group's other settings in a folder of their own
     failed = []
     folders = {}
-    for name, corners, settings in GROUPS:
+    for name, corners, settings in groups:
         logic = [setting for setting in settings if setting.startswith("vlogic=")]
         parts = [(name, benches, settings)]
         if logic:
@@ -143,7 +146,7 @@ def main():
     # values by row and crossing
     columns = []
     values = {}
-    for name, corners, settings in GROUPS:
+    for name, corners, settings in groups:
         for folder in folders[name]:
             path = ROOT / HOME / folder / "spec" / "values.csv"
             if not path.exists():
